@@ -1,0 +1,69 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who received only the specification and the plan, and each finding below was shown with a failing case. Later findings from the implementation and from a second reading of the plan are kept in the same table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - XOR2xp5 R, A = B = 1, p-hit on net5 at tt_nominal: with no junction current the net reaches several volts, gate tunnelling lifts Y and the receiver flips, so a masked case reads as a flip
+     - high
+     - junction diode (IS = 1e-17 A) from the struck diffusion to its well rail in every strike deck, and the struck net's extreme voltage in each record
+     - ``test_xor2_masked_on_net5_at_every_corner``; ``test_junction_diode_moves_inv_charge_less_than_half_a_percent``
+   * - R2
+     - INVx1 R, A = 0, p-hit into the high Y: Y rises and no masked status changes, so a polarity swap is not caught by masking alone
+     - high
+     - labelled cases hold flipping as well as masked configurations, and ``label_mismatch`` counts either disagreement
+     - fault ``polarity_swapped``; ``test_struck_net_moves_toward_the_opposite_rail``
+   * - R3
+     - ``report_dcalc`` prints nothing for the wire arc, and the two delay calculators disagree by more than twice the bound
+     - high
+     - wire delay read with ``report_edges``, the whole path gated at 10 %
+     - build step 5 (dcalc bench), pending
+   * - R4
+     - CI could not finish: 1,584 searches, repeated by signoff's benches and by each fault at nine corners
+     - high
+     - cache keyed on the expanded circuit, a fixed CI sample, faults as short tests at tt_nominal, 55-minute limit in ``.ci/run``
+     - ``test_cache_key_equals_signoff_bench_key``; the minutes per part printed by ``.ci/run``
+   * - R5
+     - Liberty of six cells at nine corners does not fit beside the searches
+     - high
+     - CI characterises three cells on the grid that the full run commits
+     - build step 4, pending
+   * - R6
+     - the pi-swap fault on 100 um of M3 is caught only by the search's rounding
+     - medium
+     - the fault is planted on 300 um of M3
+     - build step 3, pending
+   * - R7
+     - the Elmore delay written with the pi model is the pi's own, not the net's
+     - medium
+     - the net's R (C/2 + Crx) is written into the pi file and the SPEF
+     - build step 3, pending
+   * - R8
+     - a 10 ps maximum step stops ngspice on MAJIxp5
+     - medium
+     - 5 ps maximum step, compared with 1 ps
+     - ``test_five_and_one_picosecond_steps_agree`` (INVx1 Y and NAND2xp5 net6 at tt_nominal)
+   * - R9
+     - ngspice sets no time-step breakpoint at the start of an EXP source, so a 5 ps step lands inside the 1000 fC pulse and the run stops with "timestep too small" (NAND2xp5 R, A = 0 B = 1, Y, tt_nominal)
+     - high
+     - an idle PWL source in the strike deck puts a breakpoint at t0
+     - the CI sample: 486 searches at nine corners with no failed run
+   * - R10
+     - the default ``chgtol`` of 10 fC is larger than the charge on any node of these cells, so truncation error does not limit the step while the struck node slews; ``timestep too small`` on XOR2xp5 and INVx1 at ff_nominal and tt_low
+     - high
+     - ``chgtol = 1e-17`` in the strike deck, with the 5 ps maximum step kept
+     - the CI sample, as for R9; ``test_five_and_one_picosecond_steps_agree``
+   * - S1
+     - BUFx8 R on 300 um of M3, struck on its internal net: a rail-to-rail output stage drives the wire, and the pi's far node may reach VDD/2 for a shorter pulse than the ladder's far end, so the pi's critical charge could be about 8 % low against a 5 % bound
+     - medium
+     - to be measured when the wire bench exists; BUFx8's internal net on 300 um of M3 is to join the CI sample
+     - build step 3, pending row ``plan:review:bufx8_300um``

@@ -1,0 +1,3 @@
+from icspark.cli import main
+
+raise SystemExit(main())

@@ -1,0 +1,37 @@
+import argparse
+import sys
+from pathlib import Path
+
+from icspark.decks import DeckError
+from icspark.kit import Kit, KitError
+from icspark.pool import Pool, RunError
+
+
+def main(argv: list[str] | None = None) -> int:
+    parser = argparse.ArgumentParser(prog="icspark")
+    parser.add_argument("--build", type=Path, default=Path("build"), help="build folder")
+    parser.add_argument("--jobs", type=int, default=None, help="ngspice runs at once (default: cores)")
+    commands = parser.add_subparsers(dest="command", required=True)
+    run = commands.add_parser("run", help="critical-charge searches of a sample")
+    run.add_argument("--sample", default="ci")
+    bench = commands.add_parser("bench", help="a signoff bench, on signoff's header and netlist")
+    bench.add_argument("name", choices=["qcrit"])
+    deck = commands.add_parser("deck", help="write out the deck of a deck hash")
+    deck.add_argument("hash")
+    args = parser.parse_args(argv)
+
+    from icspark import flow
+
+    try:
+        if args.command == "run":
+            return flow.run(args.sample, args.jobs, args.build)
+        if args.command == "bench":
+            return flow.bench_qcrit(args.jobs, args.build)
+        if args.command == "deck":
+            pool = Pool(args.build, Kit.from_environment().osdi())
+            sys.stdout.write(pool.deck(args.hash))
+            return 0
+    except (KitError, DeckError, RunError, FileNotFoundError, ValueError) as error:
+        print(f"icspark: {error}", file=sys.stderr)
+        return 2
+    return 2

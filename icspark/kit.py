@@ -1,0 +1,129 @@
+import gzip
+import os
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+from icspark.cells import FLAVOURS
+
+PROCESSES = ("tt", "ff", "ss")
+LIBERTY_FLAVOUR = {"R": "RVT", "L": "LVT", "SL": "SLVT"}
+DEVICE_FLAVOUR = {"R": "rvt", "L": "lvt", "SL": "slvt"}
+
+
+class KitError(RuntimeError):
+    pass
+
+
+def require(path: Path) -> Path:
+    if not path.is_file():
+        raise KitError(f"kit file missing: {path}")
+    return path
+
+
+def join_continuations(text: str) -> list[str]:
+    lines: list[str] = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] = lines[-1].rstrip() + " " + line[1:].strip()
+        else:
+            lines.append(line.rstrip())
+    return lines
+
+
+@dataclass(frozen=True)
+class Kit:
+    pdk_root: Path
+    flow_home: Path
+
+    @classmethod
+    def from_environment(cls) -> "Kit":
+        roots = {}
+        for name in ("PDK_ROOT", "FLOW_HOME"):
+            value = os.environ.get(name)
+            if not value:
+                raise KitError(f"{name} is not set; it must name the kit's install folder")
+            roots[name] = Path(value)
+        return cls(roots["PDK_ROOT"], roots["FLOW_HOME"])
+
+    @property
+    def asap7(self) -> Path:
+        return self.pdk_root / "asap7"
+
+    @property
+    def platform(self) -> Path:
+        return self.flow_home / "platforms" / "asap7"
+
+    def netlist_file(self, flavour: str) -> Path:
+        if flavour not in FLAVOURS:
+            raise KitError(f"unknown flavour {flavour!r}")
+        return require(self.asap7 / "netlist" / f"asap7sc7p5t_28_{flavour}.sp")
+
+    def model_card(self, process: str) -> Path:
+        if process not in PROCESSES:
+            raise KitError(f"unknown process {process!r}")
+        return require(self.asap7 / "models" / "ngspice" / f"7nm_{process.upper()}.pm")
+
+    def osdi(self) -> Path:
+        return require(self.asap7 / "models" / "osdi" / "bsimcmg.osdi")
+
+    def liberty_header_file(self, flavour: str, process: str) -> Path:
+        folder = self.platform / "lib" / "NLDM"
+        pattern = f"asap7sc7p5t_INVBUF_{LIBERTY_FLAVOUR[flavour]}_{process.upper()}_*.lib.gz"
+        found = sorted(folder.glob(pattern))
+        if len(found) != 1:
+            what = "no file" if not found else f"{len(found)} files"
+            raise KitError(f"kit Liberty header: {what} matching {folder / pattern}")
+        return found[0]
+
+    def cell_block(self, full_name: str, flavour: str) -> str:
+        """Text from the cell's '* Design:' comment to the '.ends' of its subcircuit."""
+        path = self.netlist_file(flavour)
+        text = path.read_text()
+        start = re.search(rf"^\* Design:\s+{re.escape(full_name)}\s*$", text, re.M)
+        if not start:
+            raise KitError(f"{full_name}: no '* Design:' comment in {path}")
+        header = re.compile(rf"^\.subckt\s+{re.escape(full_name)}\s", re.M | re.I)
+        subckt = header.search(text, start.end())
+        if not subckt:
+            raise KitError(f"{full_name}: no .subckt after its Design comment in {path}")
+        end = re.compile(r"^\.ends\b.*$", re.M | re.I).search(text, subckt.end())
+        if not end:
+            raise KitError(f"{full_name}: no .ends in {path}")
+        return text[start.start():end.end()] + "\n"
+
+
+def ngspice_block(block: str) -> str:
+    """Kit netlist text made fit for ngspice with the OSDI BSIM-CMG model."""
+    out = []
+    for line in join_continuations(block):
+        if re.match(r"^M\w*\s", line, re.I):
+            line = "N" + line
+            line = re.sub(r"\s[Ww]=\S+", "", line)
+        out.append(line)
+    return "\n".join(out) + "\n"
+
+
+def read_liberty_header(path: Path) -> dict:
+    import liberty.parser
+
+    opener = gzip.open if path.suffix == ".gz" else open
+    with opener(path, "rt") as handle:
+        text = handle.read()
+    cut = re.search(r"^\s*cell\s*\(", text, re.M)
+    if not cut:
+        raise KitError(f"{path}: no cell group, so the header has no end")
+    try:
+        library = liberty.parser.parse_liberty(text[:cut.start()] + "}\n")
+    except Exception as error:
+        raise KitError(f"{path}: Liberty header does not parse: {error}") from error
+    header = {}
+    for key in ("nom_voltage", "nom_temperature", "nom_process"):
+        value = library[key]
+        if value is None:
+            raise KitError(f"{path}: header has no {key}")
+        try:
+            header[key] = float(value)
+        except (TypeError, ValueError):
+            raise KitError(f"{path}: {key} is not a number: {value!r}") from None
+    return header

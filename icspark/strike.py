@@ -1,0 +1,563 @@
+import csv
+import re
+from dataclasses import asdict, dataclass, field
+from pathlib import Path
+
+from icspark.cells import RECEIVER, Cell, cell as cell_named, parse_vector, vector_text
+from icspark.corners import Corner
+from icspark.decks import fill, number, struck_copy, subckt_body, subckt_ports
+from icspark.pool import Job, Outcome, Pool, RunError
+
+RAILS = ("vdd", "vss")
+STATE_EXPECTS = ("rx_level", "done")
+RUN_FIGURES = ("run", "phase", "amp", "charge", "rx_start", "rx_min", "rx_max",
+               "net_start", "net_min", "net_max")
+
+
+class SearchFailed(RuntimeError):
+    pass
+
+
+@dataclass(frozen=True)
+class Settings:
+    tau_f: float = 164e-12
+    tau_r: float = 50e-12
+    t0: float = 50e-12
+    step: float = 1e-12
+    max_step: float = 5e-12
+    chgtol: float = 1e-17
+    top_charge: float = 1000e-15
+    floor_charge: float = 0.1e-15
+    ratio: float = 1.01
+    max_bisections: int = 14
+    max_runs: int = 20
+    confirm_low: float = 0.98
+    confirm_high: float = 1.02
+    move_fraction: float = 0.10
+    diode_is: float = 1e-17
+
+    @property
+    def tstop(self) -> float:
+        return self.t0 + 12 * self.tau_f
+
+    def amplitude(self, charge: float) -> float:
+        return charge / (self.tau_f - self.tau_r)
+
+
+SETTINGS = Settings()
+
+
+# cell topology from the extracted netlist
+
+@dataclass(frozen=True)
+class Device:
+    name: str
+    kind: str
+    drain: str
+    gate: str
+    source: str
+
+
+@dataclass
+class Topology:
+    name: str
+    ports: list[str]
+    devices: list[Device]
+    nets: dict[str, list[str]]
+
+    def net_of(self, node: str) -> str | None:
+        for net, nodes in self.nets.items():
+            if node.lower() in (n.lower() for n in nodes):
+                return net
+        return None
+
+    def terminal(self, net: str, kind: str) -> tuple[Device, str] | None:
+        nodes = {n.lower() for n in self.nets[net]}
+        for device in self.devices:
+            if device.kind != kind:
+                continue
+            for node in (device.drain, device.source):
+                if node.lower() in nodes:
+                    return device, node
+        return None
+
+
+def net_name(suffix: str) -> str:
+    return f"net{suffix}" if suffix.isdigit() else suffix
+
+
+def topology(netlist: str, full_name: str) -> Topology:
+    ports = subckt_ports(netlist, full_name)
+    devices, nets = [], {}
+    for line in subckt_body(netlist, full_name):
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        head = words[0].lower()
+        if head.startswith("nm") and len(words) >= 6:
+            model = words[5].lower()
+            kind = "n" if model.startswith("nmos") else "p" if model.startswith("pmos") else None
+            if kind is None:
+                raise ValueError(f"{full_name}: device {words[0]} has unknown model {words[5]}")
+            devices.append(Device(words[0], kind, words[1], words[2], words[3]))
+        elif head.startswith("x_pm_"):
+            suffix = words[-1].rsplit("%", 1)[-1]
+            nets[net_name(suffix)] = words[2:-1]
+    if not devices:
+        raise ValueError(f"{full_name}: no transistors found (are names prefixed with N?)")
+
+    # a terminal outside every parasitic net is a net of its own
+    for device in devices:
+        for node in (device.drain, device.source):
+            lowered = node.lower()
+            if lowered in RAILS or any(lowered in (n.lower() for n in nodes) for nodes in nets.values()):
+                continue
+            if lowered in (p.lower() for p in ports):
+                nets.setdefault(node, [node])
+                continue
+            nets[node] = [node]
+    return Topology(full_name, ports, devices, nets)
+
+
+def candidate_nets(topo: Topology, cell: Cell) -> list[str]:
+    skip = {name.lower() for name in (*RAILS, *cell.inputs)}
+    return [net for net in topo.nets if net.lower() not in skip]
+
+
+# testbench text
+
+def top_node(port: str, cell: Cell) -> str:
+    lowered = port.lower()
+    if lowered == "vss":
+        return "0"
+    if lowered == "vdd":
+        return "vdd"
+    if port in cell.inputs:
+        return f"in_{port.lower()}"
+    if port == cell.output:
+        return "out"
+    raise ValueError(f"{cell.name}: port {port} is neither rail, input nor output")
+
+
+def input_sources(cell: Cell, vector: dict[str, int]) -> str:
+    return "\n".join(f"v_{pin.lower()} in_{pin.lower()} 0 {'{vdd}' if vector[pin] else '0'}"
+                     for pin in cell.inputs)
+
+
+def probe_node(topo: Topology, net: str, cell: Cell) -> str:
+    if net in topo.ports:
+        return top_node(net, cell)
+    nodes = topo.nets[net]
+    for device in topo.devices:
+        for node in (device.drain, device.source):
+            if node in nodes:
+                return f"xdut.{node.lower()}"
+    return f"xdut.{nodes[0].lower()}"
+
+
+@dataclass(frozen=True)
+class Bench:
+    """One corner's header and netlist, from the kit stage or from signoff."""
+    corner: Corner
+    header: Path
+    netlist: Path
+    flavour: str
+
+    def text(self) -> str:
+        return self.netlist.read_text()
+
+
+def state_job(bench: Bench, cell: Cell, vector: dict[str, int], topo: Topology) -> tuple[Job, dict[str, str]]:
+    full = cell.full_name(bench.flavour)
+    nets = candidate_nets(topo, cell)
+    names = {net: f"v_{re.sub(r'[^a-z0-9_]', '_', net.lower())}" for net in nets}
+    probes = "\n".join(f"let {names[net]} = v({probe_node(topo, net, cell)})\nprint {names[net]}"
+                       for net in nets)
+    deck = fill("states.sp",
+                title=f"icspark states {full} {vector_text(vector)} {bench.corner.name}",
+                header=bench.header.resolve(), netlist=bench.netlist.resolve(),
+                inputs=input_sources(cell, vector),
+                dut_pins=" ".join(top_node(p, cell) for p in topo.ports[2:]),
+                cell=full, output="out", receiver=RECEIVER + full[len(cell.name):],
+                probes=probes)
+    return Job(deck, STATE_EXPECTS + tuple(names.values()), f"states {full} {vector_text(vector)}"), names
+
+
+@dataclass(frozen=True)
+class Target:
+    cell: str
+    flavour: str
+    vector: str
+    net: str
+    voltage: float
+    state: str
+    polarity: str
+    device: str
+    node: str
+
+
+def targets_from_states(bench: Bench, cell: Cell, vector: dict[str, int], topo: Topology,
+                        outcome: Outcome, names: dict[str, str]) -> tuple[list[Target], float]:
+    if not outcome.ok:
+        raise SearchFailed(f"states run failed: {outcome.error} (log {outcome.log})")
+    values = dict(outcome.figures())
+    half = bench.corner.vdd / 2
+    targets = []
+    for net, name in names.items():
+        voltage = values[name]
+        state = "high" if voltage > half else "low"
+        polarity, kind = ("n-hit", "n") if state == "high" else ("p-hit", "p")
+        found = topo.terminal(net, kind)
+        if found is None:
+            continue
+        device, node = found
+        targets.append(Target(cell.name, bench.flavour, vector_text(vector), net, voltage, state,
+                              polarity, device.name, node))
+    return targets, values["rx_level"]
+
+
+@dataclass(frozen=True)
+class Strike:
+    target: Target
+    load_ff: float
+    layer: str = ""
+    length_um: float = 0.0
+    model: str = "lumped"
+
+
+def strike_job(bench: Bench, strike: Strike, topo: Topology, settings: Settings = SETTINGS) -> Job:
+    target = strike.target
+    cell = cell_named(target.cell)
+    full = cell.full_name(bench.flavour)
+    copy_name, copy_text = struck_copy(bench.text(), full, target.node)
+    pins = [top_node(p, cell) for p in topo.ports[2:]]
+    if target.node.lower() in (p.lower() for p in topo.ports):
+        struck_node = top_node(target.node, cell)
+    else:
+        struck_node = "strike_node"
+        pins.append(struck_node)
+    if target.polarity == "n-hit":
+        sense = (struck_node, "strike_source")
+        source = ("strike_source", "0")
+        diode = ("0", struck_node)
+    else:
+        source = ("0", "strike_source")
+        sense = ("strike_source", struck_node)
+        diode = (struck_node, "vdd")
+    load = f"cload out 0 {number(strike.load_ff)}f" if strike.load_ff > 0 else "* no lumped load"
+    corner = bench.corner
+    deck = fill("strike.sp",
+                title=(f"icspark strike {full} {target.vector} {target.net} {target.polarity} "
+                       f"{number(strike.load_ff)}fF {corner.name}"),
+                header=bench.header.resolve(), netlist=bench.netlist.resolve(), struck_subckt=copy_text,
+                inputs=input_sources(cell, parse_vector(target.vector)),
+                dut_pins=" ".join(pins), struck_node=struck_node,
+                struck_cell=copy_name, load=load, output="out",
+                receiver=RECEIVER + full[len(cell.name):],
+                source_plus=source[0], source_minus=source[1],
+                sense_plus=sense[0], sense_minus=sense[1],
+                diode_anode=diode[0], diode_cathode=diode[1], diode_is=number(settings.diode_is),
+                t0=number(settings.t0), t0_after=number(settings.t0 + settings.step), tau_r=number(settings.tau_r), tau_f=number(settings.tau_f),
+                chgtol=number(settings.chgtol), step=number(settings.step), max_step=number(settings.max_step),
+                tstop=number(settings.tstop), vdd=number(corner.vdd),
+                move_fraction=number(settings.move_fraction),
+                floor_amp=number(settings.amplitude(settings.floor_charge)),
+                top_amp=number(settings.amplitude(settings.top_charge)),
+                ratio=number(settings.ratio), max_bisections=settings.max_bisections,
+                confirm_low=number(settings.confirm_low), confirm_high=number(settings.confirm_high))
+    return Job(deck, RUN_FIGURES + ("done",), f"strike {full} {target.vector} {target.net}")
+
+
+# decisions, made again from the printed lines on every run
+
+@dataclass(frozen=True)
+class Run:
+    run: int
+    phase: int
+    amp: float
+    charge: float
+    rx_start: float
+    rx_min: float
+    rx_max: float
+    net_start: float
+    net_min: float
+    net_max: float
+
+
+def parse_runs(figures: list[tuple[str, float]]) -> list[Run]:
+    runs, current, done = [], {}, None
+    for name, value in figures:
+        if name == "done":
+            done = value
+            continue
+        if name not in RUN_FIGURES:
+            raise SearchFailed(f"unexpected figure {name}")
+        if name == "run" and current:
+            raise SearchFailed(f"run {int(value)} starts before run {current.get('run')} is complete")
+        current[name] = value
+        if len(current) == len(RUN_FIGURES):
+            current["run"], current["phase"] = int(current["run"]), int(current["phase"])
+            runs.append(Run(**current))
+            current = {}
+    if current:
+        raise SearchFailed(f"run {current.get('run')} is missing {sorted(set(RUN_FIGURES) - set(current))}")
+    if done is None:
+        raise SearchFailed("the search printed no end line")
+    if int(done) != len(runs) or [r.run for r in runs] != list(range(1, len(runs) + 1)):
+        raise SearchFailed(f"search printed {len(runs)} runs, its end line says {done:g}")
+    return runs
+
+
+def flips(run: Run, vdd: float) -> bool:
+    half = vdd / 2
+    if run.rx_start > half:
+        return run.rx_min < half
+    return run.rx_max > half
+
+
+def output_move(run: Run) -> float:
+    return max(run.rx_max - run.rx_start, run.rx_start - run.rx_min)
+
+
+def same(a: float, b: float, tolerance: float = 1e-5) -> bool:
+    return abs(a - b) <= tolerance * max(abs(a), abs(b))
+
+
+@dataclass
+class Decision:
+    status: str
+    runs: int
+    amp: float | None = None
+    charge: float | None = None
+    lower_charge: float | None = None
+    upper_charge: float | None = None
+    net_extreme: float | None = None
+    trace: list[Run] = field(default_factory=list)
+
+
+def decide(runs: list[Run], vdd: float, polarity: str, settings: Settings = SETTINGS) -> Decision:
+    if not runs:
+        raise SearchFailed("no runs printed")
+    if len(runs) > settings.max_runs:
+        raise SearchFailed(f"{len(runs)} runs, more than the limit of {settings.max_runs}")
+    extreme = (lambda r: r.net_min) if polarity == "n-hit" else (lambda r: r.net_max)
+    top = settings.amplitude(settings.top_charge)
+    floor = settings.amplitude(settings.floor_charge)
+    first = runs[0]
+    if first.phase != 0 or not same(first.amp, top):
+        raise SearchFailed(f"first run is not the validation pulse (phase {first.phase}, amp {first.amp:g})")
+
+    per_amp = first.charge / first.amp
+    if output_move(first) < settings.move_fraction * vdd or not flips(first, vdd):
+        if len(runs) != 1:
+            raise SearchFailed("runs follow a validation pulse that ends the search")
+        status = "masked" if output_move(first) < settings.move_fraction * vdd else "beyond"
+        bound = first.charge if status == "beyond" else None
+        return Decision(status, 1, lower_charge=bound, net_extreme=extreme(first), trace=runs)
+
+    phases = [run.phase for run in runs]
+    bisections = [run for run in runs if run.phase == 1]
+    if phases != [0] + [1] * len(bisections) + [2, 3]:
+        raise SearchFailed(f"phases out of order: {phases}")
+    if len(bisections) > settings.max_bisections:
+        raise SearchFailed(f"{len(bisections)} bisections, more than {settings.max_bisections}")
+
+    flipped = [run for run in runs[:-2] if flips(run, vdd)]
+    result = min(flipped, key=lambda run: run.amp)
+    held = [run.amp for run in bisections if not flips(run, vdd) and run.amp < result.amp]
+    lower = max(held) if held else floor
+    low_check, high_check = runs[-2], runs[-1]
+    if not same(low_check.amp, settings.confirm_low * result.amp) or \
+            not same(high_check.amp, settings.confirm_high * result.amp):
+        raise SearchFailed("confirmation runs are not at 0.98x and 1.02x of the result")
+    resolved = result.amp <= settings.ratio * lower
+    confirmed = not flips(low_check, vdd) and flips(high_check, vdd)
+    status = "flip" if resolved and confirmed else "unconfirmed"
+    return Decision(status, len(runs), amp=result.amp, charge=result.charge,
+                    lower_charge=lower * per_amp, upper_charge=result.charge,
+                    net_extreme=extreme(result), trace=runs)
+
+
+# records
+
+@dataclass
+class Record:
+    cell: str
+    flavour: str
+    corner: str
+    process: str
+    vdd: float
+    temp: float
+    extrapolated: bool
+    vector: str
+    net: str
+    state: str
+    net_voltage: float
+    device: str
+    node: str
+    polarity: str
+    layer: str
+    length_um: float
+    model: str
+    load_ff: float
+    status: str
+    charge_fc: float | None
+    amplitude_ua: float | None
+    lower_fc: float | None
+    upper_fc: float | None
+    net_extreme_v: float | None
+    runs: int
+    deck_hash: str
+
+    def row(self) -> dict:
+        return asdict(self)
+
+
+def femto(value: float | None) -> float | None:
+    return None if value is None else float(f"{value * 1e15:.7g}")
+
+
+def make_record(bench: Bench, strike: Strike, decision: Decision, key: str) -> Record:
+    target, corner = strike.target, bench.corner
+    return Record(target.cell, target.flavour, corner.name, corner.process, corner.vdd, corner.temp,
+                  corner.extrapolated, target.vector, target.net, target.state, target.voltage,
+                  target.device, target.node, target.polarity, strike.layer, strike.length_um,
+                  strike.model, strike.load_ff, decision.status, femto(decision.charge),
+                  None if decision.amp is None else float(f"{decision.amp * 1e6:.7g}"),
+                  femto(decision.lower_charge), femto(decision.upper_charge),
+                  decision.net_extreme, decision.runs, key)
+
+
+@dataclass
+class Failure:
+    label: str
+    error: str
+    log: str
+
+
+def search(pool: Pool, bench: Bench, cells: list[str], loads_ff: list[float],
+           settings: Settings = SETTINGS, only: set[tuple[str, str, str]] | None = None,
+           progress: str | None = None) -> tuple[list[Record], list[Failure]]:
+    """Every vector and struck net of the cells at one corner, on each lumped load.
+
+    only, when given, keeps just the (cell, vector, net) triples it names."""
+    text = bench.text()
+    failures: list[Failure] = []
+    state_jobs, plans = [], []
+    for name in cells:
+        cell = cell_named(name)
+        topo = topology(text, cell.full_name(bench.flavour))
+        for vector in cell.vectors():
+            if only is not None and not any(c == name and v == vector_text(vector) for c, v, _ in only):
+                continue
+            job, names = state_job(bench, cell, vector, topo)
+            state_jobs.append(job)
+            plans.append((cell, vector, topo, names))
+
+    strikes, strike_jobs = [], []
+    for (cell, vector, topo, names), outcome in zip(plans, pool.run(state_jobs, progress)):
+        try:
+            targets, _ = targets_from_states(bench, cell, vector, topo, outcome, names)
+        except (SearchFailed, RunError) as error:
+            failures.append(Failure(outcome.job.label, str(error), str(outcome.log or "")))
+            continue
+        for target in targets:
+            if only is not None and (target.cell, target.vector, target.net) not in only:
+                continue
+            for load in loads_ff:
+                strike = Strike(target, load)
+                strikes.append(strike)
+                strike_jobs.append(strike_job(bench, strike, topo, settings))
+
+    records = []
+    for strike, outcome in zip(strikes, pool.run(strike_jobs, progress)):
+        try:
+            if not outcome.ok:
+                raise SearchFailed(outcome.error)
+            decision = decide(parse_runs(outcome.figures()), bench.corner.vdd,
+                              strike.target.polarity, settings)
+        except (SearchFailed, RunError) as error:
+            failures.append(Failure(outcome.job.label, str(error), str(outcome.log or "")))
+            continue
+        records.append(make_record(bench, strike, decision, outcome.key))
+    return records, failures
+
+
+# summaries
+
+def least_charges(records: list[Record]) -> list[Record]:
+    best: dict[tuple, Record] = {}
+    for record in records:
+        if record.status != "flip" or record.charge_fc is None:
+            continue
+        group = (record.cell, record.flavour, record.corner)
+        held = best.get(group)
+        if held is None or record.charge_fc < held.charge_fc:
+            best[group] = record
+    return [best[group] for group in sorted(best)]
+
+
+def load_inversions(records: list[Record]) -> list[tuple[Record, Record]]:
+    groups: dict[tuple, list[Record]] = {}
+    for record in records:
+        group = (record.cell, record.flavour, record.corner, record.vector, record.net,
+                 record.polarity, record.model, record.layer)
+        groups.setdefault(group, []).append(record)
+    inversions = []
+    for members in groups.values():
+        ordered = sorted(members, key=lambda r: (r.load_ff, r.length_um))
+        for lighter, heavier in zip(ordered, ordered[1:]):
+            if lighter.status != "flip" or heavier.status != "flip":
+                continue
+            if heavier.upper_fc < lighter.lower_fc:
+                inversions.append((lighter, heavier))
+    return inversions
+
+
+@dataclass(frozen=True)
+class Label:
+    cell: str
+    flavour: str
+    vector: str
+    net: str
+    polarity: str
+    outcome: str
+
+
+def read_labels(path: Path) -> list[Label]:
+    if not path.is_file():
+        raise FileNotFoundError(f"labelled cases missing: {path}")
+    labels = []
+    with path.open(newline="") as handle:
+        reader = csv.DictReader(row for row in handle if not row.startswith("#"))
+        wanted = {"cell", "flavour", "vector", "net", "polarity", "outcome"}
+        if reader.fieldnames is None or not wanted <= set(reader.fieldnames):
+            raise ValueError(f"{path}: columns must include {sorted(wanted)}")
+        for number_, row in enumerate(reader, 2):
+            if row["outcome"] not in ("masked", "flips") or row["polarity"] not in ("n-hit", "p-hit"):
+                raise ValueError(f"{path}: row {number_} has outcome {row['outcome']!r} "
+                                 f"and polarity {row['polarity']!r}")
+            parse_vector(row["vector"])
+            labels.append(Label(row["cell"], row["flavour"], row["vector"], row["net"],
+                                row["polarity"], row["outcome"]))
+    if not labels:
+        raise ValueError(f"{path}: no labelled cases")
+    return labels
+
+
+def label_mismatches(records: list[Record], labels: list[Label], corner: str,
+                     load_ff: float = 0.0) -> list[tuple[Label, str]]:
+    found = {(r.cell, r.flavour, r.vector, r.net): r for r in records
+             if r.corner == corner and r.load_ff == load_ff and r.model == "lumped"}
+    misses = []
+    for label in labels:
+        record = found.get((label.cell, label.flavour, label.vector, label.net))
+        if record is None:
+            misses.append((label, "no configuration was made for it"))
+        elif record.polarity != label.polarity:
+            misses.append((label, f"struck as {record.polarity}"))
+        elif label.outcome == "masked" and record.status != "masked":
+            misses.append((label, f"status {record.status}"))
+        elif label.outcome == "flips" and record.status != "flip":
+            misses.append((label, f"status {record.status}"))
+    return misses

@@ -1,0 +1,90 @@
+from pathlib import Path
+
+import pytest
+
+from icspark.cells import cell
+from icspark.decks import DeckError, deck_hash, normalise, struck_copy
+from icspark.strike import Bench, Strike, Target, strike_job, topology
+
+ROOT = Path(__file__).resolve().parent.parent
+RECORDED = ROOT / "tests" / "fixtures" / "signoff_bench"
+
+NETLIST = """* cells
+.subckt leaf a b
+r1 a b 10 $X=1 $Y=2
+.ends leaf
+.subckt unused a
+r9 a 0 1
+.ends
+.subckt top a b
+x1 a mid leaf
+C1 mid 0 1f ; load
++ m=1
+.ends top
+"""
+
+
+def deck(title, netlist, tail=""):
+    return f"* {title}\n.include {netlist}\nx9 in out top\nv1 in 0 1\n{tail}.end\n"
+
+
+def test_normalise_ignores_layout_comments_and_order(tmp_path):
+    first = tmp_path / "first.spice"
+    first.write_text(NETLIST)
+    shuffled = NETLIST.replace("r1 a b 10 $X=1 $Y=2", "R1   A B 10").replace(
+        "x1 a mid leaf\nC1 mid 0 1f ; load\n+ m=1", "* moved\nc1 mid 0 1f m=1\n\nx1 a mid leaf")
+    second = tmp_path / "second.spice"
+    second.write_text(shuffled.replace(".subckt leaf a b", "* leaf\n.subckt leaf a b"))
+    assert normalise(deck("one", first), tmp_path) == normalise(deck("two", second), tmp_path)
+    assert "unused" not in normalise(deck("one", first), tmp_path)
+
+
+def test_normalise_sees_a_changed_value(tmp_path):
+    first = tmp_path / "first.spice"
+    first.write_text(NETLIST)
+    second = tmp_path / "second.spice"
+    second.write_text(NETLIST.replace("1f", "3f"))
+    assert normalise(deck("a", first), tmp_path) != normalise(deck("a", second), tmp_path)
+    control = ".control\nalterparam amp = $&amp\n.endc\n"
+    other = ".control\nalterparam amp = $&top\n.endc\n"
+    assert normalise(deck("a", first, control), tmp_path) != normalise(deck("a", first, other), tmp_path)
+
+
+def test_missing_include_fails(tmp_path):
+    with pytest.raises(DeckError, match="missing"):
+        normalise(deck("a", tmp_path / "nokit.spice"), tmp_path)
+
+
+def test_struck_copy_adds_the_diffusion_port():
+    name, text = struck_copy(NETLIST, "top", "mid")
+    assert name == "top__struck"
+    assert text.splitlines()[0] == ".subckt top__struck a b mid"
+    assert "x1 a mid leaf" in text
+    assert struck_copy(NETLIST, "top", "b")[1].splitlines()[0] == ".subckt top__struck a b"
+
+
+def inv_strike(corner, header, netlist):
+    bench = Bench(corner, header, netlist, "R")
+    topo = topology(netlist.read_text(), "INVx1_ASAP7_75t_R")
+    target = Target("INVx1", "R", "A=0", "Y", 0.7, "high", "n-hit", "NM0", "N_M0_d")
+    return strike_job(bench, Strike(target, 1.0), topo)
+
+
+def test_cache_key_equals_signoff_bench_key(kit, corners, benches):
+    corner = corners[0]
+    assert corner.name == "tt_nominal"
+    ours = inv_strike(corner, benches[corner.name].header, benches[corner.name].netlist)
+    theirs = inv_strike(corner, RECORDED / "header.spice", RECORDED / "cells.spice")
+    assert ours.deck != theirs.deck
+    assert deck_hash(ours.deck, ROOT, kit.osdi()) == deck_hash(theirs.deck, ROOT, kit.osdi())
+
+
+def test_topology_of_xor2(benches):
+    text = benches["tt_nominal"].netlist.read_text()
+    topo = topology(text, "XOR2xp5_ASAP7_75t_R")
+    assert set(topo.nets) >= {"A", "B", "Y", "net5", "net9", "noxref_6", "noxref_8"}
+    device, node = topo.terminal("net5", "p")
+    assert (device.name, node) == ("NM6", "N_M6_d")
+    assert topo.terminal("noxref_6", "n") is None
+    assert topo.terminal("noxref_8", "n")[1] == "noxref_8"
+    assert cell("XOR2xp5").inputs == ("A", "B")

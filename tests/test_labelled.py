@@ -1,0 +1,27 @@
+from icspark.flow import LABELS
+from icspark.strike import label_mismatches, read_labels, search
+
+
+def test_labelled_cases_at_tt_nominal(pool, benches):
+    labels = read_labels(LABELS)
+    only = {(label.cell, label.vector, label.net) for label in labels}
+    cells = sorted({label.cell for label in labels})
+    records, failures = search(pool, benches["tt_nominal"], cells, [0.0], only=only)
+    assert failures == []
+    mismatches = label_mismatches(records, labels, "tt_nominal")
+    report = "; ".join(f"{l.cell} {l.vector} {l.net} labelled {l.outcome}: {why}" for l, why in mismatches)
+    assert not mismatches, f"label_mismatch = {len(mismatches)}: {report}"
+
+
+def test_garbled_label_file_fails(tmp_path):
+    import pytest
+
+    bad = tmp_path / "labelled.csv"
+    bad.write_text("cell,flavour,vector,net,polarity,outcome\nINVx1,R,A=0,Y,n-hit,maybe\n")
+    with pytest.raises(ValueError, match="maybe"):
+        read_labels(bad)
+    bad.write_text("cell,vector\nINVx1,A=0\n")
+    with pytest.raises(ValueError, match="columns"):
+        read_labels(bad)
+    with pytest.raises(FileNotFoundError):
+        read_labels(tmp_path / "missing.csv")
