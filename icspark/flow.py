@@ -8,7 +8,7 @@ from icspark.decks import header_text
 from icspark.kit import Kit, KitError, ngspice_block
 from icspark.pool import Pool
 from icspark.report import misses, write_misses, write_records
-from icspark.strike import Bench, label_mismatches, read_labels, search
+from icspark.strike import Bench, label_mismatches, load_inversions, read_labels, search
 
 ROOT = Path(__file__).resolve().parent.parent
 LABELS = ROOT / "tests" / "cases" / "labelled.csv"
@@ -94,8 +94,6 @@ def bench_qcrit(jobs: int | None, build: Path) -> int:
     records, failures = search(pool, bench, list(sample.cells), list(sample.loads_ff))
     labels = [l for l in read_labels(LABELS) if l.cell in sample.cells]
     mismatched = label_mismatches(records, labels, corner.name)
-    from icspark.strike import load_inversions
-
     lines = misses(records, failures, {corner.name: mismatched})
     for line in lines:
         print(f"# {line}")

@@ -202,6 +202,15 @@ def targets_from_states(bench: Bench, cell: Cell, vector: dict[str, int], topo: 
         raise SearchFailed(f"states run failed: {outcome.error} (log {outcome.log})")
     values = dict(outcome.figures())
     half = bench.corner.vdd / 2
+
+    # the operating point must agree with the cell's function
+    expected = cell.evaluate(vector)
+    output = values[names[cell.output]]
+    if (output > half) != bool(expected) or (values["rx_level"] > half) == bool(expected):
+        raise SearchFailed(f"{cell.full_name(bench.flavour)} {vector_text(vector)}: output at "
+                           f"{output:.3f} V and receiver at {values['rx_level']:.3f} V, "
+                           f"but the function gives {expected}")
+
     targets = []
     for net, name in names.items():
         voltage = values[name]
@@ -249,7 +258,8 @@ def strike_job(bench: Bench, strike: Strike, topo: Topology, settings: Settings 
     deck = fill("strike.sp",
                 title=(f"icspark strike {full} {target.vector} {target.net} {target.polarity} "
                        f"{number(strike.load_ff)}fF {corner.name}"),
-                header=bench.header.resolve(), netlist=bench.netlist.resolve(), struck_subckt=copy_text,
+                header=bench.header.resolve(), netlist=bench.netlist.resolve(),
+                struck_subckt=copy_text,
                 inputs=input_sources(cell, parse_vector(target.vector)),
                 dut_pins=" ".join(pins), struck_node=struck_node,
                 struck_cell=copy_name, load=load, output="out",
@@ -257,8 +267,10 @@ def strike_job(bench: Bench, strike: Strike, topo: Topology, settings: Settings 
                 source_plus=source[0], source_minus=source[1],
                 sense_plus=sense[0], sense_minus=sense[1],
                 diode_anode=diode[0], diode_cathode=diode[1], diode_is=number(settings.diode_is),
-                t0=number(settings.t0), t0_after=number(settings.t0 + settings.step), tau_r=number(settings.tau_r), tau_f=number(settings.tau_f),
-                chgtol=number(settings.chgtol), step=number(settings.step), max_step=number(settings.max_step),
+                t0=number(settings.t0), t0_after=number(settings.t0 + settings.step),
+                tau_r=number(settings.tau_r), tau_f=number(settings.tau_f),
+                chgtol=number(settings.chgtol), step=number(settings.step),
+                max_step=number(settings.max_step),
                 tstop=number(settings.tstop), vdd=number(corner.vdd),
                 move_fraction=number(settings.move_fraction),
                 floor_amp=number(settings.amplitude(settings.floor_charge)),

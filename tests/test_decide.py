@@ -1,3 +1,4 @@
+import dataclasses
 import math
 
 import pytest
@@ -188,3 +189,39 @@ def test_label_mismatch_counts_each_kind():
     beyond = [record(None, status="beyond"), found[1]]
     assert len(label_mismatches(beyond, labels, "tt_nominal")) == 1
     assert len(label_mismatches(found, labels, "ss_low")) == 2
+
+
+def test_result_is_the_least_flipping_amplitude_in_either_order():
+    top = SETTINGS.amplitude(SETTINGS.top_charge)
+    low, high = 1.000e-4, 1.005e-4
+    held = 0.999e-4
+    for order in ((high, low), (low, high)):
+        runs = [run(1, 0, top, True), run(2, 1, held, False)]
+        runs += [run(3 + i, 1, amp, True) for i, amp in enumerate(order)]
+        runs += [run(5, 2, 0.98 * low, False), run(6, 3, 1.02 * low, True)]
+        decision = decide(runs, VDD, "n-hit")
+        assert decision.amp == low
+        assert decision.lower_charge == pytest.approx(held * PER_AMP)
+
+
+def test_lower_bound_is_the_greatest_held_amplitude_in_either_order():
+    top = SETTINGS.amplitude(SETTINGS.top_charge)
+    hi = 1.0e-4
+    for order in ((0.995e-4, 0.9e-4), (0.9e-4, 0.995e-4)):
+        runs = [run(1, 0, top, True), run(2, 1, hi, True)]
+        runs += [run(3 + i, 1, amp, False) for i, amp in enumerate(order)]
+        runs += [run(5, 2, 0.98 * hi, False), run(6, 3, 1.02 * hi, True)]
+        decision = decide(runs, VDD, "n-hit")
+        assert decision.lower_charge == pytest.approx(0.995e-4 * PER_AMP)
+        assert decision.status == "flip"
+
+
+@pytest.mark.parametrize("offset, fails", [(5e-6, False), (2e-5, True)])
+def test_confirmation_amplitude_print_tolerance_just_past(offset, fails):
+    runs = trace(SETTINGS.amplitude(30e-15))
+    moved = runs[:-1] + [dataclasses.replace(runs[-1], amp=runs[-1].amp * (1 + offset))]
+    if fails:
+        with pytest.raises(SearchFailed, match="confirmation"):
+            decide(moved, VDD, "n-hit")
+    else:
+        assert decide(moved, VDD, "n-hit").status == "flip"

@@ -88,3 +88,36 @@ def test_topology_of_xor2(benches):
     assert topo.terminal("noxref_6", "n") is None
     assert topo.terminal("noxref_8", "n")[1] == "noxref_8"
     assert cell("XOR2xp5").inputs == ("A", "B")
+
+
+def states_outcome(job, names, y, receiver, error=None):
+    from icspark.pool import Outcome
+
+    return Outcome(job, "0" * 64, [f"{names['Y']} = {y}", f"rx_level = {receiver}", "done = 1"], error)
+
+
+def test_state_threshold_and_function_check(benches):
+    from icspark.strike import SearchFailed, state_job, targets_from_states
+
+    bench = benches["tt_nominal"]
+    inverter = cell("INVx1")
+    topo = topology(bench.text(), inverter.full_name("R"))
+    low_input = {"A": 0}
+    job, names = state_job(bench, inverter, low_input, topo)
+
+    (target,) = targets_from_states(bench, inverter, low_input, topo,
+                                    states_outcome(job, names, 0.3501, 0.0), names)[0]
+    assert (target.state, target.polarity, target.device) == ("high", "n-hit", "NM0")
+    with pytest.raises(SearchFailed, match="function"):
+        targets_from_states(bench, inverter, low_input, topo, states_outcome(job, names, 0.3499, 0.0), names)
+    with pytest.raises(SearchFailed, match="function"):
+        targets_from_states(bench, inverter, low_input, topo, states_outcome(job, names, 0.7, 0.7), names)
+    with pytest.raises(SearchFailed, match="failed"):
+        targets_from_states(bench, inverter, low_input, topo,
+                            states_outcome(job, names, 0.7, 0.0, error="ngspice ended with code 1"), names)
+
+    high_input = {"A": 1}
+    job, names = state_job(bench, inverter, high_input, topo)
+    (target,) = targets_from_states(bench, inverter, high_input, topo,
+                                    states_outcome(job, names, 0.3499, 0.7), names)[0]
+    assert (target.state, target.polarity, target.device) == ("low", "p-hit", "NM1")
