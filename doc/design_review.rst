@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who received only the specification and the plan, and each finding below was shown with a failing case. Later findings from the implementation and from a second reading of the plan are kept in the same table.
+Findings R1 to R8 came from a review of the plan before design work, each with its failing case. R9 and R10 were found in ngspice runs of the strike decks while the search was built. S1 came from a second reading of the plan and has not been simulated, because the wire bench does not exist yet.
 
 .. list-table::
    :header-rows: 1
@@ -58,7 +58,7 @@ The plan was reviewed before design work by reviewers who received only the spec
      - an idle PWL source in the strike deck puts a breakpoint at t0
      - the CI sample: 486 searches at nine corners with no failed run
    * - R10
-     - the default ``chgtol`` of 10 fC is larger than the charge on any node of these cells, so truncation error does not limit the step while the struck node slews; ``timestep too small`` on XOR2xp5 and INVx1 at ff_nominal and tt_low
+     - the default ``chgtol`` of 10 fC is larger than the charge on any node of these cells, so truncation error does not limit the step while the struck node slews. With the R9 fix alone, ``timestep too small`` still stopped the 1000 fC validation run of INVx1 (Y, A = 0), NAND2xp5 (Y, A = B = 0) and XOR2xp5 (net5, A = 0 B = 1, and Y, A = B = 1) at ff_nominal
      - high
      - ``chgtol = 1e-17`` in the strike deck, with the 5 ps maximum step kept
      - the CI sample, as for R9; ``test_five_and_one_picosecond_steps_agree``
