@@ -173,7 +173,7 @@ class Pool:
                        for key, indices in pending.items()}
             done = as_completed(futures)
             if progress:
-                done = tqdm(done, total=len(futures), desc=progress, leave=False)
+                done = tqdm(done, total=len(futures), desc=progress, leave=False, disable=None)
             for future in done:
                 key = futures[future]
                 stdout, returncode, log = future.result()
