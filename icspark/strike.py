@@ -197,11 +197,14 @@ class Target:
 
 
 def targets_from_states(bench: Bench, cell: Cell, vector: dict[str, int], topo: Topology,
-                        outcome: Outcome, names: dict[str, str]) -> tuple[list[Target], float]:
+                        outcome: Outcome, names: dict[str, str]) -> list[Target]:
     if not outcome.ok:
         raise SearchFailed(f"states run failed: {outcome.error} (log {outcome.log})")
     values = dict(outcome.figures())
     half = bench.corner.vdd / 2
+    missing = [name for name in (*names.values(), "rx_level") if name not in values]
+    if cell.output not in names or missing:
+        raise SearchFailed(f"states run printed no {', '.join(missing) or cell.output}")
 
     # the operating point must agree with the cell's function
     expected = cell.evaluate(vector)
@@ -222,7 +225,7 @@ def targets_from_states(bench: Bench, cell: Cell, vector: dict[str, int], topo: 
         device, node = found
         targets.append(Target(cell.name, bench.flavour, vector_text(vector), net, voltage, state,
                               polarity, device.name, node))
-    return targets, values["rx_level"]
+    return targets
 
 
 @dataclass(frozen=True)
@@ -469,7 +472,7 @@ def search(pool: Pool, bench: Bench, cells: list[str], loads_ff: list[float],
     strikes, strike_jobs = [], []
     for (cell, vector, topo, names), outcome in zip(plans, pool.run(state_jobs, progress)):
         try:
-            targets, _ = targets_from_states(bench, cell, vector, topo, outcome, names)
+            targets = targets_from_states(bench, cell, vector, topo, outcome, names)
         except (SearchFailed, RunError) as error:
             failures.append(Failure(outcome.job.label, str(error), str(outcome.log or "")))
             continue

@@ -106,12 +106,17 @@ def test_state_threshold_and_function_check(benches):
     job, names = state_job(bench, inverter, low_input, topo)
 
     (target,) = targets_from_states(bench, inverter, low_input, topo,
-                                    states_outcome(job, names, 0.3501, 0.0), names)[0]
+                                    states_outcome(job, names, 0.3501, 0.0), names)
     assert (target.state, target.polarity, target.device) == ("high", "n-hit", "NM0")
     with pytest.raises(SearchFailed, match="function"):
         targets_from_states(bench, inverter, low_input, topo, states_outcome(job, names, 0.3499, 0.0), names)
     with pytest.raises(SearchFailed, match="function"):
         targets_from_states(bench, inverter, low_input, topo, states_outcome(job, names, 0.7, 0.7), names)
+    from icspark.pool import Outcome
+
+    short = Outcome(job, "0" * 64, ["rx_level = 0.0", "done = 1"])
+    with pytest.raises(SearchFailed, match="printed no"):
+        targets_from_states(bench, inverter, low_input, topo, short, names)
     with pytest.raises(SearchFailed, match="failed"):
         targets_from_states(bench, inverter, low_input, topo,
                             states_outcome(job, names, 0.7, 0.0, error="ngspice ended with code 1"), names)
@@ -119,5 +124,5 @@ def test_state_threshold_and_function_check(benches):
     high_input = {"A": 1}
     job, names = state_job(bench, inverter, high_input, topo)
     (target,) = targets_from_states(bench, inverter, high_input, topo,
-                                    states_outcome(job, names, 0.3499, 0.7), names)[0]
+                                    states_outcome(job, names, 0.3499, 0.7), names)
     assert (target.state, target.polarity, target.device) == ("low", "p-hit", "NM1")

@@ -18,7 +18,7 @@ def one_target(pool, bench, cell_name, vector, net):
     vector_map = dict(zip(c.inputs, (int(b) for b in vector)))
     job, names = state_job(bench, c, vector_map, topo)
     (outcome,) = pool.run([job])
-    targets, _ = targets_from_states(bench, c, vector_map, topo, outcome, names)
+    targets = targets_from_states(bench, c, vector_map, topo, outcome, names)
     (target,) = [t for t in targets if t.net == net]
     return target, topo
 
