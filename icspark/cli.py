@@ -13,9 +13,13 @@ def main(argv: list[str] | None = None) -> int:
     parser.add_argument("--jobs", type=int, default=None, help="ngspice runs at once (default: cores)")
     commands = parser.add_subparsers(dest="command", required=True)
     run = commands.add_parser("run", help="critical-charge searches of a sample")
-    run.add_argument("--sample", default="ci")
+    run.add_argument("--sample", default="ci", help="ci (the default) or wires, the wire study")
     bench = commands.add_parser("bench", help="a signoff bench, on signoff's header and netlist")
-    bench.add_argument("name", choices=["qcrit"])
+    bench.add_argument("name", choices=["qcrit", "wire"])
+    check = commands.add_parser("check-pending", help="accuracy and wire rows of signoff/pending "
+                                "against the configuration and the last run")
+    check.add_argument("--config", type=Path, default=Path("signoff/icspark.toml"))
+    check.add_argument("--pending", type=Path, default=Path("signoff/pending"))
     deck = commands.add_parser("deck", help="write out the deck of a deck hash")
     deck.add_argument("hash")
     args = parser.parse_args(argv)
@@ -26,7 +30,17 @@ def main(argv: list[str] | None = None) -> int:
         if args.command == "run":
             return flow.run(args.sample, args.jobs, args.build)
         if args.command == "bench":
+            if args.name == "wire":
+                return flow.bench_wire(args.jobs, args.build)
             return flow.bench_qcrit(args.jobs, args.build)
+        if args.command == "check-pending":
+            from icspark.pending import accuracy_problems, wire_row_problems
+
+            problems = accuracy_problems(args.config, args.pending)
+            problems += wire_row_problems(args.build / "nets" / "pi_models.csv", args.pending)
+            for problem in problems:
+                print(f"icspark: {problem}", file=sys.stderr)
+            return 1 if problems else 0
         if args.command == "deck":
             pool = Pool(args.build, Kit.from_environment().osdi())
             sys.stdout.write(pool.deck(args.hash))

@@ -3,16 +3,18 @@ import json
 from dataclasses import fields
 from pathlib import Path
 
+from icspark.pi_accuracy import charge_error, width_error
 from icspark.strike import Failure, Label, Record, least_charges, load_inversions
 
 LEAST_COLUMNS = ("cell", "flavour", "corner", "vdd", "temp", "extrapolated", "vector", "net",
-                 "polarity", "load_ff", "charge_fc", "deck_hash")
+                 "polarity", "model", "layer", "length_um", "load_ff", "charge_fc", "deck_hash")
 
 
 def write_records(records: list[Record], folder: Path):
     folder.mkdir(parents=True, exist_ok=True)
     columns = [f.name for f in fields(Record)]
-    ordered = sorted(records, key=lambda r: (r.cell, r.flavour, r.corner, r.vector, r.net, r.load_ff))
+    ordered = sorted(records, key=lambda r: (r.cell, r.flavour, r.corner, r.vector, r.net, r.model,
+                                             r.layer, r.length_um, r.load_ff))
     with (folder / "qcrit.csv").open("w", newline="") as handle:
         writer = csv.DictWriter(handle, columns)
         writer.writeheader()
@@ -26,30 +28,82 @@ def write_records(records: list[Record], folder: Path):
             writer.writerow(record.row())
 
 
+def where(record: Record) -> str:
+    if record.model == "lumped":
+        return f"{record.load_ff:g} fF"
+    return f"{record.layer} {record.length_um:g} um {record.model}"
+
+
 def misses(records: list[Record], failures: list[Failure],
-           mismatches: dict[str, list[tuple[Label, str]]]) -> list[str]:
+           mismatches: dict[str, list[tuple[Label, str]]],
+           left_out: dict | None = None, spef_problems: list[str] = ()) -> list[str]:
     lines = []
     for failure in failures:
         lines.append(f"failed       {failure.label}: {failure.error} (log {failure.log})")
     for record in sorted(records, key=lambda r: (r.corner, r.cell, r.vector, r.net, r.load_ff)):
         if record.status == "beyond":
             lines.append(f"beyond       {record.cell}_{record.flavour} {record.corner} {record.vector} "
-                         f"{record.net} {record.polarity} {record.load_ff:g} fF: no flip at "
+                         f"{record.net} {record.polarity} {where(record)}: no flip at "
                          f"{record.lower_fc:.1f} fC")
         elif record.status == "unconfirmed":
             lines.append(f"unconfirmed  {record.cell}_{record.flavour} {record.corner} {record.vector} "
-                         f"{record.net} {record.polarity} {record.load_ff:g} fF: {record.charge_fc:.3f} fC")
+                         f"{record.net} {record.polarity} {where(record)}: {record.charge_fc:.3f} fC")
     for lighter, heavier in load_inversions(records):
         lines.append(f"inversion    {lighter.cell}_{lighter.flavour} {lighter.corner} {lighter.vector} "
-                     f"{lighter.net}: {heavier.load_ff:g} fF at most {heavier.upper_fc:.3f} fC, "
-                     f"{lighter.load_ff:g} fF at least {lighter.lower_fc:.3f} fC")
+                     f"{lighter.net}: {where(heavier)} at most {heavier.upper_fc:.3f} fC, "
+                     f"{where(lighter)} at least {lighter.lower_fc:.3f} fC")
     for corner, found in sorted(mismatches.items()):
         for label, reason in found:
             lines.append(f"label        {label.cell}_{label.flavour} {corner} {label.vector} {label.net}: "
                          f"labelled {label.outcome} {label.polarity}, {reason}")
+    for name, result in sorted((left_out or {}).items()):
+        lines.append(f"pi left out  {name}: {result.summary()}")
+    for problem in spef_problems:
+        lines.append(f"spef         {problem}")
     return lines
 
 
 def write_misses(lines: list[str], path: Path):
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text("".join(line + "\n" for line in lines) if lines else "no misses\n")
+
+
+def write_histograms(points: list, folder: Path):
+    """Histograms of the pi's signed error over its bound, in charge and in far-end width."""
+    import matplotlib
+
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    folder.mkdir(parents=True, exist_ok=True)
+    kinds = (
+        ("pi_charge_error", "critical charge",
+         [p for p in points if p.charge is not None],
+         lambda p: charge_error(p.ladder.charge_fc, p.pi.charge_fc),
+         "(Qpi - Qladder) / max(5 % of Qladder, 0.02 fC)"),
+        ("pi_width_error", "far-end pulse width at 2x the ladder's critical amplitude",
+         [p for p in points if p.width is not None],
+         lambda p: width_error(p.ladder.width_ps, p.pi.width_ps),
+         "(Wpi - Wladder) / max(5 % of Wladder, 2 ps)"),
+    )
+    edges = [-1.5 + 0.1 * index for index in range(31)]
+    for name, title, chosen, error, label in kinds:
+        values = [error(p) for p in chosen]
+        low = min([edges[0], *values])
+        high = max([edges[-1], *values])
+        bins = ([low] if low < edges[0] else []) + edges + ([high] if high > edges[-1] else [])
+        figure, axes = plt.subplots(figsize=(6, 3.5))
+        counts, _, _ = axes.hist(values, bins=bins, color="tab:blue")
+        for side in (-1, 1):
+            axes.axvline(side, color="tab:red", linestyle="--")
+        axes.set_xlabel(label)
+        axes.set_ylabel("configurations")
+        axes.set_title(f"pi against ladder, {title}: {len(values)} records", fontsize=9)
+        figure.tight_layout()
+        figure.savefig(folder / f"{name}.png", dpi=120)
+        plt.close(figure)
+        with (folder / f"{name}.csv").open("w", newline="") as handle:
+            writer = csv.writer(handle)
+            writer.writerow(["bin_low", "bin_high", "count"])
+            for low_edge, high_edge, count in zip(bins, bins[1:], counts):
+                writer.writerow([f"{low_edge:.4g}", f"{high_edge:.4g}", int(count)])

@@ -1,17 +1,21 @@
 import csv
 import re
-from dataclasses import asdict, dataclass, field
+from collections.abc import Callable
+from dataclasses import asdict, dataclass, field, replace
 from pathlib import Path
 
 from icspark.cells import RECEIVER, Cell, cell as cell_named, parse_vector, vector_text
 from icspark.corners import Corner
 from icspark.decks import fill, number, struck_copy, subckt_body, subckt_ports
 from icspark.pool import Job, Outcome, Pool, RunError
+from icspark.wire import Wire, ladder_subckt, pi_model, pi_subckt
 
 RAILS = ("vdd", "vss")
 STATE_EXPECTS = ("rx_level", "done")
 RUN_FIGURES = ("run", "phase", "amp", "charge", "rx_start", "rx_min", "rx_max",
                "net_start", "net_min", "net_max")
+WIDTH_FIGURES = ("amp", "start", "cross1", "cross2")
+MODELS = ("lumped", "ladder", "pi")
 
 
 class SearchFailed(RuntimeError):
@@ -35,6 +39,8 @@ class Settings:
     confirm_high: float = 1.02
     move_fraction: float = 0.10
     diode_is: float = 1e-17
+    width_factor: float = 2.0
+    width_factor_reported: float = 1.2
 
     @property
     def tstop(self) -> float:
@@ -229,25 +235,66 @@ def targets_from_states(bench: Bench, cell: Cell, vector: dict[str, int], topo: 
 
 
 @dataclass(frozen=True)
+class Load:
+    """What the struck cell's output drives ahead of the receiver: a capacitor or a wire."""
+    model: str = "lumped"
+    load_ff: float = 0.0
+    wire: Wire | None = None
+
+    def __post_init__(self):
+        if self.model not in MODELS:
+            raise ValueError(f"unknown net model {self.model!r}, expected one of {MODELS}")
+        if (self.model == "lumped") != (self.wire is None):
+            raise ValueError(f"a {self.model} load {'takes' if self.model != 'lumped' else 'has'} "
+                             f"{'a wire' if self.model != 'lumped' else 'no wire'}")
+        if self.wire is not None and self.load_ff:
+            raise ValueError("a wire load has no lumped capacitor")
+
+    @property
+    def layer(self) -> str:
+        return self.wire.layer.name if self.wire else ""
+
+    @property
+    def length_um(self) -> float:
+        return self.wire.length_um if self.wire else 0.0
+
+
+@dataclass(frozen=True)
 class Strike:
     target: Target
-    load_ff: float
-    layer: str = ""
-    length_um: float = 0.0
-    model: str = "lumped"
+    load: Load = Load()
 
 
-def strike_job(bench: Bench, strike: Strike, topo: Topology, settings: Settings = SETTINGS) -> Job:
+def net_block(load: Load) -> tuple[str, str]:
+    """Deck lines of the net between the struck cell's Y and the receiver, and the receiver's node."""
+    if load.model == "lumped":
+        if load.load_ff > 0:
+            return f"cload out 0 {number(load.load_ff)}f", "out"
+        return "* no lumped load", "out"
+    name = f"wire_{load.wire.name.replace('.', 'p')}_{load.model}"
+    if load.model == "ladder":
+        text = ladder_subckt(name, load.wire)
+    else:
+        text = pi_subckt(name, pi_model(load.wire))
+    return f"{text.rstrip()}\nxwire out far {name}", "far"
+
+
+def struck_pins(target: Target, topo: Topology) -> tuple[list[str], str]:
+    """Top-level nodes of the struck copy's pins, and the node that the strike reaches."""
+    cell = cell_named(target.cell)
+    pins = [top_node(p, cell) for p in topo.ports[2:]]
+    if target.node.lower() in (p.lower() for p in topo.ports):
+        return pins, top_node(target.node, cell)
+    return pins + ["strike_node"], "strike_node"
+
+
+def strike_deck(bench: Bench, strike: Strike, topo: Topology, control: str,
+                settings: Settings = SETTINGS) -> str:
     target = strike.target
     cell = cell_named(target.cell)
     full = cell.full_name(bench.flavour)
     copy_name, copy_text = struck_copy(bench.text(), full, target.node)
-    pins = [top_node(p, cell) for p in topo.ports[2:]]
-    if target.node.lower() in (p.lower() for p in topo.ports):
-        struck_node = top_node(target.node, cell)
-    else:
-        struck_node = "strike_node"
-        pins.append(struck_node)
+    pins, struck_node = struck_pins(target, topo)
     if target.polarity == "n-hit":
         sense = (struck_node, "strike_source")
         source = ("strike_source", "0")
@@ -256,31 +303,89 @@ def strike_job(bench: Bench, strike: Strike, topo: Topology, settings: Settings 
         source = ("0", "strike_source")
         sense = ("strike_source", struck_node)
         diode = (struck_node, "vdd")
-    load = f"cload out 0 {number(strike.load_ff)}f" if strike.load_ff > 0 else "* no lumped load"
+    net, rx_in = net_block(strike.load)
     corner = bench.corner
-    deck = fill("strike.sp",
+    return fill("strike.sp",
                 title=(f"icspark strike {full} {target.vector} {target.net} {target.polarity} "
-                       f"{number(strike.load_ff)}fF {corner.name}"),
+                       f"{describe(strike.load)} {corner.name}"),
                 header=bench.header.resolve(), netlist=bench.netlist.resolve(),
                 struck_subckt=copy_text,
                 inputs=input_sources(cell, parse_vector(target.vector)),
-                dut_pins=" ".join(pins), struck_node=struck_node,
-                struck_cell=copy_name, load=load, output="out",
+                dut_pins=" ".join(pins), struck_cell=copy_name, net=net, rx_in=rx_in,
                 receiver=RECEIVER + full[len(cell.name):],
                 source_plus=source[0], source_minus=source[1],
                 sense_plus=sense[0], sense_minus=sense[1],
                 diode_anode=diode[0], diode_cathode=diode[1], diode_is=number(settings.diode_is),
                 t0=number(settings.t0), t0_after=number(settings.t0 + settings.step),
                 tau_r=number(settings.tau_r), tau_f=number(settings.tau_f),
-                chgtol=number(settings.chgtol), step=number(settings.step),
-                max_step=number(settings.max_step),
-                tstop=number(settings.tstop), vdd=number(corner.vdd),
-                move_fraction=number(settings.move_fraction),
-                floor_amp=number(settings.amplitude(settings.floor_charge)),
-                top_amp=number(settings.amplitude(settings.top_charge)),
-                ratio=number(settings.ratio), max_bisections=settings.max_bisections,
-                confirm_low=number(settings.confirm_low), confirm_high=number(settings.confirm_high))
-    return Job(deck, RUN_FIGURES + ("done",), f"strike {full} {target.vector} {target.net}")
+                chgtol=number(settings.chgtol), control=control)
+
+
+def describe(load: Load) -> str:
+    if load.model == "lumped":
+        return f"{number(load.load_ff)}fF"
+    return f"{load.wire.name} {load.model}"
+
+
+def strike_job(bench: Bench, strike: Strike, topo: Topology, settings: Settings = SETTINGS) -> Job:
+    corner = bench.corner
+    control = fill("control/search.sp",
+                   step=number(settings.step), max_step=number(settings.max_step),
+                   tstop=number(settings.tstop), vdd=number(corner.vdd), t0=number(settings.t0),
+                   struck_node=struck_pins(strike.target, topo)[1],
+                   move_fraction=number(settings.move_fraction),
+                   floor_amp=number(settings.amplitude(settings.floor_charge)),
+                   top_amp=number(settings.amplitude(settings.top_charge)),
+                   ratio=number(settings.ratio), max_bisections=settings.max_bisections,
+                   confirm_low=number(settings.confirm_low), confirm_high=number(settings.confirm_high))
+    deck = strike_deck(bench, strike, topo, control, settings)
+    target = strike.target
+    return Job(deck, RUN_FIGURES + ("done",),
+               f"strike {target.cell}_{bench.flavour} {bench.corner.name} {target.vector} {target.net} "
+               f"{describe(strike.load)}")
+
+
+def width_control(amps: list[tuple[str, float]], node: str, vdd: float,
+                  settings: Settings = SETTINGS) -> str:
+    """Single transients at fixed amplitudes, each printing the two crossings of VDD/2 at node."""
+    runs = [fill("control/width_run.sp", tag=tag, amp=number(amp), node=node,
+                 half=number(vdd / 2), t0=number(settings.t0), step=number(settings.step),
+                 max_step=number(settings.max_step), tstop=number(settings.tstop)).rstrip()
+            for tag, amp in amps]
+    return fill("control/width.sp", runs="\n".join(runs))
+
+
+def width_amplitudes(ladder_amp: float, settings: Settings = SETTINGS) -> list[tuple[str, float]]:
+    return [("gated", settings.width_factor * ladder_amp),
+            ("reported", settings.width_factor_reported * ladder_amp)]
+
+
+def width_job(bench: Bench, strike: Strike, topo: Topology, ladder_amp: float,
+              settings: Settings = SETTINGS) -> Job:
+    amps = width_amplitudes(ladder_amp, settings)
+    _, rx_in = net_block(strike.load)
+    control = width_control(amps, rx_in, bench.corner.vdd, settings)
+    deck = strike_deck(bench, strike, topo, control, settings)
+    expects = tuple(f"{tag}_{name}" for tag, _ in amps for name in WIDTH_FIGURES) + ("done",)
+    target = strike.target
+    return Job(deck, expects,
+               f"width {target.cell}_{bench.flavour} {bench.corner.name} {target.vector} {target.net} "
+               f"{describe(strike.load)}")
+
+
+def pulse_width(figures: list[tuple[str, float]], tag: str, amp: float,
+                settings: Settings = SETTINGS) -> float:
+    """Time in seconds that the receiver's input spends beyond VDD/2 in the run tagged tag."""
+    values = dict(figures)
+    missing = [f"{tag}_{name}" for name in WIDTH_FIGURES if f"{tag}_{name}" not in values]
+    if missing:
+        raise SearchFailed(f"width run printed no {', '.join(missing)}: the input did not cross VDD/2 twice")
+    if not same(values[f"{tag}_amp"], amp):
+        raise SearchFailed(f"width run {tag} at {values[f'{tag}_amp']:g} A, expected {amp:g} A")
+    first, second = values[f"{tag}_cross1"], values[f"{tag}_cross2"]
+    if not settings.t0 <= first < second:
+        raise SearchFailed(f"width run {tag}: crossings at {first:g} s and {second:g} s are out of order")
+    return second - first
 
 
 # decisions, made again from the printed lines on every run
@@ -423,6 +528,9 @@ class Record:
     net_extreme_v: float | None
     runs: int
     deck_hash: str
+    width_ps: float | None = None
+    width_12_ps: float | None = None
+    width_hash: str = ""
 
     def row(self) -> dict:
         return asdict(self)
@@ -436,8 +544,9 @@ def make_record(bench: Bench, strike: Strike, decision: Decision, key: str) -> R
     target, corner = strike.target, bench.corner
     return Record(target.cell, target.flavour, corner.name, corner.process, corner.vdd, corner.temp,
                   corner.extrapolated, target.vector, target.net, target.state, target.voltage,
-                  target.device, target.node, target.polarity, strike.layer, strike.length_um,
-                  strike.model, strike.load_ff, decision.status, femto(decision.charge),
+                  target.device, target.node, target.polarity, strike.load.layer,
+                  strike.load.length_um, strike.load.model, strike.load.load_ff,
+                  decision.status, femto(decision.charge),
                   None if decision.amp is None else float(f"{decision.amp * 1e6:.7g}"),
                   femto(decision.lower_charge), femto(decision.upper_charge),
                   decision.net_extreme, decision.runs, key)
@@ -450,12 +559,21 @@ class Failure:
     log: str
 
 
-def search(pool: Pool, bench: Bench, cells: list[str], loads_ff: list[float],
-           settings: Settings = SETTINGS, only: set[tuple[str, str, str]] | None = None,
-           progress: str | None = None) -> tuple[list[Record], list[Failure]]:
-    """Every vector and struck net of the cells at one corner, on each lumped load.
+def lumped(loads_ff: list[float], only: set[tuple[str, str, str]] | None = None) -> Callable:
+    """Every target on each lumped load, or only the (cell, vector, net) triples named."""
+    def loads(target: Target) -> list[Load]:
+        if only is not None and (target.cell, target.vector, target.net) not in only:
+            return []
+        return [Load("lumped", load) for load in loads_ff]
+    return loads
 
-    only, when given, keeps just the (cell, vector, net) triples it names."""
+
+def search(pool: Pool, bench: Bench, cells: list[str], loads: Callable[[Target], list[Load]],
+           settings: Settings = SETTINGS, progress: str | None = None) -> tuple[list[Record], list[Failure]]:
+    """Every vector and struck net of the cells at one corner, on the loads that loads(target) gives.
+
+    A wire load is followed by its width runs at fixed multiples of the ladder's critical
+    amplitude, so a pi strike needs the ladder strike of the same target and wire."""
     text = bench.text()
     failures: list[Failure] = []
     state_jobs, plans = [], []
@@ -463,28 +581,26 @@ def search(pool: Pool, bench: Bench, cells: list[str], loads_ff: list[float],
         cell = cell_named(name)
         topo = topology(text, cell.full_name(bench.flavour))
         for vector in cell.vectors():
-            if only is not None and not any(c == name and v == vector_text(vector) for c, v, _ in only):
-                continue
             job, names = state_job(bench, cell, vector, topo)
             state_jobs.append(job)
             plans.append((cell, vector, topo, names))
 
-    strikes, strike_jobs = [], []
+    strikes, strike_jobs, topologies = [], [], {}
     for (cell, vector, topo, names), outcome in zip(plans, pool.run(state_jobs, progress)):
+        topologies[cell.name] = topo
         try:
             targets = targets_from_states(bench, cell, vector, topo, outcome, names)
         except (SearchFailed, RunError) as error:
             failures.append(Failure(outcome.job.label, str(error), str(outcome.log or "")))
             continue
         for target in targets:
-            if only is not None and (target.cell, target.vector, target.net) not in only:
-                continue
-            for load in loads_ff:
+            for load in loads(target):
                 strike = Strike(target, load)
                 strikes.append(strike)
                 strike_jobs.append(strike_job(bench, strike, topo, settings))
 
-    records = []
+    found: dict[Strike, Record] = {}
+    amps: dict[Strike, float] = {}
     for strike, outcome in zip(strikes, pool.run(strike_jobs, progress)):
         try:
             if not outcome.ok:
@@ -494,8 +610,38 @@ def search(pool: Pool, bench: Bench, cells: list[str], loads_ff: list[float],
         except (SearchFailed, RunError) as error:
             failures.append(Failure(outcome.job.label, str(error), str(outcome.log or "")))
             continue
-        records.append(make_record(bench, strike, decision, outcome.key))
-    return records, failures
+        found[strike] = make_record(bench, strike, decision, outcome.key)
+        if decision.status == "flip":
+            amps[strike] = decision.amp
+
+    # widths of both models at multiples of the ladder's critical amplitude
+    width_strikes, width_jobs = [], []
+    for strike in found:
+        if strike.load.wire is None or strike not in amps:
+            continue
+        ladder = Strike(strike.target, replace(strike.load, model="ladder"))
+        if ladder not in amps:
+            if ladder not in strikes:
+                raise ValueError(f"{strike.target.cell} {strike.target.vector} {strike.target.net} "
+                                 f"{describe(strike.load)} is planned without its ladder")
+            continue
+        width_strikes.append((strike, amps[ladder]))
+        width_jobs.append(width_job(bench, strike, topologies[strike.target.cell], amps[ladder], settings))
+    for (strike, ladder_amp), outcome in zip(width_strikes, pool.run(width_jobs, progress)):
+        try:
+            if not outcome.ok:
+                raise SearchFailed(outcome.error)
+            figures = outcome.figures()
+            gated, reported = (pulse_width(figures, tag, amp, settings)
+                               for tag, amp in width_amplitudes(ladder_amp, settings))
+        except (SearchFailed, RunError) as error:
+            failures.append(Failure(outcome.job.label, str(error), str(outcome.log or "")))
+            continue
+        record = found[strike]
+        record.width_ps = round(gated * 1e12, 4)
+        record.width_12_ps = round(reported * 1e12, 4)
+        record.width_hash = outcome.key
+    return list(found.values()), failures
 
 
 # summaries
@@ -512,16 +658,35 @@ def least_charges(records: list[Record]) -> list[Record]:
     return [best[group] for group in sorted(best)]
 
 
-def load_inversions(records: list[Record]) -> list[tuple[Record, Record]]:
-    groups: dict[tuple, list[Record]] = {}
+def load_chains(records: list[Record]) -> list[list[Record]]:
+    """Chains of rising load: the lumped loads of a configuration, and the wire lengths of one
+    layer and model headed by the configuration's receiver-alone record. The two never mix,
+    because a wire hides part of its capacitance behind its resistance."""
+    configurations: dict[tuple, list[Record]] = {}
     for record in records:
-        group = (record.cell, record.flavour, record.corner, record.vector, record.net,
-                 record.polarity, record.model, record.layer)
-        groups.setdefault(group, []).append(record)
+        key = (record.cell, record.flavour, record.corner, record.vector, record.net, record.polarity)
+        configurations.setdefault(key, []).append(record)
+    chains = []
+    for members in configurations.values():
+        plain = sorted((r for r in members if r.model == "lumped"), key=lambda r: r.load_ff)
+        if len(plain) > 1:
+            chains.append(plain)
+        bare = [r for r in plain if r.load_ff == 0]
+        wires: dict[tuple, list[Record]] = {}
+        for record in members:
+            if record.model != "lumped":
+                wires.setdefault((record.layer, record.model), []).append(record)
+        for group in wires.values():
+            chain = bare + sorted(group, key=lambda r: r.length_um)
+            if len(chain) > 1:
+                chains.append(chain)
+    return chains
+
+
+def load_inversions(records: list[Record]) -> list[tuple[Record, Record]]:
     inversions = []
-    for members in groups.values():
-        ordered = sorted(members, key=lambda r: (r.load_ff, r.length_um))
-        for lighter, heavier in zip(ordered, ordered[1:]):
+    for chain in load_chains(records):
+        for lighter, heavier in zip(chain, chain[1:]):
             if lighter.status != "flip" or heavier.status != "flip":
                 continue
             if heavier.upper_fc < lighter.lower_fc:

@@ -4,7 +4,7 @@ import pytest
 
 from icspark.cells import cell
 from icspark.decks import DeckError, deck_hash, normalise, struck_copy
-from icspark.strike import Bench, Strike, Target, strike_job, topology
+from icspark.strike import Bench, Load, Strike, Target, strike_job, topology
 
 ROOT = Path(__file__).resolve().parent.parent
 RECORDED = ROOT / "tests" / "fixtures" / "signoff_bench"
@@ -67,7 +67,7 @@ def inv_strike(corner, header, netlist):
     bench = Bench(corner, header, netlist, "R")
     topo = topology(netlist.read_text(), "INVx1_ASAP7_75t_R")
     target = Target("INVx1", "R", "A=0", "Y", 0.7, "high", "n-hit", "NM0", "N_M0_d")
-    return strike_job(bench, Strike(target, 1.0), topo)
+    return strike_job(bench, Strike(target, Load("lumped", 1.0)), topo)
 
 
 def test_cache_key_equals_signoff_bench_key(kit, corners, benches):

@@ -1,12 +1,12 @@
 from icspark.flow import LABELS
-from icspark.strike import label_mismatches, read_labels, search
+from icspark.strike import label_mismatches, lumped, read_labels, search
 
 
 def test_labelled_cases_at_tt_nominal(pool, benches):
     labels = read_labels(LABELS)
     only = {(label.cell, label.vector, label.net) for label in labels}
     cells = sorted({label.cell for label in labels})
-    records, failures = search(pool, benches["tt_nominal"], cells, [0.0], only=only)
+    records, failures = search(pool, benches["tt_nominal"], cells, lumped([0.0], only))
     assert failures == []
     mismatches = label_mismatches(records, labels, "tt_nominal")
     report = "; ".join(f"{l.cell} {l.vector} {l.net} labelled {l.outcome}: {why}" for l, why in mismatches)

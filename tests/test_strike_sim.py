@@ -3,7 +3,7 @@ import dataclasses
 import pytest
 
 from icspark.cells import cell
-from icspark.strike import (SETTINGS, Strike, decide, parse_runs, search, strike_job,
+from icspark.strike import (SETTINGS, Strike, decide, lumped, parse_runs, search, strike_job,
                             targets_from_states, state_job, topology)
 
 PER_AMP = SETTINGS.tau_f - SETTINGS.tau_r
@@ -32,7 +32,7 @@ def searched(pool, bench, job, polarity, settings):
 def test_xor2_masked_on_net5_at_every_corner(pool, benches):
     only = {("XOR2xp5", "A=1 B=1", "net5")}
     for name, bench in benches.items():
-        records, failures = search(pool, bench, ["XOR2xp5"], [0.0], only=only)
+        records, failures = search(pool, bench, ["XOR2xp5"], lumped([0.0], only))
         assert failures == []
         (record,) = records
         assert (record.polarity, record.status) == ("p-hit", "masked"), name
@@ -43,7 +43,7 @@ def test_junction_diode_moves_inv_charge_less_than_half_a_percent(pool, benches)
     bench = benches["tt_nominal"]
     target, topo = one_target(pool, bench, "INVx1", "0", "Y")
     assert target.polarity == "n-hit"
-    job = strike_job(bench, Strike(target, 0.0), topo, FINE)
+    job = strike_job(bench, Strike(target), topo, FINE)
     without = dataclasses.replace(job, deck="\n".join(
         line for line in job.deck.splitlines() if not line.startswith("djunction")) + "\n")
     assert without.deck != job.deck
@@ -57,18 +57,17 @@ def test_junction_diode_moves_inv_charge_less_than_half_a_percent(pool, benches)
 def test_five_and_one_picosecond_steps_agree(pool, benches, cell_name, vector, net):
     bench = benches["tt_nominal"]
     target, topo = one_target(pool, bench, cell_name, vector, net)
-    coarse = searched(pool, bench, strike_job(bench, Strike(target, 0.0), topo, FINER),
+    coarse = searched(pool, bench, strike_job(bench, Strike(target), topo, FINER),
                       target.polarity, FINER)
     fine_step = dataclasses.replace(FINER, max_step=1e-12)
-    fine = searched(pool, bench, strike_job(bench, Strike(target, 0.0), topo, fine_step),
+    fine = searched(pool, bench, strike_job(bench, Strike(target), topo, fine_step),
                     target.polarity, fine_step)
     assert coarse.status == fine.status == "flip"
     assert abs(coarse.charge / fine.charge - 1) < 0.002
 
 
 def test_charge_integral_against_hand_value(pool, benches):
-    records, _ = search(pool, benches["tt_nominal"], ["INVx1"], [0.0],
-                        only={("INVx1", "A=0", "Y")})
+    records, _ = search(pool, benches["tt_nominal"], ["INVx1"], lumped([0.0], {("INVx1", "A=0", "Y")}))
     (record,) = records
     hand_fc = record.amplitude_ua * 1e-6 * PER_AMP * 1e15
     assert record.charge_fc == pytest.approx(hand_fc, rel=1e-3)
@@ -78,7 +77,7 @@ def test_charge_integral_against_hand_value(pool, benches):
 
 def test_struck_net_moves_toward_the_opposite_rail(pool, benches):
     bench = benches["tt_nominal"]
-    records, failures = search(pool, bench, ["INVx1", "NAND2xp5", "XOR2xp5"], [0.0])
+    records, failures = search(pool, bench, ["INVx1", "NAND2xp5", "XOR2xp5", "BUFx8"], lumped([0.0]))
     assert failures == []
     half = bench.corner.vdd / 2
     flipped = [r for r in records if r.status == "flip"]

@@ -1,0 +1,81 @@
+import pytest
+
+from icspark.pending import accuracy_problems, pending_keys, wire_row_problems
+
+CONFIG = '''include = "signoff/icspark.limits.toml"
+[models]
+no_liberty = "not written yet"
+[[bench]]
+name = "wire"
+command = "true"
+'''
+
+
+def files(tmp_path, pending, table=None, config=CONFIG):
+    (tmp_path / "icspark.toml").write_text(config)
+    (tmp_path / "pending").write_text(pending)
+    if table is not None:
+        (tmp_path / "pi_models.csv").write_text(table)
+    return tmp_path / "icspark.toml", tmp_path / "pending", tmp_path / "pi_models.csv"
+
+
+def test_accuracy_row_while_its_bench_exists(tmp_path):
+    config, pending, _ = files(tmp_path, "icspark:spec:pi_qcrit   waiting\n"
+                                         "icspark:spec:path_delay  the dcalc bench is missing\n")
+    (problem,) = accuracy_problems(config, pending)
+    assert "pi_qcrit" in problem and "wire bench" in problem
+    config, pending, _ = files(tmp_path, "icspark:spec:path_delay  the dcalc bench is missing\n")
+    assert accuracy_problems(config, pending) == []
+
+
+def test_arc_rows_once_the_liberty_is_written(tmp_path):
+    config, pending, _ = files(tmp_path, "icspark:arcs:INVx1  slow\n",
+                               config=CONFIG.replace('no_liberty = "not written yet"', ""))
+    assert len(accuracy_problems(config, pending)) == 1
+    config, pending, _ = files(tmp_path, "icspark:arcs:INVx1  slow\n")
+    assert accuracy_problems(config, pending) == []
+
+
+TABLE = "net,pi_model,charge_ratio,width_ratio\nA_M3_300um,left out,1.051,0.231\nB_M3_100um,written,0.2,0.1\n"
+
+
+def test_left_out_net_needs_its_row(tmp_path):
+    _, pending, table = files(tmp_path, "# rows\nplan:x  later\n", TABLE)
+    (problem,) = wire_row_problems(table, pending)
+    assert "A_M3_300um is left out" in problem
+    _, pending, table = files(tmp_path, "wire:A_M3_300um  charge -5.25 %\n", TABLE)
+    assert wire_row_problems(table, pending) == []
+
+
+def test_row_of_a_passing_net_must_go(tmp_path):
+    _, pending, table = files(tmp_path, "wire:A_M3_300um  charge -5.25 %\nwire:B_M3_100um  old\n", TABLE)
+    (problem,) = wire_row_problems(table, pending)
+    assert "wire:B_M3_100um" in problem and "passed" in problem
+
+
+def test_row_of_a_net_this_run_did_not_make_is_not_judged(tmp_path):
+    _, pending, table = files(tmp_path, "wire:A_M3_300um  x\nwire:C_M7_100um  wire study\n", TABLE)
+    assert wire_row_problems(table, pending) == []
+
+
+@pytest.mark.parametrize("table", [
+    "net,pi_model\nA_M3_300um,maybe\n",
+    "net,state\nA_M3_300um,written\n",
+    "net,pi_model\n",
+    "net,pi_model\n,written\n",
+])
+def test_garbled_table_fails(tmp_path, table):
+    _, pending, path = files(tmp_path, "plan:x  later\n", table)
+    with pytest.raises(ValueError):
+        wire_row_problems(path, pending)
+
+
+def test_missing_files_and_a_row_without_reason_fail(tmp_path):
+    _, pending, table = files(tmp_path, "plan:x  later\n")
+    with pytest.raises(FileNotFoundError, match="pi model table"):
+        wire_row_problems(table, pending)
+    with pytest.raises(FileNotFoundError, match="pending"):
+        pending_keys(tmp_path / "nopending")
+    (tmp_path / "pending").write_text("wire:A_M3_300um\n")
+    with pytest.raises(ValueError, match="reason"):
+        pending_keys(tmp_path / "pending")

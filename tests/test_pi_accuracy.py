@@ -1,0 +1,156 @@
+import csv
+import dataclasses
+
+import pytest
+
+from icspark.pi_accuracy import (charge_ratio, nets, points, width_ratio, worst, written_ratios)
+from icspark.report import write_histograms
+from icspark.strike import Record, load_inversions
+
+
+def record(model="lumped", charge=20.0, length=0.0, load=0.0, status="flip", width=None,
+           lower=None, upper=None, vector="A=0", corner="tt_nominal", width_12=None):
+    layer = "" if model == "lumped" else "M3"
+    return Record("INVx1", "R", corner, "tt", 0.7, 25.0, False, vector, "Y", "high", 0.7, "NM0",
+                  "N_M0_d", "n-hit", layer, length, model, load, status,
+                  charge if status in ("flip", "unconfirmed") else None, None,
+                  lower if lower is not None else charge, upper if upper is not None else charge,
+                  0.1, 13, "0" * 64, width, width_12)
+
+
+def pair(ladder_fc, pi_fc, ladder_ps=300.0, pi_ps=300.0, **keys):
+    return [record("ladder", ladder_fc, 100.0, width=ladder_ps, **keys),
+            record("pi", pi_fc, 100.0, width=pi_ps, **keys)]
+
+
+# bounds, each just past its limit on both sides of the max() rules
+
+@pytest.mark.parametrize("ladder, pi, inside", [
+    (10.0, 10.499, True), (10.0, 10.501, False), (10.0, 9.501, True), (10.0, 9.499, False),
+    (0.2, 0.2199, True), (0.2, 0.2201, False), (0.2, 0.1801, True), (0.2, 0.1799, False),
+])
+def test_charge_ratio_just_past_each_limit(ladder, pi, inside):
+    # 5 % of 10 fC is 0.5 fC; 5 % of 0.2 fC is 0.01 fC, so the 0.02 fC floor rules there
+    assert (charge_ratio(ladder, pi) <= 1) is inside
+
+
+@pytest.mark.parametrize("ladder, pi, inside", [
+    (300.0, 314.99, True), (300.0, 315.01, False), (300.0, 285.01, True), (300.0, 284.99, False),
+    (30.0, 31.99, True), (30.0, 32.01, False), (30.0, 28.01, True), (30.0, 27.99, False),
+])
+def test_width_ratio_just_past_each_limit(ladder, pi, inside):
+    # 5 % of 300 ps is 15 ps; 5 % of 30 ps is 1.5 ps, so the 2 ps floor rules there
+    assert (width_ratio(ladder, pi) <= 1) is inside
+
+
+def test_ratio_against_a_hand_value():
+    assert charge_ratio(40.0, 38.4) == pytest.approx(0.8)
+    assert width_ratio(320.0, 324.0) == pytest.approx(0.25)
+
+
+def test_worst_with_unequal_values_in_both_orders():
+    assert worst([0.3, 0.9]) == worst([0.9, 0.3]) == 0.9
+    assert worst([None, 0.2, None]) == 0.2
+    assert worst([None]) is None
+    with pytest.raises(ValueError):
+        worst([0.1, float("nan")])
+
+
+def test_worst_net_picked_in_both_orders():
+    small = pair(20.0, 19.6)
+    large = pair(20.0, 19.2, vector="A=1")
+    for order in (small + large, large + small):
+        (result,) = nets(points(order)).values()
+        assert result.charge == pytest.approx(0.8)
+        assert result.passes
+
+
+def test_net_left_out_and_ratios_over_the_written_nets():
+    good = pair(20.0, 19.6)
+    bad = pair(20.0, 18.0, corner="ff_nominal")
+    results = nets(points(good + bad))
+    assert [r.passes for r in results.values()] == [False, True]
+    left = results["INVx1_R_ff_nominal_M3_100um"]
+    assert left.charge == pytest.approx(2.0)
+    assert "-10.00 %" in left.summary()
+    charge, width = written_ratios(results)
+    assert charge == pytest.approx(0.4)
+    assert width == 0
+    assert written_ratios(nets(points(bad))) == (None, None)
+
+
+def test_wide_pulse_leaves_a_net_out():
+    results = nets(points(pair(20.0, 20.0, ladder_ps=300.0, pi_ps=316.0)))
+    (result,) = results.values()
+    assert not result.passes and result.width == pytest.approx(16 / 15)
+
+
+def test_status_mismatch_and_missing_partner_are_problems():
+    ladder, pi = pair(20.0, 19.6)
+    masked = dataclasses.replace(pi, status="masked", charge_fc=None)
+    (result,) = nets(points([ladder, masked])).values()
+    assert not result.passes and "ladder flip, pi masked" in result.summary()
+    (alone,) = nets(points([ladder])).values()
+    assert not alone.passes and "no pi record" in alone.summary()
+    unconfirmed = dataclasses.replace(pi, status="unconfirmed")
+    (both,) = nets(points([dataclasses.replace(ladder, status="unconfirmed"), unconfirmed])).values()
+    assert not both.passes
+    no_width = dataclasses.replace(pi, width_ps=None)
+    (result,) = nets(points([ladder, no_width])).values()
+    assert not result.passes and "width" in result.summary()
+
+
+def test_both_masked_is_no_point_of_comparison():
+    ladder = record("ladder", None, 100.0, status="masked")
+    pi = record("pi", None, 100.0, status="masked")
+    (result,) = nets(points([ladder, pi])).values()
+    assert result.passes and result.charge is None
+
+
+def test_duplicate_record_fails():
+    ladder, pi = pair(20.0, 19.6)
+    with pytest.raises(ValueError, match="two ladder"):
+        points([ladder, pi, ladder])
+
+
+# load chains
+
+def test_lumped_and_wire_chains_are_never_mixed():
+    # 10 um of M3 holds about 1.5 fF but needs less charge than 3 fF lumped
+    bare = record("lumped", 22.0, lower=21.8, upper=22.0)
+    three = record("lumped", 22.9, load=3.0, lower=22.7, upper=22.9)
+    short = record("ladder", 22.4, 10.0, lower=22.2, upper=22.4)
+    for order in ([bare, three, short], [short, three, bare]):
+        assert load_inversions(order) == []
+
+
+def test_wire_chain_with_a_real_inversion():
+    bare = record("lumped", 22.0, lower=21.8, upper=22.0)
+    short = record("ladder", 25.0, 10.0, lower=24.8, upper=25.0)
+    long = record("ladder", 24.0, 100.0, lower=23.8, upper=24.0)
+    for order in ([bare, short, long], [long, short, bare]):
+        ((lighter, heavier),) = load_inversions(order)
+        assert (lighter.length_um, heavier.length_um) == (10.0, 100.0)
+    below_bare = record("pi", 21.0, 100.0, lower=20.8, upper=21.0)
+    ((lighter, heavier),) = load_inversions([bare, below_bare])
+    assert (lighter.model, heavier.model) == ("lumped", "pi")
+    other_model = record("pi", 24.0, 10.0, lower=23.8, upper=24.0)
+    assert load_inversions([bare, short, other_model]) == []
+
+
+# histograms
+
+def test_histograms_count_every_point(tmp_path):
+    found = points(pair(20.0, 19.6) + pair(20.0, 20.4, vector="A=1", pi_ps=310.0)
+                   + pair(20.0, 30.0, corner="ss_low"))
+    write_histograms(found, tmp_path)
+    for name in ("pi_charge_error", "pi_width_error"):
+        assert (tmp_path / f"{name}.png").stat().st_size > 0
+        with (tmp_path / f"{name}.csv").open() as handle:
+            rows = list(csv.DictReader(handle))
+        assert sum(int(row["count"]) for row in rows) == 3
+    with (tmp_path / "pi_charge_error.csv").open() as handle:
+        rows = list(csv.DictReader(handle))
+    # the ss_low point lies at +10, beyond the usual range, and gets a bin of its own
+    assert float(rows[-1]["bin_high"]) == pytest.approx(10.0)
+    assert int(rows[-1]["count"]) == 1

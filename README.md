@@ -1,6 +1,6 @@
 # Icspark
 
-Icspark finds the critical charge of a particle strike on an ASAP7 standard cell whose output drives a wire. The strike is the double-exponential current of the Quasar paper, injected at the struck diffusion of an extracted cell netlist, and the charge is found by the paper's layer-1 search (electrical validation, bisection to 1 % and confirmation at 0.98x and 1.02x) in ngspice with the kit's BSIM-CMG cards. A reduced pi model of the wire is to be checked against the full RC ladder, and SPEF, pi subcircuits and Liberty are to be written for OpenSTA and Yosys. What is not built yet stands in `signoff/pending`.
+Icspark finds the critical charge of a particle strike on an ASAP7 standard cell whose output drives a wire. The strike is the double-exponential current of the Quasar paper, injected at the struck diffusion of an extracted cell netlist, and the charge is found by the paper's layer-1 search (electrical validation, bisection to 1 % and confirmation at 0.98x and 1.02x) in ngspice with the kit's BSIM-CMG cards. The wire between the struck cell and its receiver is either a full RC ladder or the three-moment pi model reduced from it, and the pi model of a net is written only where its critical charge and far-end pulse width match the ladder's. SPEF, ladder and pi subcircuits are written for every net. Liberty for OpenSTA and Yosys is still to come, and what is not built yet stands in `signoff/pending`.
 
 ## Set-up and use
 
@@ -11,14 +11,47 @@ Two commands do all set-up on a fresh machine of this project's kind, from the p
 | `make run` | creates `.venv`, installs the package and runs `icspark run --sample ci`, the embedded default sample |
 | `make test` | creates `.venv`, installs the package with pytest and runs the tests |
 
-The kit is found through `PDK_ROOT` and `FLOW_HOME`, and ngspice must be on `PATH` with OSDI support. `icspark run` writes `build/qcrit/qcrit.csv`, `qcrit.json`, `least.csv` and `build/misses.txt`, and prints the list of misses at the end. `icspark deck HASH` writes out the deck of a record's `deck_hash`, and `--jobs N` sets the number of ngspice runs at once (default: one per core).
+The kit is found through `PDK_ROOT` and `FLOW_HOME`. ngspice must be on `PATH` with OSDI support, and OpenSTA as `sta`. `--jobs N` sets the number of ngspice runs at once (default: one per core), and `icspark deck HASH` writes out the deck of a record's `deck_hash` or `width_hash`.
+
+| sample | what runs |
+|---|---|
+| `ci` | INVx1, NAND2xp5, XOR2xp5 and BUFx8 (R): every vector and net on the receiver alone at the nine corners, and with 1 and 3 fF at tt_nominal; Y at one high and one low vector on 100 um of M3, and INVx1's Y and BUFx8's internal net on 300 um of M3, each through the ladder and the pi, at the nine corners |
+| `wires` | the wire study: the same four cells, every vector and net at tt_nominal, on M3 at 10, 30, 100 and 300 um and on 100 um of M2, M4, M5, M6 and M7, ladder and pi |
+
+## Outputs
+
+| file | content |
+|---|---|
+| `build/qcrit/qcrit.csv`, `qcrit.json` | one record per configuration |
+| `build/qcrit/least.csv` | least critical charge per cell, flavour and corner, with its vector, net and polarity |
+| `build/nets/NET_ladder.sp` | ladder subcircuit of the net, ports `near` and `far` |
+| `build/nets/NET_pi.sp` | pi subcircuit of the net, with the net's Elmore delay in its comment lines; absent when the pi model missed |
+| `build/nets/NET.spef`, `NET.v` | SPEF of the ladder, and the netlist that OpenSTA reads it with |
+| `build/nets/left_out.txt` | the nets whose pi model missed, with their errors |
+| `build/plots/pi_charge_error.png`, `pi_width_error.png` | histograms of the pi's error over its bound, with their counts in a CSV beside each |
+| `build/misses.txt` | the list of misses, also printed at the end of every run |
+
+NET names the cell, flavour, corner, layer and length, for example `BUFx8_R_ff_nominal_M3_300um`. The wire's R and C per micron are read from the platform's RC file named by `SET_RC_TCL`, for M2 to M7. The ladder has one pi section per 3 um and at least 10. The net's Elmore delay is R (C/2 + Crx), where Crx is the receiver's input capacitance measured by an ngspice run at each flavour and corner.
+
+A record holds the configuration (cell, flavour, corner, vector, struck net, polarity, load or wire), its status, the critical charge in fC with the search's bracket, the run count and the deck hash. A wire record also holds the receiver input's far-end pulse width at 2 times the ladder's critical amplitude (`width_ps`, which is compared) and at 1.2 times (`width_12_ps`, which is only reported).
+
+| status | meaning |
+|---|---|
+| `flip` | a confirmed critical charge |
+| `masked` | the 1000 fC validation pulse moves the receiver output less than 10 % of VDD; the charge is null |
+| `beyond` | the output moves but does not flip at 1000 fC; listed as a miss |
+| `unconfirmed` | 0.98x flipped or 1.02x did not; listed as a miss |
+
+A run that fails or prints an unexpected line makes no record. It is listed as a miss, and the run exits non-zero.
 
 ## Sign-off
 
-The project needs the `signoff` command installed on the machine. `signoff run signoff/icspark.toml` is the sign-off, and it runs the `qcrit` bench (`python -m icspark bench qcrit`) at the nine corners of the locked `signoff/icspark.limits.toml`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
+The project needs the `signoff` command installed on the machine. `signoff run signoff/icspark.toml` is the sign-off, and it runs the `qcrit` and `wire` benches (`python -m icspark bench qcrit`, `python -m icspark bench wire`) at the nine corners of the locked `signoff/icspark.limits.toml`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
 
-`.ci/run` installs what CI uses, runs `make test`, then `icspark run --sample ci`, then `signoff run` whole, and prints the pending list and the minutes of each part.
+The `wire` bench prints `pi_qcrit_ratio` and `pi_width_ratio`, the worst pi error over its bound among the nets whose pi models are written, and `pi_nets_left_out`. A net whose pi model misses stands in `signoff/pending` as `wire:NET` with its error.
+
+`.ci/run` installs what CI uses, runs `make test`, then `icspark run --sample ci`, then `signoff run` whole, and prints the pending list and the wall and CPU minutes of each part.
 
 ## Packages
 
-numpy, liberty-parser (header of the kit's Liberty), tqdm and pytest, all from PyPI.
+numpy, liberty-parser (header of the kit's Liberty), matplotlib (histograms), tqdm and pytest, all from PyPI.
