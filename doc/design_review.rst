@@ -1,7 +1,7 @@
 Design review
 =============
 
-Findings R1 to R8 came from a review of the plan before design work, each with its failing case. R9 and R10 were found in ngspice runs of the strike decks while the search was built. S1 came from a second reading of the plan and has not been simulated, because the wire bench does not exist yet.
+Findings R1 to R8 came from a review of the plan before design work, each with its failing case. R9 and R10 were found in ngspice runs of the strike decks while the search was built, and R11 and R12 while the wire stage was built. S1 came from a second reading of the plan, and W1 to W3 from the review of the changed wire plan. W2 belongs to the next build step and is not listed yet.
 
 .. list-table::
    :header-rows: 1
@@ -41,12 +41,12 @@ Findings R1 to R8 came from a review of the plan before design work, each with i
      - the pi-swap fault on 100 um of M3 is caught only by the search's rounding
      - medium
      - the fault is planted on 300 um of M3
-     - build step 3, pending
+     - fault ``pi_swapped``, whose test strikes INVx1 Y (A = 0, n-hit) through 300 um of M3 at tt_nominal
    * - R7
      - the Elmore delay written with the pi model is the pi's own, not the net's
      - medium
-     - the net's R (C/2 + Crx) is written into the pi file and the SPEF
-     - build step 3, pending
+     - the net's R (C/2 + Crx) is written into the pi file and the SPEF, with Crx from an ngspice run of the receiver
+     - ``test_net_elmore_by_hand``; ``test_elmore_comment_holds_the_net_delay``; ``test_crx_of_a_plain_capacitor``
    * - R8
      - a 10 ps maximum step stops ngspice on MAJIxp5
      - medium
@@ -62,8 +62,28 @@ Findings R1 to R8 came from a review of the plan before design work, each with i
      - high
      - ``chgtol = 1e-17`` in the strike deck, with the 5 ps maximum step kept
      - the CI sample, as for R9; ``test_five_and_one_picosecond_steps_agree``
+   * - R11
+     - trapezoidal integration rings at the junction diode as it turns on: the 1000 fC validation run of NAND2xp5 R (A = B = 0, Y, n-hit) through 100 um of M7 at tt_nominal stopped at 60.9 ps with "timestep too small" at the diode
+     - high
+     - the strike deck integrates with second-order gear. On three decks that ran with both methods (XOR2xp5 Y, INVx1 Y on 300 um of M3, BUFx8 net4 on 300 um of M3) every search ended on the same lattice amplitude
+     - the wire study; ``test_five_and_one_picosecond_steps_agree``
+   * - R12
+     - the CI sample of the wire stage, with every vector and net on 0, 1 and 3 fF at the nine corners, took 49 CPU minutes against 35
+     - medium
+     - the 1 and 3 fF loads run at tt_nominal only in CI, and the receiver-alone configurations keep all nine corners (28 CPU minutes measured); the other corners wait for the full run
+     - the CPU minutes per part printed by ``.ci/run``; pending row ``plan:ci:lumped_loads``
    * - S1
      - BUFx8 R on 300 um of M3, struck on its internal net: a rail-to-rail output stage drives the wire, and the pi's far node may reach VDD/2 for a shorter pulse than the ladder's far end, so the pi's critical charge could be about 8 % low against a 5 % bound
      - medium
-     - to be measured when the wire bench exists; BUFx8's internal net on 300 um of M3 is to join the CI sample
-     - build step 3, pending row ``plan:review:bufx8_300um``
+     - BUFx8's internal net on 300 um of M3 (A = 0 n-hit, A = 1 p-hit) is in the CI sample at the nine corners. @S1_RESULT@
+     - the ``wire`` bench in ``signoff run``
+   * - W1
+     - the far-end width taken at 1.2 times the ladder's critical amplitude mostly repeats the charge comparison with a far tighter bound (BUFx8 R, internal net, A = 0, n-hit, 300 um of M3, ff_nominal: +7.8 ps against 6.8 ps)
+     - high
+     - the width is compared at 2 times the ladder's critical amplitude; the width at 1.2 times is recorded and reported and gates nothing
+     - the ``wire`` bench; ``test_width_of_a_known_pulse``; ``test_width_ratio_just_past_each_limit``
+   * - W3
+     - lumped loads and wire lengths in one chain count a false load inversion (INVx1 R, A = 0, Y, tt_nominal: 10 um of M3 gives at most 22.47 fC, 3 fF at least 22.88 fC)
+     - medium
+     - two chains, the lumped loads and the wire lengths of one layer and model headed by the receiver alone, never mixed
+     - ``test_lumped_and_wire_chains_are_never_mixed``; ``test_wire_chain_with_a_real_inversion``; ``load_inversions`` of the ``qcrit`` bench

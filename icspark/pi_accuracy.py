@@ -1,6 +1,7 @@
 import math
 from dataclasses import dataclass, field
 
+from icspark.decks import number
 from icspark.strike import Record
 
 CHARGE_SHARE = 0.05
@@ -28,7 +29,8 @@ def width_ratio(ladder_ps: float, pi_ps: float) -> float:
 
 
 def net_key(record: Record) -> str:
-    return f"{record.cell}_{record.flavour}_{record.corner}_{record.layer}_{record.length_um:g}um"
+    """The written net's name, as icspark.nets.wire_net_name gives it."""
+    return f"{record.cell}_{record.flavour}_{record.corner}_{record.layer}_{number(record.length_um)}um"
 
 
 @dataclass

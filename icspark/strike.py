@@ -244,9 +244,10 @@ class Load:
     def __post_init__(self):
         if self.model not in MODELS:
             raise ValueError(f"unknown net model {self.model!r}, expected one of {MODELS}")
-        if (self.model == "lumped") != (self.wire is None):
-            raise ValueError(f"a {self.model} load {'takes' if self.model != 'lumped' else 'has'} "
-                             f"{'a wire' if self.model != 'lumped' else 'no wire'}")
+        if self.model == "lumped" and self.wire is not None:
+            raise ValueError("a lumped load has no wire")
+        if self.model != "lumped" and self.wire is None:
+            raise ValueError(f"a {self.model} load needs a wire")
         if self.wire is not None and self.load_ff:
             raise ValueError("a wire load has no lumped capacitor")
 

@@ -154,3 +154,15 @@ def test_histograms_count_every_point(tmp_path):
     # the ss_low point lies at +10, beyond the usual range, and gets a bin of its own
     assert float(rows[-1]["bin_high"]) == pytest.approx(10.0)
     assert int(rows[-1]["count"]) == 1
+
+
+def test_net_key_is_the_written_name(kit):
+    from icspark.nets import wire_net_name
+    from icspark.pi_accuracy import net_key
+    from icspark.wire import Wire, layer_table
+
+    for length in (10.0, 12.345678, 300.0):
+        wire = Wire(layer_table(kit)["M3"], length)
+        (ladder, _) = pair(20.0, 20.0)
+        ladder = dataclasses.replace(ladder, length_um=length)
+        assert net_key(ladder) == wire_net_name("INVx1", "R", "tt_nominal", wire)
