@@ -70,12 +70,12 @@ Findings R1 to R8 came from a review of the plan before design work, each with i
    * - R12
      - the CI sample of the wire stage, with every vector and net on 0, 1 and 3 fF at the nine corners, took 49 CPU minutes against 35
      - medium
-     - the 1 and 3 fF loads run at tt_nominal only in CI, and the receiver-alone configurations keep all nine corners (28 CPU minutes measured); the other corners wait for the full run
+     - the 1 and 3 fF loads run at tt_nominal only in CI, and the receiver-alone configurations keep all nine corners. The sample then took 26.1 CPU minutes in ``.ci/run`` on a clean clone of commit 7d0aa9d, after the tests had filled part of the cache. The other corners wait for the full run
      - the CPU minutes per part printed by ``.ci/run``; pending row ``plan:ci:lumped_loads``
    * - S1
      - BUFx8 R on 300 um of M3, struck on its internal net: a rail-to-rail output stage drives the wire, and the pi's far node may reach VDD/2 for a shorter pulse than the ladder's far end, so the pi's critical charge could be about 8 % low against a 5 % bound
      - medium
-     - BUFx8's internal net on 300 um of M3 (A = 0 n-hit, A = 1 p-hit) is in the CI sample at the nine corners. @S1_RESULT@
+     - BUFx8's internal net on 300 um of M3 (A = 0 n-hit, A = 1 p-hit) is in the CI sample at the nine corners. The shortfall does not reach the bound. In the CI sample of ``.ci/run`` on a clean clone of commit 7d0aa9d, the pi's charge error on that net lay between -0.90 % and -4.40 % at the nine corners, worst at ff_nominal and ff_minus10 with A = 0 (ladder 67.92 fC at ff_nominal, ratio 0.880), and the width at 2 times the ladder's amplitude was within +4.17 ps of 290.2 ps (ratio 0.287). This net set the worst charge and width ratios at every corner
      - the ``wire`` bench in ``signoff run``
    * - W1
      - the far-end width taken at 1.2 times the ladder's critical amplitude mostly repeats the charge comparison with a far tighter bound (BUFx8 R, internal net, A = 0, n-hit, 300 um of M3, ff_nominal: +7.8 ps against 6.8 ps)
