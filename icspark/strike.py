@@ -599,6 +599,11 @@ def search(pool: Pool, bench: Bench, cells: list[str], loads: Callable[[Target],
                 strike = Strike(target, load)
                 strikes.append(strike)
                 strike_jobs.append(strike_job(bench, strike, topo, settings))
+    planned = set(strikes)
+    for strike in planned:
+        if strike.load.model == "pi" and Strike(strike.target, replace(strike.load, model="ladder")) not in planned:
+            raise ValueError(f"{strike.target.cell} {strike.target.vector} {strike.target.net} "
+                             f"{describe(strike.load)} is planned without its ladder")
 
     found: dict[Strike, Record] = {}
     amps: dict[Strike, float] = {}
@@ -622,9 +627,6 @@ def search(pool: Pool, bench: Bench, cells: list[str], loads: Callable[[Target],
             continue
         ladder = Strike(strike.target, replace(strike.load, model="ladder"))
         if ladder not in amps:
-            if ladder not in strikes:
-                raise ValueError(f"{strike.target.cell} {strike.target.vector} {strike.target.net} "
-                                 f"{describe(strike.load)} is planned without its ladder")
             continue
         width_strikes.append((strike, amps[ladder]))
         width_jobs.append(width_job(bench, strike, topologies[strike.target.cell], amps[ladder], settings))

@@ -54,6 +54,15 @@ def inverter_target(pool, bench):
     return target, topo
 
 
+def test_pi_without_its_ladder_is_refused(pool, benches, m3):
+    wire = Wire(m3, 100)
+
+    def pi_only(target):
+        return [Load("pi", wire=wire)] if (target.cell, target.vector, target.net) == INV_Y else []
+    with pytest.raises(ValueError, match="without its ladder"):
+        search(pool, benches["tt_nominal"], ["INVx1"], pi_only)
+
+
 def test_n_and_2n_sections_agree(pool, benches, m3):
     bench = benches["tt_nominal"]
     wire = Wire(m3, 300)
