@@ -12,6 +12,7 @@ from icspark.kit import Kit, KitError, ngspice_block
 from icspark.nets import NetFiles, crx_job, pin_capacitance, wire_net_name, write_net
 from icspark.pool import Pool
 from icspark.report import misses, write_histograms, write_misses, write_records
+from icspark.sta import StaNet, check_spefs
 from icspark.strike import (Bench, Load, Record, Target, label_mismatches, load_inversions,
                             read_labels, search)
 from icspark.wire import Layer, Wire, layer_table
@@ -175,21 +176,18 @@ def write_nets(records: list[Record], results: dict[str, pi_accuracy.NetResult],
     for name, net in sorted(nets.items()):
         write_net(folder, net, results[name].passes, date)
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "left_out.txt").write_text("".join(
-        f"{name}  {result.summary()}\n" for name, result in results.items() if not result.passes))
     with (folder / "pi_models.csv").open("w", newline="") as handle:
         writer = csv.writer(handle)
-        writer.writerow(["net", "pi_model", "charge_ratio", "width_ratio"])
+        writer.writerow(["net", "pi_model", "charge_ratio", "width_ratio", "errors"])
         for name, result in results.items():
             writer.writerow([name, "written" if result.passes else "left out",
-                             pi_accuracy.fmt(result.charge), pi_accuracy.fmt(result.width)])
+                             pi_accuracy.fmt(result.charge), pi_accuracy.fmt(result.width),
+                             result.summary()])
     return list(nets.values())
 
 
 def read_spefs(kit: Kit, nets: list[NetFiles], folder: Path) -> list[str]:
     """OpenSTA reads every written SPEF with its netlist; whatever it objects to is a problem."""
-    from icspark.sta import StaNet, check_spefs
-
     problems = []
     groups: dict[tuple[str, str], list[NetFiles]] = {}
     for net in nets:

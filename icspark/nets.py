@@ -4,6 +4,8 @@ from pathlib import Path
 from icspark.cells import RECEIVER, cell as cell_named
 from icspark.decks import fill, number
 from icspark.pool import Job, Outcome, RunError
+from icspark.spef import Pin, write_spef
+from icspark.sta import net_verilog
 from icspark.strike import Bench
 from icspark.wire import Wire, ladder_elements, ladder_subckt, net_elmore_ps, pi_model, pi_subckt
 
@@ -115,26 +117,19 @@ def ladder_text(net: NetFiles) -> str:
             + ladder_subckt(f"{net.name}_ladder", net.wire))
 
 
-def write_net(folder: Path, net: NetFiles, with_pi: bool, date: str) -> list[Path]:
-    from icspark.spef import Pin, write_spef
-    from icspark.sta import net_verilog
-
+def write_net(folder: Path, net: NetFiles, with_pi: bool, date: str):
     folder.mkdir(parents=True, exist_ok=True)
     driver = cell_named(net.cell)
     driver_full = driver.full_name(net.flavour)
     receiver_full = cell_named(RECEIVER).full_name(net.flavour)
-    written = [folder / f"{net.name}_ladder.sp"]
-    written[0].write_text(ladder_text(net))
+    (folder / f"{net.name}_ladder.sp").write_text(ladder_text(net))
     if with_pi:
-        written.append(folder / f"{net.name}_pi.sp")
-        written[-1].write_text(pi_text(net))
+        (folder / f"{net.name}_pi.sp").write_text(pi_text(net))
     else:
         (folder / f"{net.name}_pi.sp").unlink(missing_ok=True)
     capacitors, resistors = ladder_elements(net.wire)
     spef = folder / f"{net.name}.spef"
     write_spef(spef, net.name, "wire_net", Pin("drv", driver.output, driver_full),
                Pin("rx", "A", receiver_full), capacitors, resistors, net.elmore_ps, date)
-    verilog = folder / f"{net.name}.v"
-    verilog.write_text(net_verilog(net.name, "wire_net", driver_full, list(driver.inputs),
-                                   driver.output, receiver_full))
-    return written + [spef, verilog]
+    (folder / f"{net.name}.v").write_text(net_verilog(net.name, "wire_net", driver_full,
+                                                      list(driver.inputs), driver.output, receiver_full))

@@ -1,8 +1,8 @@
 import math
 from dataclasses import dataclass, field
 
-from icspark.decks import number
 from icspark.strike import Record
+from icspark.wire import wire_name
 
 CHARGE_SHARE = 0.05
 CHARGE_FLOOR_FC = 0.02
@@ -30,7 +30,7 @@ def width_ratio(ladder_ps: float, pi_ps: float) -> float:
 
 def net_key(record: Record) -> str:
     """The written net's name, as icspark.nets.wire_net_name gives it."""
-    return f"{record.cell}_{record.flavour}_{record.corner}_{record.layer}_{number(record.length_um)}um"
+    return f"{record.cell}_{record.flavour}_{record.corner}_{wire_name(record.layer, record.length_um)}"
 
 
 @dataclass

@@ -86,6 +86,10 @@ def layer_table(kit: Kit) -> dict[str, Layer]:
 
 # wire and ladder
 
+def wire_name(layer: str, length_um: float) -> str:
+    return f"{layer}_{number(length_um)}um"
+
+
 @dataclass(frozen=True)
 class Wire:
     layer: Layer
@@ -109,7 +113,7 @@ class Wire:
 
     @property
     def name(self) -> str:
-        return f"{self.layer.name}_{number(self.length_um)}um"
+        return wire_name(self.layer.name, self.length_um)
 
 
 Capacitors = list[tuple[str, float]]

@@ -27,7 +27,7 @@ The kit is found through `PDK_ROOT` and `FLOW_HOME`. ngspice must be on `PATH` w
 | `build/nets/NET_ladder.sp` | ladder subcircuit of the net, ports `near` and `far` |
 | `build/nets/NET_pi.sp` | pi subcircuit of the net, with the net's Elmore delay in its comment lines; absent when the pi model missed |
 | `build/nets/NET.spef`, `NET.v` | SPEF of the ladder, and the netlist that OpenSTA reads it with |
-| `build/nets/left_out.txt` | the nets whose pi model missed, with their errors |
+| `build/nets/pi_models.csv` | every net, whether its pi model is written or left out, its worst charge and width ratios, and its errors |
 | `build/plots/pi_charge_error.png`, `pi_width_error.png` | histograms of the pi's error over its bound, with their counts in a CSV beside each |
 | `build/misses.txt` | the list of misses, also printed at the end of every run |
 
