@@ -1,7 +1,7 @@
 Design review
 =============
 
-Findings R1 to R8 came from a review of the plan before design work, each with its failing case. R9 and R10 were found in ngspice runs of the strike decks while the search was built, and R11 and R12 while the wire stage was built. S1 came from a second reading of the plan, and W1 to W3 from the review of the changed wire plan. W2 belongs to the next build step and is not listed yet.
+Findings R1 to R8 came from a review of the plan before design work, each with its failing case. R9 and R10 were found in ngspice runs of the strike decks while the search was built, and R11 and R12 while the wire stage was built. S1 came from a second reading of the plan, and W1 to W3 from the review of the changed wire plan.
 
 .. list-table::
    :header-rows: 1
@@ -82,6 +82,11 @@ Findings R1 to R8 came from a review of the plan before design work, each with i
      - high
      - the width is compared at 2 times the ladder's critical amplitude; the width at 1.2 times is recorded and reported and gates nothing
      - the ``wire`` bench; ``test_width_of_a_known_pulse``; ``test_width_ratio_just_past_each_limit``
+   * - W2
+     - a net judged floating by its voltage never is: NAND2xp5 R net6 at A = B = 0 has both NMOS channels off and still sits at 3 % to 6 % of VDD through leakage, and AOI21xp5's stack nodes rest within 4 % of a rail
+     - medium
+     - a net is flagged ``floating`` when every channel that ends on it is off, an NMOS with its gate below VDD/2 and a PMOS with its gate above, judged from the inputs and the operating-point voltages of the states run
+     - ``test_floating_from_gate_voltages``; ``test_floating_flag_from_the_operating_point`` (NAND2xp5 net6, AOI21xp5 noxref_6 at A1 = A2 = B = 1); ``test_unstruck_net_gets_a_null_row``
    * - W3
      - lumped loads and wire lengths in one chain count a false load inversion (INVx1 R, A = 0, Y, tt_nominal: 10 um of M3 gives at most 22.47 fC, 3 fF at least 22.88 fC)
      - medium

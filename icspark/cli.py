@@ -13,13 +13,16 @@ def main(argv: list[str] | None = None) -> int:
     parser.add_argument("--jobs", type=int, default=None, help="ngspice runs at once (default: cores)")
     commands = parser.add_subparsers(dest="command", required=True)
     run = commands.add_parser("run", help="critical-charge searches of a sample")
-    run.add_argument("--sample", default="ci", help="ci (the default) or wires, the wire study")
+    run.add_argument("--sample", default="ci",
+                     help="ci (the default), wires (the wire study) or full (every configuration)")
     bench = commands.add_parser("bench", help="a signoff bench, on signoff's header and netlist")
     bench.add_argument("name", choices=["qcrit", "wire"])
     check = commands.add_parser("check-pending", help="accuracy and wire rows of signoff/pending "
                                 "against the configuration and the last run")
     check.add_argument("--config", type=Path, default=Path("signoff/icspark.toml"))
     check.add_argument("--pending", type=Path, default=Path("signoff/pending"))
+    least = commands.add_parser("least", help="the page of least critical charges from the last run")
+    least.add_argument("--out", type=Path, default=Path("doc/least_charges.rst"))
     deck = commands.add_parser("deck", help="write out the deck of a deck hash")
     deck.add_argument("hash")
     args = parser.parse_args(argv)
@@ -28,7 +31,8 @@ def main(argv: list[str] | None = None) -> int:
 
     try:
         if args.command == "run":
-            return flow.run(args.sample, args.jobs, args.build)
+            return flow.run(args.sample, args.jobs, args.build,
+                            " ".join(["icspark", *(sys.argv[1:] if argv is None else argv)]))
         if args.command == "bench":
             if args.name == "wire":
                 return flow.bench_wire(args.jobs, args.build)
@@ -41,6 +45,13 @@ def main(argv: list[str] | None = None) -> int:
             for problem in problems:
                 print(f"icspark: {problem}", file=sys.stderr)
             return 1 if problems else 0
+        if args.command == "least":
+            from icspark.least import read_manifest, read_records, write_least_rst
+
+            folder = args.build / "qcrit"
+            write_least_rst(read_records(folder / "qcrit.csv"), read_manifest(folder / "run.json"), args.out)
+            print(f"written {args.out}")
+            return 0
         if args.command == "deck":
             pool = Pool(args.build, Kit.from_environment().osdi())
             sys.stdout.write(pool.deck(args.hash))

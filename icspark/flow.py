@@ -1,11 +1,16 @@
 import csv
+import json
 import os
-from dataclasses import dataclass
+import resource
+import subprocess
+import time
+from collections import Counter
+from dataclasses import dataclass, replace
 from datetime import datetime, timezone
 from pathlib import Path
 
 from icspark import pi_accuracy
-from icspark.cells import RECEIVER, cell as cell_named
+from icspark.cells import FLAVOURS, RECEIVER, cell as cell_named
 from icspark.corners import Corner, build_corners, corner_by_name
 from icspark.decks import header_text
 from icspark.kit import Kit, KitError, ngspice_block
@@ -13,56 +18,94 @@ from icspark.nets import NetFiles, crx_job, pin_capacitance, wire_net_name, writ
 from icspark.pool import Pool
 from icspark.report import misses, write_histograms, write_misses, write_records
 from icspark.sta import StaNet, check_spefs
-from icspark.strike import (Bench, Load, Record, Target, label_mismatches, load_inversions,
+from icspark.orderings import Ordering, OrderingResult, check_orderings, for_flavour, read_orderings
+from icspark.orderings import describe as describe_ordering
+from icspark.strike import (Bench, Label, Load, Record, Target, label_mismatches, load_inversions,
                             read_labels, search)
+from icspark.topology import differences, topology
 from icspark.wire import Layer, Wire, layer_table
 
 ROOT = Path(__file__).resolve().parent.parent
 LABELS = ROOT / "tests" / "cases" / "labelled.csv"
+ORDERINGS = ROOT / "tests" / "cases" / "orderings.csv"
+
+
+ALL_NETS, OUTPUT, LABELLED = "every net", "Y", "labelled"
+WIRE_GRID = (("M3", 10.0), ("M3", 30.0), ("M3", 100.0), ("M3", 300.0), ("M2", 100.0),
+             ("M4", 100.0), ("M5", 100.0), ("M6", 100.0), ("M7", 100.0))
 
 
 @dataclass(frozen=True)
-class WireSet:
-    """Wires, each struck through its ladder and its pi, at the points named (all when empty)."""
-    wires: tuple[tuple[str, float], ...]
-    points: tuple[tuple[str, str, str], ...] = ()
+class Part:
+    """Loads on the targets that pick names, at the flavours and corners named (all when None).
 
-    def covers(self, target: Target) -> bool:
-        return not self.points or (target.cell, target.vector, target.net) in self.points
-
-
-@dataclass(frozen=True)
-class LumpedSet:
-    """Lumped loads on every target, at the corners named (every corner of the sample when None)."""
-    loads_ff: tuple[float, ...]
+    pick is every net, Y at every vector, the labelled configurations, or a tuple of
+    (cell, vector, net) points. Each wire is struck through its ladder and its pi."""
+    pick: str | tuple[tuple[str, str, str], ...]
+    lumped_ff: tuple[float, ...] = ()
+    wires: tuple[tuple[str, float], ...] = ()
+    flavours: tuple[str, ...] = ("R",)
     corners: tuple[str, ...] | None = None
+    cells: tuple[str, ...] | None = None
+
+    def holds(self, flavour: str, corner: str, point: tuple[str, str, str], labelled: set[tuple]) -> bool:
+        """Whether the part strikes the (cell, vector, net) point at the flavour and corner."""
+        cell, _, net = point
+        if flavour not in self.flavours:
+            return False
+        if self.corners is not None and corner not in self.corners:
+            return False
+        if self.cells is not None and cell not in self.cells:
+            return False
+        if self.pick == ALL_NETS:
+            return True
+        if self.pick == OUTPUT:
+            return net == cell_named(cell).output
+        if self.pick == LABELLED:
+            return (flavour, *point) in labelled
+        return point in self.pick
 
 
 @dataclass(frozen=True)
 class Sample:
     cells: tuple[str, ...]
-    flavours: tuple[str, ...]
-    lumped: tuple[LumpedSet, ...]
-    corners: tuple[str, ...] | None = None
-    wire_sets: tuple[WireSet, ...] = ()
+    parts: tuple[Part, ...]
 
-    def lumped_at(self, corner: str) -> list[float]:
-        found = [load for group in self.lumped if group.corners is None or corner in group.corners
-                 for load in group.loads_ff]
-        return sorted(set(found))
+    @property
+    def flavours(self) -> tuple[str, ...]:
+        return tuple(f for f in FLAVOURS if any(f in part.flavours for part in self.parts))
 
-    def loads(self, layers: dict[str, Layer], corner: str, lumped: bool = True):
-        loads_ff = self.lumped_at(corner) if lumped else []
+    def corners(self, flavour: str, names: list[str]) -> list[str]:
+        wanted = set()
+        for part in self.parts:
+            if flavour in part.flavours:
+                wanted |= set(names if part.corners is None else part.corners)
+        return [name for name in names if name in wanted]
 
+    @property
+    def has_wires(self) -> bool:
+        return any(part.wires for part in self.parts)
+
+    def lumped_at(self, flavour: str, corner: str, point: tuple[str, str, str],
+                  labelled: set[tuple] = frozenset()) -> set[float]:
+        return {load for part in self.parts if part.holds(flavour, corner, point, labelled)
+                for load in part.lumped_ff}
+
+    def loads(self, layers: dict[str, Layer], corner: str, labelled: set[tuple] = frozenset(),
+              lumped: bool = True, wires: bool = True):
         def loads_for(target: Target) -> list[Load]:
-            found = [Load("lumped", load) for load in loads_ff]
-            for wire_set in self.wire_sets:
-                if not wire_set.covers(target):
+            found = []
+            point = (target.cell, target.vector, target.net)
+            for part in self.parts:
+                if not part.holds(target.flavour, corner, point, labelled):
                     continue
-                for layer, length in wire_set.wires:
-                    wire = Wire(layers[layer], length)
-                    found += [Load("ladder", wire=wire), Load("pi", wire=wire)]
-            return found
+                if lumped:
+                    found += [Load("lumped", load) for load in part.lumped_ff]
+                if wires:
+                    for layer, length in part.wires:
+                        wire = Wire(layers[layer], length)
+                        found += [Load("ladder", wire=wire), Load("pi", wire=wire)]
+            return list(dict.fromkeys(found))
         return loads_for
 
 
@@ -73,20 +116,29 @@ WIRE_VECTORS = {
     "XOR2xp5": ("A=0 B=1", "A=0 B=0"),
     "BUFx8": ("A=1", "A=0"),
 }
-WIRE_CELLS = tuple(WIRE_VECTORS)
+WIRE_POINTS = tuple((cell, vector, "Y") for cell, vectors in WIRE_VECTORS.items() for vector in vectors)
+CELLS = ("INVx1", "NAND2xp5", "AOI21xp5", "XOR2xp5", "MAJIxp5", "BUFx8")
 
-# the receiver alone at every corner holds the labelled cases and the least charges; the
-# 1 and 3 fF loads run at tt_nominal only to keep CI within its minutes
+# the CI sample keeps the nine corners for Y and the labelled cases, and every net and the
+# lumped loads for tt_nominal, to stay inside CI's minutes
 SAMPLES = {
-    "ci": Sample(WIRE_CELLS, ("R",), (LumpedSet((0.0,)), LumpedSet((1.0, 3.0), ("tt_nominal",))), wire_sets=(
-        WireSet((("M3", 100.0),),
-                tuple((cell, vector, "Y") for cell, vectors in WIRE_VECTORS.items() for vector in vectors)),
-        WireSet((("M3", 300.0),),
-                (("INVx1", "A=0", "Y"), ("BUFx8", "A=0", "net4"), ("BUFx8", "A=1", "net4"))),
+    "ci": Sample(CELLS, (
+        Part(OUTPUT, (0.0,)),
+        Part(LABELLED, (0.0,)),
+        Part(ALL_NETS, (0.0, 1.0, 3.0), corners=("tt_nominal",)),
+        Part(OUTPUT, (0.0,), flavours=("L", "SL"), corners=("tt_nominal",)),
+        Part(WIRE_POINTS, wires=(("M3", 100.0),)),
+        Part((("INVx1", "A=0", "Y"), ("BUFx8", "A=0", "net4"), ("BUFx8", "A=1", "net4")),
+             wires=(("M3", 300.0),)),
     )),
-    "wires": Sample(WIRE_CELLS, ("R",), (LumpedSet((0.0,)),), ("tt_nominal",), wire_sets=(
-        WireSet((("M3", 10.0), ("M3", 30.0), ("M3", 100.0), ("M3", 300.0), ("M2", 100.0),
-                 ("M4", 100.0), ("M5", 100.0), ("M6", 100.0), ("M7", 100.0))),
+    "wires": Sample(CELLS, (
+        Part(ALL_NETS, (0.0,), WIRE_GRID, corners=("tt_nominal",)),
+    )),
+    "full": Sample(CELLS, (
+        Part(ALL_NETS, (0.0, 1.0, 3.0), flavours=FLAVOURS),
+        Part(ALL_NETS, wires=WIRE_GRID, corners=("tt_nominal",)),
+        Part(OUTPUT, wires=(("M3", 100.0), ("M3", 300.0))),
+        Part(OUTPUT, wires=(("M3", 100.0), ("M3", 300.0)), flavours=("L", "SL"), corners=("tt_nominal",)),
     )),
 }
 
@@ -115,27 +167,102 @@ def sample_named(name: str) -> Sample:
     return SAMPLES[name]
 
 
-def run(sample_name: str, jobs: int | None, build: Path) -> int:
+def same_topologies(kit: Kit, cells: tuple[str, ...], flavour: str) -> set[str]:
+    """Cells whose topology at the flavour has the same devices and nets as in R."""
+    same = set()
+    for name in cells:
+        full = {f: cell_named(name).full_name(f) for f in ("R", flavour)}
+        found = {f: topology(ngspice_block(kit.cell_block(full[f], f)), full[f]) for f in full}
+        if not differences(found["R"], found[flavour]):
+            same.add(name)
+    return same
+
+
+def labels_for(labels: list[Label], flavour: str, same: set[str]) -> list[Label]:
+    """The flavour's own labels, and the R labels of every cell whose topology matches R's."""
+    own = [label for label in labels if label.flavour == flavour]
+    if flavour == "R":
+        return own
+    taken = {(label.cell, label.vector, label.net) for label in own}
+    return own + [replace(label, flavour=flavour) for label in labels
+                  if label.flavour == "R" and label.cell in same
+                  and (label.cell, label.vector, label.net) not in taken]
+
+
+@dataclass
+class Checks:
+    """Labels and orderings of each flavour, as the sample holds them."""
+    labels: dict[str, list[Label]]
+    orderings: dict[str, list[Ordering]]
+
+    @classmethod
+    def read(cls, kit: Kit, sample: Sample) -> "Checks":
+        labels, orderings = read_labels(LABELS), read_orderings(ORDERINGS)
+        found = cls({}, {})
+        for flavour in sample.flavours:
+            same = same_topologies(kit, sample.cells, flavour) if flavour != "R" else set(sample.cells)
+            found.labels[flavour] = [l for l in labels_for(labels, flavour, same) if l.cell in sample.cells]
+            own = [o for o in orderings if o.flavour == flavour]
+            if flavour != "R":
+                own += [o for o in for_flavour(orderings, flavour) if o.cell in same]
+            found.orderings[flavour] = [o for o in own if o.cell in sample.cells]
+        return found
+
+    def labelled(self) -> set[tuple]:
+        return {(l.flavour, l.cell, l.vector, l.net) for found in self.labels.values() for l in found}
+
+    def labels_held(self, sample: Sample, flavour: str, corner: str) -> list[Label]:
+        """Labels whose configuration the sample strikes on the receiver alone."""
+        return [l for l in self.labels.get(flavour, [])
+                if 0.0 in sample.lumped_at(flavour, corner, (l.cell, l.vector, l.net), self.labelled())]
+
+    def ordering_results(self, sample: Sample, records: list[Record]) -> list[OrderingResult]:
+        held = []
+        for result in check_orderings(records, [o for found in self.orderings.values() for o in found]):
+            ordering = result.ordering
+            points = [(ordering.cell, vector, ordering.net) for vector in (ordering.stronger, ordering.weaker)]
+            if all(0.0 in sample.lumped_at(ordering.flavour, result.corner, point, self.labelled())
+                   for point in points):
+                held.append(result)
+        return held
+
+
+def git_commit() -> str:
+    try:
+        commit = subprocess.run(["git", "rev-parse", "HEAD"], cwd=ROOT, capture_output=True,
+                                text=True, check=True).stdout.strip()
+        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+                               capture_output=True, text=True, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError):
+        return "unknown (not a git checkout)"
+    return f"{commit} with uncommitted changes" if dirty else commit
+
+
+def run(sample_name: str, jobs: int | None, build: Path, command: str = "") -> int:
     sample = sample_named(sample_name)
+    started = time.time()
+    date = datetime.now(timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
     kit = Kit.from_environment()
-    corners = build_corners(kit)
-    if sample.corners is not None:
-        corners = [corner_by_name(corners, name) for name in sample.corners]
+    every_corner = build_corners(kit)
     layers = layer_table(kit)
     pool = Pool(build, kit.osdi(), jobs)
-    labels = read_labels(LABELS)
+    checks = Checks.read(kit, sample)
+    labelled = checks.labelled()
     records, failures, mismatches, capacitances = [], [], {}, {}
     for flavour in sample.flavours:
+        corners = [corner_by_name(every_corner, name)
+                   for name in sample.corners(flavour, [c.name for c in every_corner])]
         benches = write_kit_stage(kit, corners, sample.cells, flavour, build / "kit")
         for bench in benches:
-            found, failed = search(pool, bench, list(sample.cells), sample.loads(layers, bench.corner.name),
+            found, failed = search(pool, bench, list(sample.cells),
+                                   sample.loads(layers, bench.corner.name, labelled),
                                    progress=f"{bench.corner.name} {flavour}")
             records.extend(found)
             failures.extend(failed)
-            if flavour == "R" and 0.0 in sample.lumped_at(bench.corner.name):
-                mismatches[bench.corner.name] = label_mismatches(
-                    found, [l for l in labels if l.cell in sample.cells], bench.corner.name)
-        if sample.wire_sets:
+            held = checks.labels_held(sample, flavour, bench.corner.name)
+            mismatches.setdefault(bench.corner.name, []).extend(
+                label_mismatches(found, held, bench.corner.name))
+        if sample.has_wires:
             for bench, outcome in zip(benches, pool.run([crx_job(b) for b in benches])):
                 capacitances[(flavour, bench.corner.name)] = pin_capacitance(outcome, bench.corner.vdd)
 
@@ -146,10 +273,31 @@ def run(sample_name: str, jobs: int | None, build: Path) -> int:
     spef_problems = read_spefs(kit, written, build / "nets") if written else []
     if results:
         write_histograms(list(p for r in results.values() for p in r.points), build / "plots")
+    orderings = checks.ordering_results(sample, records)
 
     lines = misses(records, failures, mismatches, left_out, spef_problems)
+    lines += [f"ordering     {describe_ordering(result)}" for result in orderings if result.outcome != "held"]
     write_misses(lines, build / "misses.txt")
+    counts = Counter(record.status for record in records)
+    manifest = {
+        "command": command or f"icspark run --sample {sample_name}",
+        "commit": git_commit(),
+        "date": date,
+        "sample": sample_name,
+        "wall_minutes": round((time.time() - started) / 60, 1),
+        "cpu_minutes": round(cpu_seconds() / 60, 1),
+        "records": len(records),
+        "statuses": dict(sorted(counts.items())),
+        "failed": len(failures),
+        "runs": sum(record.runs for record in records),
+        "orderings": dict(sorted(Counter(result.outcome for result in orderings).items())),
+    }
+    (build / "qcrit" / "run.json").write_text(json.dumps(manifest, indent=1) + "\n")
+
     print(f"{len(records)} records, {len(failures)} failed searches, written to {build / 'qcrit'}")
+    print("statuses: " + ", ".join(f"{count} {status}" for status, count in sorted(counts.items())))
+    print("orderings: " + (", ".join(f"{count} {outcome}" for outcome, count in
+                                     manifest["orderings"].items()) or "none in the sample"))
     if results:
         charge, width = pi_accuracy.written_ratios(results)
         print(f"{len(results)} nets, {len(left_out)} pi models left out; worst over the written "
@@ -158,6 +306,12 @@ def run(sample_name: str, jobs: int | None, build: Path) -> int:
     for line in lines:
         print(f"  {line}")
     return 1 if failures or spef_problems else 0
+
+
+def cpu_seconds() -> float:
+    """CPU time of this process and of the ngspice runs it waited for."""
+    own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 def write_nets(records: list[Record], results: dict[str, pi_accuracy.NetResult],
@@ -225,10 +379,13 @@ def signoff_bench(jobs: int | None, build: Path) -> tuple[Kit, Bench, Pool]:
 def bench_qcrit(jobs: int | None, build: Path) -> int:
     kit, bench, pool = signoff_bench(jobs, build)
     sample = SAMPLES["ci"]
+    labels = [l for l in read_labels(LABELS) if l.flavour == "R" and l.cell in sample.cells]
+    labelled = {(l.flavour, l.cell, l.vector, l.net) for l in labels}
     records, failures = search(pool, bench, list(sample.cells),
-                               sample.loads(layer_table(kit), bench.corner.name))
-    labels = [l for l in read_labels(LABELS) if l.cell in sample.cells]
-    mismatched = label_mismatches(records, labels, bench.corner.name)
+                               sample.loads(layer_table(kit), bench.corner.name, labelled))
+    held = [l for l in labels
+            if 0.0 in sample.lumped_at("R", bench.corner.name, (l.cell, l.vector, l.net), labelled)]
+    mismatched = label_mismatches(records, held, bench.corner.name)
     for line in misses(records, failures, {bench.corner.name: mismatched}):
         print(f"# {line}")
     if failures:

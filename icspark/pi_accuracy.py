@@ -75,7 +75,7 @@ def compare(ladder: Record | None, pi: Record | None, net: str) -> Point:
     if ladder.status != pi.status:
         point.problem = f"ladder {ladder.status}, pi {pi.status}"
         return point
-    if ladder.status in ("masked", "beyond"):
+    if ladder.status in ("masked", "beyond", "unstruck"):
         return point
     if ladder.status != "flip":
         point.problem = f"both {ladder.status}"

@@ -4,7 +4,8 @@ from dataclasses import fields
 from pathlib import Path
 
 from icspark.pi_accuracy import charge_error, width_error
-from icspark.strike import Failure, Label, Record, least_charges, load_inversions
+from icspark.least import least_charges
+from icspark.strike import Failure, Label, Record, load_inversions
 
 LEAST_COLUMNS = ("cell", "flavour", "corner", "vdd", "temp", "extrapolated", "vector", "net",
                  "polarity", "model", "layer", "length_um", "load_ff", "charge_fc", "deck_hash")

@@ -6,11 +6,11 @@ from pathlib import Path
 
 from icspark.cells import RECEIVER, Cell, cell as cell_named, parse_vector, vector_text
 from icspark.corners import Corner
-from icspark.decks import fill, number, struck_copy, subckt_body, subckt_ports
+from icspark.decks import fill, number, struck_copy
 from icspark.pool import Job, Outcome, Pool, RunError
+from icspark.topology import Topology, candidate_nets, floating, topology
 from icspark.wire import Wire, ladder_subckt, pi_model, pi_subckt
 
-RAILS = ("vdd", "vss")
 STATE_EXPECTS = ("rx_level", "done")
 RUN_FIGURES = ("run", "phase", "amp", "charge", "rx_start", "rx_min", "rx_max",
                "net_start", "net_min", "net_max")
@@ -51,83 +51,6 @@ class Settings:
 
 
 SETTINGS = Settings()
-
-
-# cell topology from the extracted netlist
-
-@dataclass(frozen=True)
-class Device:
-    name: str
-    kind: str
-    drain: str
-    gate: str
-    source: str
-
-
-@dataclass
-class Topology:
-    name: str
-    ports: list[str]
-    devices: list[Device]
-    nets: dict[str, list[str]]
-
-    def net_of(self, node: str) -> str | None:
-        for net, nodes in self.nets.items():
-            if node.lower() in (n.lower() for n in nodes):
-                return net
-        return None
-
-    def terminal(self, net: str, kind: str) -> tuple[Device, str] | None:
-        nodes = {n.lower() for n in self.nets[net]}
-        for device in self.devices:
-            if device.kind != kind:
-                continue
-            for node in (device.drain, device.source):
-                if node.lower() in nodes:
-                    return device, node
-        return None
-
-
-def net_name(suffix: str) -> str:
-    return f"net{suffix}" if suffix.isdigit() else suffix
-
-
-def topology(netlist: str, full_name: str) -> Topology:
-    ports = subckt_ports(netlist, full_name)
-    devices, nets = [], {}
-    for line in subckt_body(netlist, full_name):
-        words = line.split()
-        if not words or words[0].startswith("*"):
-            continue
-        head = words[0].lower()
-        if head.startswith("nm") and len(words) >= 6:
-            model = words[5].lower()
-            kind = "n" if model.startswith("nmos") else "p" if model.startswith("pmos") else None
-            if kind is None:
-                raise ValueError(f"{full_name}: device {words[0]} has unknown model {words[5]}")
-            devices.append(Device(words[0], kind, words[1], words[2], words[3]))
-        elif head.startswith("x_pm_"):
-            suffix = words[-1].rsplit("%", 1)[-1]
-            nets[net_name(suffix)] = words[2:-1]
-    if not devices:
-        raise ValueError(f"{full_name}: no transistors found (are names prefixed with N?)")
-
-    # a terminal outside every parasitic net is a net of its own
-    for device in devices:
-        for node in (device.drain, device.source):
-            lowered = node.lower()
-            if lowered in RAILS or any(lowered in (n.lower() for n in nodes) for nodes in nets.values()):
-                continue
-            if lowered in (p.lower() for p in ports):
-                nets.setdefault(node, [node])
-                continue
-            nets[node] = [node]
-    return Topology(full_name, ports, devices, nets)
-
-
-def candidate_nets(topo: Topology, cell: Cell) -> list[str]:
-    skip = {name.lower() for name in (*RAILS, *cell.inputs)}
-    return [net for net in topo.nets if net.lower() not in skip]
 
 
 # testbench text
@@ -200,6 +123,12 @@ class Target:
     polarity: str
     device: str
     node: str
+    floating: bool = False
+    states_hash: str = ""
+
+    @property
+    def struck(self) -> bool:
+        return bool(self.device)
 
 
 def targets_from_states(bench: Bench, cell: Cell, vector: dict[str, int], topo: Topology,
@@ -220,17 +149,20 @@ def targets_from_states(bench: Bench, cell: Cell, vector: dict[str, int], topo: 
                            f"{output:.3f} V and receiver at {values['rx_level']:.3f} V, "
                            f"but the function gives {expected}")
 
+    # gate voltages: the inputs at the rails, every other net at its operating point
+    voltages = {net: values[name] for net, name in names.items()}
+    voltages.update({pin: bench.corner.vdd if bit else 0.0 for pin, bit in vector.items()})
+
     targets = []
     for net, name in names.items():
         voltage = values[name]
         state = "high" if voltage > half else "low"
         polarity, kind = ("n-hit", "n") if state == "high" else ("p-hit", "p")
         found = topo.terminal(net, kind)
-        if found is None:
-            continue
-        device, node = found
+        device, node = (found[0].name, found[1]) if found else ("", "")
         targets.append(Target(cell.name, bench.flavour, vector_text(vector), net, voltage, state,
-                              polarity, device.name, node))
+                              polarity, device, node, floating(topo, net, voltages, bench.corner.vdd),
+                              outcome.key))
     return targets
 
 
@@ -532,6 +464,7 @@ class Record:
     width_ps: float | None = None
     width_12_ps: float | None = None
     width_hash: str = ""
+    floating: bool = False
 
     def row(self) -> dict:
         return asdict(self)
@@ -550,7 +483,14 @@ def make_record(bench: Bench, strike: Strike, decision: Decision, key: str) -> R
                   decision.status, femto(decision.charge),
                   None if decision.amp is None else float(f"{decision.amp * 1e6:.7g}"),
                   femto(decision.lower_charge), femto(decision.upper_charge),
-                  decision.net_extreme, decision.runs, key)
+                  decision.net_extreme, decision.runs, key, floating=target.floating)
+
+
+def unstruck_record(bench: Bench, strike: Strike) -> Record:
+    """A net with no diffusion of the sensitive polarity, decided from its states run alone."""
+    if strike.target.struck:
+        raise ValueError(f"{strike.target.net} has a {strike.target.polarity} terminal")
+    return make_record(bench, strike, Decision("unstruck", 0), strike.target.states_hash)
 
 
 @dataclass
@@ -586,7 +526,7 @@ def search(pool: Pool, bench: Bench, cells: list[str], loads: Callable[[Target],
             state_jobs.append(job)
             plans.append((cell, vector, topo, names))
 
-    strikes, strike_jobs, topologies = [], [], {}
+    strikes, strike_jobs, topologies, unstruck = [], [], {}, []
     for (cell, vector, topo, names), outcome in zip(plans, pool.run(state_jobs, progress)):
         topologies[cell.name] = topo
         try:
@@ -597,6 +537,9 @@ def search(pool: Pool, bench: Bench, cells: list[str], loads: Callable[[Target],
         for target in targets:
             for load in loads(target):
                 strike = Strike(target, load)
+                if not target.struck:
+                    unstruck.append(unstruck_record(bench, strike))
+                    continue
                 strikes.append(strike)
                 strike_jobs.append(strike_job(bench, strike, topo, settings))
     planned = set(strikes)
@@ -644,22 +587,10 @@ def search(pool: Pool, bench: Bench, cells: list[str], loads: Callable[[Target],
         record.width_ps = round(gated * 1e12, 4)
         record.width_12_ps = round(reported * 1e12, 4)
         record.width_hash = outcome.key
-    return list(found.values()), failures
+    return list(found.values()) + unstruck, failures
 
 
 # summaries
-
-def least_charges(records: list[Record]) -> list[Record]:
-    best: dict[tuple, Record] = {}
-    for record in records:
-        if record.status != "flip" or record.charge_fc is None:
-            continue
-        group = (record.cell, record.flavour, record.corner)
-        held = best.get(group)
-        if held is None or record.charge_fc < held.charge_fc:
-            best[group] = record
-    return [best[group] for group in sorted(best)]
-
 
 def load_chains(records: list[Record]) -> list[list[Record]]:
     """Chains of rising load: the lumped loads of a configuration, and the wire lengths of one

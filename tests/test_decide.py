@@ -4,7 +4,7 @@ import math
 import pytest
 
 from icspark.strike import (SETTINGS, Label, Record, Run, SearchFailed, decide, flips,
-                            label_mismatches, least_charges, load_inversions, parse_runs)
+                            label_mismatches, load_inversions, parse_runs)
 
 VDD = 0.7
 PER_AMP = SETTINGS.tau_f - SETTINGS.tau_r
@@ -155,16 +155,6 @@ def record(charge, corner="tt_nominal", net="Y", load=0.0, status="flip", lower=
                   "N_M0_d", "n-hit", "", 0.0, "lumped", load, status, charge, None,
                   lower if lower is not None else charge, upper if upper is not None else charge,
                   0.2, 13, "0" * 64)
-
-
-def test_least_charge_with_unequal_values_in_both_orders():
-    small, large = record(10.0, vector="A=1"), record(20.0, vector="A=0")
-    for order in ([small, large], [large, small]):
-        (least,) = least_charges(order)
-        assert least.charge_fc == 10.0 and least.vector == "A=1"
-    masked = record(None, status="masked")
-    unconfirmed = record(1.0, status="unconfirmed")
-    assert least_charges([masked, unconfirmed, large])[0].charge_fc == 20.0
 
 
 def test_load_inversion_respects_the_brackets():

@@ -4,7 +4,8 @@ import pytest
 
 from icspark.cells import cell
 from icspark.decks import DeckError, deck_hash, normalise, struck_copy
-from icspark.strike import Bench, Load, Strike, Target, strike_job, topology
+from icspark.strike import Bench, Load, Strike, Target, strike_job
+from icspark.topology import topology
 
 ROOT = Path(__file__).resolve().parent.parent
 RECORDED = ROOT / "tests" / "fixtures" / "signoff_bench"

@@ -1,6 +1,6 @@
 # Icspark
 
-Icspark finds the critical charge of a particle strike on an ASAP7 standard cell whose output drives a wire. The strike is the double-exponential current of the Quasar paper, injected at the struck diffusion of an extracted cell netlist, and the charge is found by the paper's layer-1 search (electrical validation, bisection to 1 % and confirmation at 0.98x and 1.02x) in ngspice with the kit's BSIM-CMG cards. The wire between the struck cell and its receiver is either a full RC ladder or the three-moment pi model reduced from it, and the pi model of a net is written only where its critical charge and far-end pulse width match the ladder's. SPEF, ladder and pi subcircuits are written for every net. Liberty for OpenSTA and Yosys is still to come, and what is not built yet stands in `signoff/pending`.
+Icspark finds the critical charge of a particle strike on an ASAP7 standard cell whose output drives a wire. The strike is the double-exponential current of the Quasar paper, injected at the struck diffusion of an extracted cell netlist, and the charge is found by the paper's layer-1 search (electrical validation, bisection to 1 % and confirmation at 0.98x and 1.02x) in ngspice with the kit's BSIM-CMG cards. The wire between the struck cell and its receiver is either a full RC ladder or the three-moment pi model reduced from it, and the pi model of a net is written only where its critical charge and far-end pulse width match the ladder's. SPEF, ladder and pi subcircuits are written for every net. The cells are the kit's INVx1, NAND2xp5, AOI21xp5, XOR2xp5, MAJIxp5 and BUFx8 in the R, L and SL flavours. Liberty for OpenSTA and Yosys is still to come, and what is not built yet stands in `signoff/pending`.
 
 ## Set-up and use
 
@@ -15,15 +15,19 @@ The kit is found through `PDK_ROOT` and `FLOW_HOME`. ngspice must be on `PATH` w
 
 | sample | what runs |
 |---|---|
-| `ci` | INVx1, NAND2xp5, XOR2xp5 and BUFx8 (R): every vector and net on the receiver alone at the nine corners, and with 1 and 3 fF at tt_nominal; Y at one high and one low vector on 100 um of M3, and INVx1's Y and BUFx8's internal net on 300 um of M3, each through the ladder and the pi, at the nine corners |
-| `wires` | the wire study: the same four cells, every vector and net at tt_nominal, on M3 at 10, 30, 100 and 300 um and on 100 um of M2, M4, M5, M6 and M7, ladder and pi |
+| `ci` | the six cells in R on the receiver alone: Y at every vector and every labelled configuration at the nine corners, and every vector and net with 0, 1 and 3 fF at tt_nominal; Y at every vector in L and SL at tt_nominal; Y at one high and one low vector of INVx1, NAND2xp5, XOR2xp5 and BUFx8 on 100 um of M3, and INVx1's Y and BUFx8's internal net on 300 um of M3, each through the ladder and the pi, at the nine corners |
+| `wires` | the wire study: the six cells in R, every vector and net at tt_nominal, on M3 at 10, 30, 100 and 300 um and on 100 um of M2, M4, M5, M6 and M7, ladder and pi |
+| `full` | every cell, flavour, corner, vector and net with 0, 1 and 3 fF; the wire study; Y at every vector on 100 and 300 um of M3 in R at the nine corners and in L and SL at tt_nominal |
+
+The cells are INVx1, NAND2xp5, AOI21xp5, XOR2xp5, MAJIxp5 and BUFx8, and the receiver and its load are INVx1 of the struck cell's flavour. `icspark least` writes `doc/least_charges.rst` from the records of the last run.
 
 ## Outputs
 
 | file | content |
 |---|---|
 | `build/qcrit/qcrit.csv`, `qcrit.json` | one record per configuration |
-| `build/qcrit/least.csv` | least critical charge per cell, flavour and corner, with its vector, net and polarity |
+| `build/qcrit/least.csv` | least critical charge per cell, flavour and corner on the receiver alone, with its vector, net and polarity |
+| `build/qcrit/run.json` | the run's command, commit, date, minutes and counts of records by status |
 | `build/nets/NET_ladder.sp` | ladder subcircuit of the net, ports `near` and `far` |
 | `build/nets/NET_pi.sp` | pi subcircuit of the net, with the net's Elmore delay in its comment lines; absent when the pi model missed |
 | `build/nets/NET.spef`, `NET.v` | SPEF of the ladder, and the netlist that OpenSTA reads it with |
@@ -33,7 +37,7 @@ The kit is found through `PDK_ROOT` and `FLOW_HOME`. ngspice must be on `PATH` w
 
 NET names the cell, flavour, corner, layer and length, for example `BUFx8_R_ff_nominal_M3_300um`. The wire's R and C per micron are read from the platform's RC file named by `SET_RC_TCL`, for M2 to M7. The ladder has one pi section per 3 um and at least 10. The net's Elmore delay is R (C/2 + Crx), where Crx is the receiver's input capacitance measured by an ngspice run at each flavour and corner.
 
-A record holds the configuration (cell, flavour, corner, vector, struck net, polarity, load or wire), its status, the critical charge in fC with the search's bracket, the run count and the deck hash. A wire record also holds the receiver input's far-end pulse width at 2 times the ladder's critical amplitude (`width_ps`, which is compared) and at 1.2 times (`width_12_ps`, which is only reported).
+A record holds the configuration (cell, flavour, corner, vector, struck net, polarity, load or wire), the struck net's state and operating-point voltage, its status, the critical charge in fC with the search's bracket, the run count and the deck hash. A wire record also holds the receiver input's far-end pulse width at 2 times the ladder's critical amplitude (`width_ps`, which is compared) and at 1.2 times (`width_12_ps`, which is only reported). The table has a row for every cell, flavour, corner, vector and net of the sample.
 
 | status | meaning |
 |---|---|
@@ -41,6 +45,11 @@ A record holds the configuration (cell, flavour, corner, vector, struck net, pol
 | `masked` | the 1000 fC validation pulse moves the receiver output less than 10 % of VDD; the charge is null |
 | `beyond` | the output moves but does not flip at 1000 fC; listed as a miss |
 | `unconfirmed` | 0.98x flipped or 1.02x did not; listed as a miss |
+| `unstruck` | the net has no diffusion of the sensitive polarity (a high net with no NMOS terminal, or a low net with no PMOS terminal); no strike runs, the charge is null, and `deck_hash` names the states run |
+
+A net is high when its operating-point voltage is above VDD/2, and it is struck as an n-hit; a low net is struck as a p-hit. The `floating` column is true when every transistor channel that ends on the net is off at the vector, judged from the gate voltages at the operating point. Such a net rests near a rail through leakage (NAND2xp5 net6 at A = B = 0 sits at 3 % to 6 % of VDD), so its voltage alone does not show it.
+
+The labelled cases (`tests/cases/labelled.csv`) and the restoring-network orderings (`tests/cases/orderings.csv`) are checked on every run that holds their configurations. The labels and orderings of R also apply to L and SL wherever the flavour's netlist has the same devices and nets. A pair whose stronger restoring network does not need more charge is printed on the list of misses and does not fail the run.
 
 A run that fails or prints an unexpected line makes no record. It is listed as a miss, and the run exits non-zero.
 
