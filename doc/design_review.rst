@@ -1,7 +1,7 @@
 Design review
 =============
 
-Findings R1 to R8 came from a review of the plan before design work, each with its failing case. R9 and R10 were found in ngspice runs of the strike decks while the search was built, and R11 and R12 while the wire stage was built. S1 came from a second reading of the plan, and W1 to W3 from the review of the changed wire plan.
+Findings R1 to R8 came from a review of the plan before design work, each with its failing case. R9 and R10 were found in ngspice runs of the strike decks while the search was built, R11 and R12 while the wire stage was built, and R13 and R14 in the full run of the six cells. S1 came from a second reading of the plan, and W1 to W3 from the review of the changed wire plan.
 
 .. list-table::
    :header-rows: 1
@@ -72,6 +72,16 @@ Findings R1 to R8 came from a review of the plan before design work, each with i
      - medium
      - the 1 and 3 fF loads run at tt_nominal only in CI, and the receiver-alone configurations keep all nine corners. The sample then took 26.1 CPU minutes in ``.ci/run`` on a clean clone of commit 7d0aa9d, after the tests had filled part of the cache. The other corners wait for the full run
      - the CPU minutes per part printed by ``.ci/run``; pending row ``plan:ci:lumped_loads``
+   * - R13
+     - with gear integration the 1000 fC validation run of AOI21xp5 R (A1 = A2 = B = 0, Y, n-hit) through the pi of 300 um of M3 at ff_nominal still stops at 62 ps with "timestep too small" at the junction diode
+     - high
+     - a strike or width deck that stops with "timestep too small" is run once more with ``trtol=1``. Its record's deck hash names the rerun deck. The first attempt of every other deck is unchanged, so the cache keeps its runs
+     - ``test_timestep_stop_at_the_junction_is_rerun``; ``test_timestep_stop_is_rerun_once_with_tighter_control``
+   * - R14
+     - at tt_low the xp5 cells on 300 um of M3 hold the receiver's input beyond VDD/2 for 1.9 ns at 2 times the ladder's critical amplitude (AOI21xp5 R, A1 = 0 A2 = 1 B = 0, Y), past the strike's stop at 2.02 ns, so the width run printed no second crossing
+     - medium
+     - a width run whose input crossed VDD/2 once and had not come back is run again with 2 and then 4 times the span from t0 to the stop. An input that is still beyond VDD/2 then fails the configuration
+     - ``test_long_width_gets_a_later_stop``; ``test_unfinished_width_gets_later_stops_up_to_the_last``
    * - S1
      - BUFx8 R on 300 um of M3, struck on its internal net: a rail-to-rail output stage drives the wire, and the pi's far node may reach VDD/2 for a shorter pulse than the ladder's far end, so the pi's critical charge could be about 8 % low against a 5 % bound
      - medium

@@ -41,6 +41,8 @@ class Settings:
     diode_is: float = 1e-17
     width_factor: float = 2.0
     width_factor_reported: float = 1.2
+    rerun_options: str = ".options trtol=1"
+    width_stops: tuple[int, ...] = (1, 2, 4)
 
     @property
     def tstop(self) -> float:
@@ -222,7 +224,7 @@ def struck_pins(target: Target, topo: Topology) -> tuple[list[str], str]:
 
 
 def strike_deck(bench: Bench, strike: Strike, topo: Topology, control: str,
-                settings: Settings = SETTINGS) -> str:
+                settings: Settings = SETTINGS, solver: str = "") -> str:
     target = strike.target
     cell = cell_named(target.cell)
     full = cell.full_name(bench.flavour)
@@ -251,7 +253,7 @@ def strike_deck(bench: Bench, strike: Strike, topo: Topology, control: str,
                 diode_anode=diode[0], diode_cathode=diode[1], diode_is=number(settings.diode_is),
                 t0=number(settings.t0), t0_after=number(settings.t0 + settings.step),
                 tau_r=number(settings.tau_r), tau_f=number(settings.tau_f),
-                chgtol=number(settings.chgtol), control=control)
+                chgtol=number(settings.chgtol), solver=solver, control=control)
 
 
 def describe(load: Load) -> str:
@@ -260,7 +262,8 @@ def describe(load: Load) -> str:
     return f"{load.wire.name} {load.model}"
 
 
-def strike_job(bench: Bench, strike: Strike, topo: Topology, settings: Settings = SETTINGS) -> Job:
+def strike_job(bench: Bench, strike: Strike, topo: Topology, settings: Settings = SETTINGS,
+               solver: str = "") -> Job:
     corner = bench.corner
     control = fill("control/search.sp",
                    step=number(settings.step), max_step=number(settings.max_step),
@@ -271,7 +274,7 @@ def strike_job(bench: Bench, strike: Strike, topo: Topology, settings: Settings 
                    top_amp=number(settings.amplitude(settings.top_charge)),
                    ratio=number(settings.ratio), max_bisections=settings.max_bisections,
                    confirm_low=number(settings.confirm_low), confirm_high=number(settings.confirm_high))
-    deck = strike_deck(bench, strike, topo, control, settings)
+    deck = strike_deck(bench, strike, topo, control, settings, solver)
     target = strike.target
     return Job(deck, RUN_FIGURES + ("done",),
                f"strike {target.cell}_{bench.flavour} {bench.corner.name} {target.vector} {target.net} "
@@ -279,11 +282,14 @@ def strike_job(bench: Bench, strike: Strike, topo: Topology, settings: Settings 
 
 
 def width_control(amps: list[tuple[str, float]], node: str, vdd: float,
-                  settings: Settings = SETTINGS) -> str:
-    """Single transients at fixed amplitudes, each printing the two crossings of VDD/2 at node."""
+                  settings: Settings = SETTINGS, stop: int = 1) -> str:
+    """Single transients at fixed amplitudes, each printing the two crossings of VDD/2 at node.
+
+    stop multiplies the strike's transient stop, for an input that is still beyond VDD/2 there."""
+    tstop = settings.t0 + stop * (settings.tstop - settings.t0)
     runs = [fill("control/width_run.sp", tag=tag, amp=number(amp), node=node,
                  half=number(vdd / 2), t0=number(settings.t0), step=number(settings.step),
-                 max_step=number(settings.max_step), tstop=number(settings.tstop)).rstrip()
+                 max_step=number(settings.max_step), tstop=number(tstop)).rstrip()
             for tag, amp in amps]
     return fill("control/width.sp", runs="\n".join(runs))
 
@@ -294,11 +300,11 @@ def width_amplitudes(ladder_amp: float, settings: Settings = SETTINGS) -> list[t
 
 
 def width_job(bench: Bench, strike: Strike, topo: Topology, ladder_amp: float,
-              settings: Settings = SETTINGS) -> Job:
+              settings: Settings = SETTINGS, solver: str = "", stop: int = 1) -> Job:
     amps = width_amplitudes(ladder_amp, settings)
     _, rx_in = net_block(strike.load)
-    control = width_control(amps, rx_in, bench.corner.vdd, settings)
-    deck = strike_deck(bench, strike, topo, control, settings)
+    control = width_control(amps, rx_in, bench.corner.vdd, settings, stop)
+    deck = strike_deck(bench, strike, topo, control, settings, solver)
     expects = tuple(f"{tag}_{name}" for tag, _ in amps for name in WIDTH_FIGURES) + ("done",)
     target = strike.target
     return Job(deck, expects,
@@ -509,6 +515,53 @@ def lumped(loads_ff: list[float], only: set[tuple[str, str, str]] | None = None)
     return loads
 
 
+def stopped_on_timestep(outcome: Outcome) -> bool:
+    if outcome.ok or outcome.log is None:
+        return False
+    try:
+        return "timestep too small" in Path(outcome.log).read_text(errors="replace").lower()
+    except OSError:
+        return False
+
+
+def unfinished_width(outcome: Outcome) -> bool:
+    """A width run whose input crossed VDD/2 once and was still beyond it at the stop.
+
+    ngspice prints none of a run's figures when one measure fails, so the log tells which."""
+    if outcome.ok or outcome.log is None or not (outcome.error or "").startswith("expected figures"):
+        return False
+    try:
+        text = Path(outcome.log).read_text(errors="replace")
+    except OSError:
+        return False
+    failed = re.findall(r"measure\s+(\w+?)_(cross[12])\s.*out of interval", text)
+    return bool(failed) and all(which == "cross2" for _, which in failed)
+
+
+def run_with_reruns(pool: Pool, jobs: list[Job], remake: Callable[[int, str, int], Job],
+                    settings: Settings = SETTINGS, progress: str | None = None) -> list[Outcome]:
+    """Runs the jobs, then reruns a job that stopped with "timestep too small" once with
+    tighter truncation error control, and a width job whose input had not come back by the
+    stop with a later stop, up to the last of settings.width_stops."""
+    outcomes = pool.run(jobs, progress)
+    chosen = {index: ("", settings.width_stops[0]) for index in range(len(jobs))}
+    for _ in range(len(settings.width_stops)):
+        again = {}
+        for index, outcome in enumerate(outcomes):
+            solver, stop = chosen[index]
+            if stopped_on_timestep(outcome) and not solver:
+                again[index] = (settings.rerun_options, stop)
+            elif unfinished_width(outcome) and stop != settings.width_stops[-1]:
+                again[index] = (solver, settings.width_stops[settings.width_stops.index(stop) + 1])
+        if not again:
+            break
+        rerun = pool.run([remake(index, *choice) for index, choice in again.items()], progress)
+        for (index, choice), outcome in zip(again.items(), rerun):
+            chosen[index] = choice
+            outcomes[index] = outcome
+    return outcomes
+
+
 def search(pool: Pool, bench: Bench, cells: list[str], loads: Callable[[Target], list[Load]],
            settings: Settings = SETTINGS, progress: str | None = None) -> tuple[list[Record], list[Failure]]:
     """Every vector and struck net of the cells at one corner, on the loads that loads(target) gives.
@@ -548,9 +601,14 @@ def search(pool: Pool, bench: Bench, cells: list[str], loads: Callable[[Target],
             raise ValueError(f"{strike.target.cell} {strike.target.vector} {strike.target.net} "
                              f"{describe(strike.load)} is planned without its ladder")
 
+    def remake_strike(index: int, solver: str, stop: int) -> Job:
+        strike = strikes[index]
+        return strike_job(bench, strike, topologies[strike.target.cell], settings, solver)
+
     found: dict[Strike, Record] = {}
     amps: dict[Strike, float] = {}
-    for strike, outcome in zip(strikes, pool.run(strike_jobs, progress)):
+    outcomes = run_with_reruns(pool, strike_jobs, remake_strike, settings, progress)
+    for strike, outcome in zip(strikes, outcomes):
         try:
             if not outcome.ok:
                 raise SearchFailed(outcome.error)
@@ -573,7 +631,12 @@ def search(pool: Pool, bench: Bench, cells: list[str], loads: Callable[[Target],
             continue
         width_strikes.append((strike, amps[ladder]))
         width_jobs.append(width_job(bench, strike, topologies[strike.target.cell], amps[ladder], settings))
-    for (strike, ladder_amp), outcome in zip(width_strikes, pool.run(width_jobs, progress)):
+    def remake_width(index: int, solver: str, stop: int) -> Job:
+        strike, ladder_amp = width_strikes[index]
+        return width_job(bench, strike, topologies[strike.target.cell], ladder_amp, settings, solver, stop)
+
+    outcomes = run_with_reruns(pool, width_jobs, remake_width, settings, progress)
+    for (strike, ladder_amp), outcome in zip(width_strikes, outcomes):
         try:
             if not outcome.ok:
                 raise SearchFailed(outcome.error)

@@ -13,6 +13,9 @@ ${struck_subckt}
 * second-order gear is used
 .options method=gear maxord=2
 
+* empty, except in a rerun of a deck that stopped with "timestep too small"
+${solver}
+
 * supply and input vector
 vdd vdd 0 {vdd}
 ${inputs}

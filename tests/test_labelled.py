@@ -25,3 +25,25 @@ def test_garbled_label_file_fails(tmp_path):
         read_labels(bad)
     with pytest.raises(FileNotFoundError):
         read_labels(tmp_path / "missing.csv")
+
+
+def test_every_struck_configuration_is_labelled(pool, benches):
+    from icspark.cells import CELLS, cell
+    from icspark.strike import state_job, targets_from_states
+    from icspark.topology import topology
+
+    bench = benches["tt_nominal"]
+    plans = []
+    for name in CELLS:
+        found = cell(name)
+        topo = topology(bench.text(), found.full_name("R"))
+        for vector in found.vectors():
+            job, names = state_job(bench, found, vector, topo)
+            plans.append((found, vector, topo, job, names))
+    struck = set()
+    for (found, vector, topo, _, names), outcome in zip(plans, pool.run([p[3] for p in plans])):
+        struck |= {(t.cell, t.vector, t.net, t.polarity)
+                   for t in targets_from_states(bench, found, vector, topo, outcome, names) if t.struck}
+    labelled = {(l.cell, l.vector, l.net, l.polarity) for l in read_labels(LABELS) if l.flavour == "R"}
+    assert struck - labelled == set()
+    assert labelled - struck == set()

@@ -9,7 +9,8 @@ from icspark.pi_accuracy import charge_ratio, width_ratio
 from icspark.pool import Job
 from icspark.strike import (SETTINGS, Load, SearchFailed, Strike, Target, decide, net_block,
                             parse_runs, pulse_width, search, state_job, strike_job,
-                            targets_from_states, topology, width_control)
+                            targets_from_states, width_control)
+from icspark.topology import topology
 from icspark.wire import Wire, ladder_subckt, layer_table
 
 FINER = dataclasses.replace(SETTINGS, ratio=1.0005, floor_charge=1e-15)
@@ -190,3 +191,26 @@ def test_crx_of_a_failed_or_garbled_run(pool, benches):
     with pytest.raises(RunError, match="sign"):
         pin_capacitance(Outcome(job, "0" * 64, ["rise_charge = 7e-16", "fall_charge = 7e-16",
                                                 "done = 1"]), 0.7)
+
+
+def test_timestep_stop_at_the_junction_is_rerun(pool, benches, m3):
+    # the 1000 fC validation run of this pi deck stops at 62 ps with "timestep too small"
+    # at the junction diode unless the truncation error control is tightened
+    point = ("AOI21xp5", "A1=0 A2=0 B=0", "Y")
+    records, failures = search(pool, benches["ff_nominal"], ["AOI21xp5"], wire_loads(Wire(m3, 300), point))
+    assert failures == []
+    found = {record.model: record for record in records}
+    assert found["ladder"].status == found["pi"].status == "flip"
+    assert "trtol=1" in pool.deck(found["pi"].deck_hash)
+    assert "trtol" not in pool.deck(found["ladder"].deck_hash)
+
+
+def test_long_width_gets_a_later_stop(pool, benches, m3):
+    # at tt_low the receiver's input stays beyond VDD/2 for about 1.9 ns at 2x, past the
+    # strike's own stop of 2.02 ns
+    point = ("AOI21xp5", "A1=0 A2=1 B=0", "Y")
+    records, failures = search(pool, benches["tt_low"], ["AOI21xp5"], wire_loads(Wire(m3, 300), point))
+    assert failures == []
+    for record in records:
+        assert record.width_ps > SETTINGS.tstop * 1e12 - 200
+        assert record.width_ps is not None and record.width_12_ps is not None

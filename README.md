@@ -51,7 +51,7 @@ A net is high when its operating-point voltage is above VDD/2, and it is struck 
 
 The labelled cases (`tests/cases/labelled.csv`) and the restoring-network orderings (`tests/cases/orderings.csv`) are checked on every run that holds their configurations. The labels and orderings of R also apply to L and SL wherever the flavour's netlist has the same devices and nets. A pair whose stronger restoring network does not need more charge is printed on the list of misses and does not fail the run.
 
-A run that fails or prints an unexpected line makes no record. It is listed as a miss, and the run exits non-zero.
+A deck that stops with "timestep too small" is run once more with `trtol=1`, and a width run whose input is still beyond VDD/2 at the stop is run again with 2 and then 4 times the span after t0. A run that still fails, or prints an unexpected line, makes no record. It is listed as a miss, and the run exits non-zero.
 
 ## Sign-off
 
