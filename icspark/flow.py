@@ -46,7 +46,6 @@ class Part:
     wires: tuple[tuple[str, float], ...] = ()
     flavours: tuple[str, ...] = ("R",)
     corners: tuple[str, ...] | None = None
-    cells: tuple[str, ...] | None = None
 
     def holds(self, flavour: str, corner: str, point: tuple[str, str, str], labelled: set[tuple]) -> bool:
         """Whether the part strikes the (cell, vector, net) point at the flavour and corner."""
@@ -54,8 +53,6 @@ class Part:
         if flavour not in self.flavours:
             return False
         if self.corners is not None and corner not in self.corners:
-            return False
-        if self.cells is not None and cell not in self.cells:
             return False
         if self.pick == ALL_NETS:
             return True
@@ -92,7 +89,7 @@ class Sample:
                 for load in part.lumped_ff}
 
     def loads(self, layers: dict[str, Layer], corner: str, labelled: set[tuple] = frozenset(),
-              lumped: bool = True, wires: bool = True):
+              lumped: bool = True):
         def loads_for(target: Target) -> list[Load]:
             found = []
             point = (target.cell, target.vector, target.net)
@@ -101,10 +98,9 @@ class Sample:
                     continue
                 if lumped:
                     found += [Load("lumped", load) for load in part.lumped_ff]
-                if wires:
-                    for layer, length in part.wires:
-                        wire = Wire(layers[layer], length)
-                        found += [Load("ladder", wire=wire), Load("pi", wire=wire)]
+                for layer, length in part.wires:
+                    wire = Wire(layers[layer], length)
+                    found += [Load("ladder", wire=wire), Load("pi", wire=wire)]
             return list(dict.fromkeys(found))
         return loads_for
 

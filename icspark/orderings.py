@@ -123,6 +123,12 @@ def judge(ordering: Ordering, corner: str, alone: dict[tuple, list[Record]]) -> 
         if problem:
             problems.append(problem)
     stronger, weaker = picked["stronger"], picked["weaker"]
+
+    # a masked side needs more than the validation pulse, so it outranks any flip
+    if problems == ["stronger masked"] and weaker.status == "flip":
+        return OrderingResult(ordering, corner, stronger, weaker, HELD, "stronger masked")
+    if problems == ["weaker masked"] and stronger.status == "flip":
+        return OrderingResult(ordering, corner, stronger, weaker, MISSED, "weaker masked")
     if problems:
         return OrderingResult(ordering, corner, stronger, weaker, NOT_JUDGED, ", ".join(problems))
     outcome = HELD if stronger.charge_fc > weaker.charge_fc else MISSED

@@ -43,9 +43,22 @@ def test_one_pair_holds_and_one_misses_in_one_call():
                                                                 ("A=1 B=0", MISSED)]
 
 
-def test_masked_or_missing_side_is_not_judged():
-    (masked,) = check_orderings([record("A=0 B=0", 12.0), record("A=0 B=1", None, "masked")], [PAIR])
-    assert masked.outcome == NOT_JUDGED and "weaker masked" in masked.reason
+def test_a_masked_side_outranks_a_flip():
+    (held,) = check_orderings([record("A=0 B=0", None, "masked"), record("A=0 B=1", 8.0)], [PAIR])
+    assert held.outcome == HELD and held.reason == "stronger masked"
+    (missed,) = check_orderings([record("A=0 B=0", 12.0), record("A=0 B=1", None, "masked")], [PAIR])
+    assert missed.outcome == MISSED and missed.reason == "weaker masked"
+    (both,) = check_orderings([record("A=0 B=0", None, "masked"), record("A=0 B=1", None, "masked")],
+                              [PAIR])
+    assert both.outcome == NOT_JUDGED
+
+
+def test_missing_or_unconfirmed_side_is_not_judged():
+    (unconfirmed,) = check_orderings([record("A=0 B=0", 12.0), record("A=0 B=1", 8.0, "unconfirmed")],
+                                     [PAIR])
+    assert unconfirmed.outcome == NOT_JUDGED and "weaker unconfirmed" in unconfirmed.reason
+    (beyond,) = check_orderings([record("A=0 B=0", None, "beyond"), record("A=0 B=1", 8.0)], [PAIR])
+    assert beyond.outcome == NOT_JUDGED
     (missing,) = check_orderings([record("A=0 B=0", 12.0)], [PAIR])
     assert missing.outcome == NOT_JUDGED and missing.weaker is None
     assert "no receiver-alone record of weaker" in missing.reason
