@@ -70,8 +70,8 @@ Findings R1 to R8 came from a review of the plan before design work, each with i
    * - R12
      - the CI sample of the wire stage, with every vector and net on 0, 1 and 3 fF at the nine corners, took 49 CPU minutes against 35
      - medium
-     - the 1 and 3 fF loads run at tt_nominal only in CI, and the receiver-alone configurations keep all nine corners. The sample then took 26.1 CPU minutes in ``.ci/run`` on a clean clone of commit 7d0aa9d, after the tests had filled part of the cache. The other corners wait for the full run
-     - the CPU minutes per part printed by ``.ci/run``; pending row ``plan:ci:lumped_loads``
+     - the 1 and 3 fF loads run at tt_nominal only in CI, and the receiver-alone configurations keep all nine corners. The sample then took 26.1 CPU minutes in ``.ci/run`` on a clean clone of commit 7d0aa9d, after the tests had filled part of the cache. With the six cells, and the 1 and 3 fF loads on every net at tt_nominal, the sample took 40.3 CPU minutes on a clean clone of commit 4032e76 against 40, so the 1 and 3 fF loads now go on Y alone. Every other corner, net and load is in the full run
+     - the CPU minutes per part printed by ``.ci/run``; the full run behind ``doc/least_charges.rst``
    * - R13
      - with gear integration the 1000 fC validation run of AOI21xp5 R (A1 = A2 = B = 0, Y, n-hit) through the pi of 300 um of M3 at ff_nominal still stops at 62 ps with "timestep too small" at the junction diode
      - high

@@ -116,12 +116,13 @@ WIRE_POINTS = tuple((cell, vector, "Y") for cell, vectors in WIRE_VECTORS.items(
 CELLS = ("INVx1", "NAND2xp5", "AOI21xp5", "XOR2xp5", "MAJIxp5", "BUFx8")
 
 # the CI sample keeps the nine corners for Y and the labelled cases, and every net and the
-# lumped loads for tt_nominal, to stay inside CI's minutes
+# lumped loads on Y for tt_nominal, to stay inside CI's minutes
 SAMPLES = {
     "ci": Sample(CELLS, (
         Part(OUTPUT, (0.0,)),
         Part(LABELLED, (0.0,)),
-        Part(ALL_NETS, (0.0, 1.0, 3.0), corners=("tt_nominal",)),
+        Part(ALL_NETS, (0.0,), corners=("tt_nominal",)),
+        Part(OUTPUT, (1.0, 3.0), corners=("tt_nominal",)),
         Part(OUTPUT, (0.0,), flavours=("L", "SL"), corners=("tt_nominal",)),
         Part(WIRE_POINTS, wires=(("M3", 100.0),)),
         Part((("INVx1", "A=0", "Y"), ("BUFx8", "A=0", "net4"), ("BUFx8", "A=1", "net4")),

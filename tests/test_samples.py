@@ -12,7 +12,8 @@ def test_ci_sample_holds_its_parts():
     assert ci.lumped_at("R", "ss_low", ("MAJIxp5", "A=0 B=1 C=1", "Y"), LABELLED) == {0.0}
     assert ci.lumped_at("R", "ss_low", ("XOR2xp5", "A=1 B=1", "net5"), LABELLED) == {0.0}
     assert ci.lumped_at("R", "ss_low", ("XOR2xp5", "A=0 B=0", "net5"), LABELLED) == set()
-    assert ci.lumped_at("R", "tt_nominal", ("XOR2xp5", "A=0 B=0", "net5"), LABELLED) == {0.0, 1.0, 3.0}
+    assert ci.lumped_at("R", "tt_nominal", ("XOR2xp5", "A=0 B=0", "net5"), LABELLED) == {0.0}
+    assert ci.lumped_at("R", "tt_nominal", ("XOR2xp5", "A=0 B=0", "Y"), LABELLED) == {0.0, 1.0, 3.0}
     assert ci.lumped_at("L", "tt_nominal", ("AOI21xp5", "A1=0 A2=0 B=0", "Y"), LABELLED) == {0.0}
     assert ci.lumped_at("SL", "tt_nominal", ("AOI21xp5", "A1=0 A2=0 B=0", "noxref_8"), LABELLED) == set()
     assert ci.lumped_at("L", "ff_nominal", ("INVx1", "A=0", "Y"), LABELLED) == set()

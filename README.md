@@ -15,7 +15,7 @@ The kit is found through `PDK_ROOT` and `FLOW_HOME`. ngspice must be on `PATH` w
 
 | sample | what runs |
 |---|---|
-| `ci` | the six cells in R on the receiver alone: Y at every vector and every labelled configuration at the nine corners, and every vector and net with 0, 1 and 3 fF at tt_nominal; Y at every vector in L and SL at tt_nominal; Y at one high and one low vector of INVx1, NAND2xp5, XOR2xp5 and BUFx8 on 100 um of M3, and INVx1's Y and BUFx8's internal net on 300 um of M3, each through the ladder and the pi, at the nine corners |
+| `ci` | the six cells in R on the receiver alone: Y at every vector and every labelled configuration at the nine corners, and every vector and net at tt_nominal, where Y also gets 1 and 3 fF; Y at every vector in L and SL at tt_nominal; Y at one high and one low vector of INVx1, NAND2xp5, XOR2xp5 and BUFx8 on 100 um of M3, and INVx1's Y and BUFx8's internal net on 300 um of M3, each through the ladder and the pi, at the nine corners |
 | `wires` | the wire study: the six cells in R, every vector and net at tt_nominal, on M3 at 10, 30, 100 and 300 um and on 100 um of M2, M4, M5, M6 and M7, ladder and pi |
 | `full` | every cell, flavour, corner, vector and net with 0, 1 and 3 fF; the wire study; Y at every vector on 100 and 300 um of M3 in R at the nine corners and in L and SL at tt_nominal |
 
