@@ -210,15 +210,16 @@ class Checks:
 
     def labels_held(self, sample: Sample, flavour: str, corner: str) -> list[Label]:
         """Labels whose configuration the sample strikes on the receiver alone."""
+        labelled = self.labelled()
         return [l for l in self.labels.get(flavour, [])
-                if 0.0 in sample.lumped_at(flavour, corner, (l.cell, l.vector, l.net), self.labelled())]
+                if 0.0 in sample.lumped_at(flavour, corner, (l.cell, l.vector, l.net), labelled)]
 
     def ordering_results(self, sample: Sample, records: list[Record]) -> list[OrderingResult]:
-        held = []
+        held, labelled = [], self.labelled()
         for result in check_orderings(records, [o for found in self.orderings.values() for o in found]):
             ordering = result.ordering
             points = [(ordering.cell, vector, ordering.net) for vector in (ordering.stronger, ordering.weaker)]
-            if all(0.0 in sample.lumped_at(ordering.flavour, result.corner, point, self.labelled())
+            if all(0.0 in sample.lumped_at(ordering.flavour, result.corner, point, labelled)
                    for point in points):
                 held.append(result)
         return held
@@ -376,13 +377,11 @@ def signoff_bench(jobs: int | None, build: Path) -> tuple[Kit, Bench, Pool]:
 def bench_qcrit(jobs: int | None, build: Path) -> int:
     kit, bench, pool = signoff_bench(jobs, build)
     sample = SAMPLES["ci"]
-    labels = [l for l in read_labels(LABELS) if l.flavour == "R" and l.cell in sample.cells]
-    labelled = {(l.flavour, l.cell, l.vector, l.net) for l in labels}
+    checks = Checks.read(kit, sample)
     records, failures = search(pool, bench, list(sample.cells),
-                               sample.loads(layer_table(kit), bench.corner.name, labelled))
-    held = [l for l in labels
-            if 0.0 in sample.lumped_at("R", bench.corner.name, (l.cell, l.vector, l.net), labelled)]
-    mismatched = label_mismatches(records, held, bench.corner.name)
+                               sample.loads(layer_table(kit), bench.corner.name, checks.labelled()))
+    mismatched = label_mismatches(records, checks.labels_held(sample, "R", bench.corner.name),
+                                  bench.corner.name)
     for line in misses(records, failures, {bench.corner.name: mismatched}):
         print(f"# {line}")
     if failures:
