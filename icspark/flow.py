@@ -79,10 +79,6 @@ class Sample:
                 wanted |= set(names if part.corners is None else part.corners)
         return [name for name in names if name in wanted]
 
-    @property
-    def has_wires(self) -> bool:
-        return any(part.wires for part in self.parts)
-
     def lumped_at(self, flavour: str, corner: str, point: tuple[str, str, str],
                   labelled: set[tuple] = frozenset()) -> set[float]:
         return {load for part in self.parts if part.holds(flavour, corner, point, labelled)
@@ -260,9 +256,11 @@ def run(sample_name: str, jobs: int | None, build: Path, command: str = "") -> i
             held = checks.labels_held(sample, flavour, bench.corner.name)
             mismatches.setdefault(bench.corner.name, []).extend(
                 label_mismatches(found, held, bench.corner.name))
-        if sample.has_wires:
-            for bench, outcome in zip(benches, pool.run([crx_job(b) for b in benches])):
-                capacitances[(flavour, bench.corner.name)] = pin_capacitance(outcome, bench.corner.vdd)
+        # the receiver's input capacitance only where a wire net is written
+        wired = [b for b in benches if any(r.model != "lumped" and r.flavour == flavour
+                                           and r.corner == b.corner.name for r in records)]
+        for bench, outcome in zip(wired, pool.run([crx_job(b) for b in wired])):
+            capacitances[(flavour, bench.corner.name)] = pin_capacitance(outcome, bench.corner.vdd)
 
     write_records(records, build / "qcrit")
     results = pi_accuracy.nets(pi_accuracy.points(records))
