@@ -1,7 +1,7 @@
 Design review
 =============
 
-Findings R1 to R8 came from a review of the plan before design work, each with its failing case. R9 and R10 were found in ngspice runs of the strike decks while the search was built, R11 and R12 while the wire stage was built, and R13 and R14 in the full run of the six cells. S1 came from a second reading of the plan, and W1 to W3 from the review of the changed wire plan.
+Findings R1 to R8 came from a review of the plan before design work, each with its failing case. R9 and R10 were found in ngspice runs of the strike decks while the search was built, R11 and R12 while the wire stage was built, R13 and R14 in the full run of the six cells, and R15 and R16 while the Liberty stage was built. S1 came from a second reading of the plan, and W1 to W3 from the review of the changed wire plan.
 
 .. list-table::
    :header-rows: 1
@@ -82,6 +82,16 @@ Findings R1 to R8 came from a review of the plan before design work, each with i
      - medium
      - a width run whose input crossed VDD/2 once and had not come back is run again with 2 and then 4 times the span from t0 to the stop. An input that is still beyond VDD/2 then fails the configuration
      - ``test_long_width_gets_a_later_stop``; ``test_unfinished_width_gets_later_stops_up_to_the_last``
+   * - R15
+     - a characterisation transient can stop with "timestep too small" on a fast input ramp, and whether it does can depend on the transients run before it in the same deck. NAND2xp5 R, A at tt_nominal, 10 ps and 11.52 fF stops after the other points of its deck and runs in a deck of its own. XOR2xp5 R, A with B = 0 at tt_nominal, 20 ps and 8.64 fF stops in a deck of its own with the default options, ``reltol=1e-4``, ``chgtol=1e-16``, ``trtol=1`` or ``gmin=1e-15``, and runs with gear integration or ``cshunt=1e-18``
+     - high
+     - a point that stops runs again in a deck of its own, first as it was and then with gear integration, a 1 aF shunt capacitor on every node (``cshunt``), both, and ``reltol=1e-4`` in turn. A point that still stops fails the run. The other points of the deck keep their figures
+     - ``test_a_stopped_point_reruns_alone_then_with_the_next_solver``; ``test_reruns_are_limited_by_count``
+   * - R16
+     - the supply current of a settled transient is numerical noise, not leakage: INVx1 R at tt_nominal read from -17.5 nA to +17.5 nA at settled times of a 1 ps step run, against 54 pA at the operating point, so leakage taken from the transient would move the internal energy by up to 25 %
+     - medium
+     - leakage comes from operating points, one per input state, and the internal energy subtracts the leakage of the state that the edge ends in over the half-period
+     - ``test_energy_by_edge``; ``test_internal_energy_against_the_supply_current``
    * - S1
      - BUFx8 R on 300 um of M3, struck on its internal net: a rail-to-rail output stage drives the wire, and the pi's far node may reach VDD/2 for a shorter pulse than the ladder's far end, so the pi's critical charge could be about 8 % low against a 5 % bound
      - medium

@@ -15,6 +15,11 @@ def main(argv: list[str] | None = None) -> int:
     run = commands.add_parser("run", help="critical-charge searches of a sample")
     run.add_argument("--sample", default="ci",
                      help="ci (the default), wires (the wire study) or full (every configuration)")
+    library = commands.add_parser("liberty", help="characterise the cells and write a Liberty per corner")
+    library.add_argument("--sample", default="ci", choices=["ci", "full"],
+                         help="ci: three cells on the committed grid; full: six cells, grid grown")
+    verilog = commands.add_parser("verilog", help="write the Verilog models of the six cells")
+    verilog.add_argument("--out", type=Path, default=Path("verilog"))
     bench = commands.add_parser("bench", help="a signoff bench, on signoff's header and netlist")
     bench.add_argument("name", choices=["qcrit", "wire"])
     check = commands.add_parser("check-pending", help="accuracy and wire rows of signoff/pending "
@@ -33,15 +38,32 @@ def main(argv: list[str] | None = None) -> int:
         if args.command == "run":
             return flow.run(args.sample, args.jobs, args.build,
                             " ".join(["icspark", *(sys.argv[1:] if argv is None else argv)]))
+        if args.command == "liberty":
+            from icspark.liberty import CharacterisationError, run_library
+
+            try:
+                return run_library(args.sample, args.jobs, args.build,
+                                   " ".join(["icspark", *(sys.argv[1:] if argv is None else argv)]))
+            except CharacterisationError as error:
+                print(f"icspark: {error}", file=sys.stderr)
+                return 1
+        if args.command == "verilog":
+            from icspark.verilog import write_models
+
+            for path in write_models(args.out):
+                print(f"written {path}")
+            return 0
         if args.command == "bench":
             if args.name == "wire":
                 return flow.bench_wire(args.jobs, args.build)
             return flow.bench_qcrit(args.jobs, args.build)
         if args.command == "check-pending":
-            from icspark.pending import accuracy_problems, wire_row_problems
+            from icspark.liberty import PLAN
+            from icspark.pending import accuracy_problems, liberty_row_problems, wire_row_problems
 
             problems = accuracy_problems(args.config, args.pending)
             problems += wire_row_problems(args.build / "nets" / "pi_models.csv", args.pending)
+            problems += liberty_row_problems(PLAN, args.pending)
             for problem in problems:
                 print(f"icspark: {problem}", file=sys.stderr)
             return 1 if problems else 0
@@ -56,7 +78,7 @@ def main(argv: list[str] | None = None) -> int:
             pool = Pool(args.build, Kit.from_environment().osdi())
             sys.stdout.write(pool.deck(args.hash))
             return 0
-    except (KitError, DeckError, RunError, FileNotFoundError, ValueError) as error:
+    except (KitError, DeckError, RunError, FileNotFoundError, ValueError, RuntimeError) as error:
         print(f"icspark: {error}", file=sys.stderr)
         return 2
     return 2

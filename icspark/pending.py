@@ -68,3 +68,27 @@ def wire_row_problems(table: Path, pending_path: Path) -> list[str]:
         if state == "written" and name in rows:
             problems.append(f"{pending_path} holds wire:{name}, but its pi model passed")
     return problems
+
+
+def arc_row(cell: str, corner: str, arc: str) -> str:
+    return f"arc:{cell}/{corner}/{arc.replace(' ', ',')}"
+
+
+def liberty_row_problems(plan_path: Path, pending_path: Path) -> list[str]:
+    """Every arc that the grid plan leaves out stands as arc:CELL/CORNER/ARC, and every such row
+    names an arc that the plan leaves out."""
+    import json
+
+    try:
+        plan = json.loads(plan_path.read_text())
+        left_out = {arc_row(item["cell"], item["corner"], item["arc"]) for item in plan["left_out"]}
+        planned = {arc_row(item["cell"], item["corner"], item["arc"]) for item in plan["grids"]}
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise ValueError(f"{plan_path}: not a grid plan: {error}") from None
+    rows = {key for key in pending_keys(pending_path) if key.startswith("arc:")}
+    problems = [f"{key} is left out of the library, but {pending_path} has no such row"
+                for key in sorted(left_out - rows)]
+    problems += [f"{pending_path} holds {key}, but the grid plan writes that arc" if key in planned
+                 else f"{pending_path} holds {key}, which the grid plan does not name"
+                 for key in sorted(rows - left_out)]
+    return problems

@@ -1,6 +1,8 @@
+import json
+
 import pytest
 
-from icspark.pending import accuracy_problems, pending_keys, wire_row_problems
+from icspark.pending import accuracy_problems, liberty_row_problems, pending_keys, wire_row_problems
 
 CONFIG = '''include = "signoff/icspark.limits.toml"
 [models]
@@ -79,3 +81,38 @@ def test_missing_files_and_a_row_without_reason_fail(tmp_path):
     (tmp_path / "pending").write_text("wire:A_M3_300um\n")
     with pytest.raises(ValueError, match="reason"):
         pending_keys(tmp_path / "pending")
+
+
+def plan_file(tmp_path, left_out):
+    path = tmp_path / "grids.json"
+    path.write_text(json.dumps({"generated_by": "test", "grids": [
+        {"cell": "INVx1_ASAP7_75t_R", "corner": "tt_nominal", "arc": "A", "index_1": [5, 10], "index_2": [1, 2]}],
+        "left_out": [{"cell": "AOI21xp5_ASAP7_75t_R", "corner": "ss_low", "arc": "B A1=0 A2=1",
+                      "reason": "cell_rise 6 %"}] if left_out else []}))
+    return path
+
+
+def test_a_left_out_arc_needs_its_row(tmp_path):
+    pending = tmp_path / "pending"
+    pending.write_text("# none\n")
+    [problem] = liberty_row_problems(plan_file(tmp_path, True), pending)
+    assert "arc:AOI21xp5_ASAP7_75t_R/ss_low/B,A1=0,A2=1 is left out" in problem
+    pending.write_text("arc:AOI21xp5_ASAP7_75t_R/ss_low/B,A1=0,A2=1  cell_rise 6 % at 20 ps\n")
+    assert liberty_row_problems(plan_file(tmp_path, True), pending) == []
+
+
+def test_an_arc_row_of_a_written_or_unknown_arc_must_go(tmp_path):
+    pending = tmp_path / "pending"
+    pending.write_text("arc:INVx1_ASAP7_75t_R/tt_nominal/A  was left out\narc:nokit/tt/A  unknown\n")
+    problems = liberty_row_problems(plan_file(tmp_path, False), pending)
+    assert any("writes that arc" in problem for problem in problems)
+    assert any("does not name" in problem for problem in problems)
+
+
+def test_a_garbled_plan_fails(tmp_path):
+    pending = tmp_path / "pending"
+    pending.write_text("# none\n")
+    path = tmp_path / "grids.json"
+    path.write_text('{"grids": []}')
+    with pytest.raises(ValueError, match="not a grid plan"):
+        liberty_row_problems(path, pending)

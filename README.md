@@ -1,6 +1,6 @@
 # Icspark
 
-Icspark finds the critical charge of a particle strike on an ASAP7 standard cell whose output drives a wire. The strike is the double-exponential current of the Quasar paper, injected at the struck diffusion of an extracted cell netlist, and the charge is found by the paper's layer-1 search (electrical validation, bisection to 1 % and confirmation at 0.98x and 1.02x) in ngspice with the kit's BSIM-CMG cards. The wire between the struck cell and its receiver is either a full RC ladder or the three-moment pi model reduced from it, and the pi model of a net is written only where its critical charge and far-end pulse width match the ladder's. SPEF, ladder and pi subcircuits are written for every net. The cells are the kit's INVx1, NAND2xp5, AOI21xp5, XOR2xp5, MAJIxp5 and BUFx8 in the R, L and SL flavours. Liberty for OpenSTA and Yosys is still to come, and what is not built yet stands in `signoff/pending`.
+Icspark finds the critical charge of a particle strike on an ASAP7 standard cell whose output drives a wire. The strike is the double-exponential current of the Quasar paper, injected at the struck diffusion of an extracted cell netlist, and the charge is found by the paper's layer-1 search (electrical validation, bisection to 1 % and confirmation at 0.98x and 1.02x) in ngspice with the kit's BSIM-CMG cards. The wire between the struck cell and its receiver is either a full RC ladder or the three-moment pi model reduced from it, and the pi model of a net is written only where its critical charge and far-end pulse width match the ladder's. SPEF, ladder and pi subcircuits are written for every net. The cells are the kit's INVx1, NAND2xp5, AOI21xp5, XOR2xp5, MAJIxp5 and BUFx8 in the R, L and SL flavours. The R cells are also characterised in ngspice into an NLDM Liberty library per corner, with Verilog models, for OpenSTA and Yosys. What is not built yet stands in `signoff/pending`.
 
 ## Set-up and use
 
@@ -53,13 +53,36 @@ The labelled cases (`tests/cases/labelled.csv`) and the restoring-network orderi
 
 A deck that stops with "timestep too small" is run once more with `trtol=1`, and a width run whose input is still beyond VDD/2 at the stop is run again with 2 and then 4 times the span after t0. A run that still fails, or prints an unexpected line, makes no record. It is listed as a miss, and the run exits non-zero.
 
+## Liberty
+
+`icspark liberty --sample ci` characterises INVx1, NAND2xp5 and AOI21xp5 in R at the nine corners on the committed grid (`liberty/grids.json`), and `icspark liberty --sample full` characterises the six cells and grows the grid. Each run writes `build/lib/icspark_R_CORNER.lib`, maps C17 onto each library and times it, and writes `build/lib/report.json`. The cells are the very netlists that the search strikes, from the kit's `.sp` with the kit's cards.
+
+| quantity | how it is measured |
+|---|---|
+| input ramp | straight, from rail to rail, whose 10 % to 90 % time is index 1 (5 to 320 ps in steps of two) |
+| load | a plain capacitor on Y, at the kit's load index for the cell's drive (index 2) |
+| delay | input at 50 % to output at 50 % |
+| transition | output from 10 % to 90 % (rise) or 90 % to 10 % (fall) |
+| internal energy | supply charge times VDD over the half-period that holds the edge, less the leakage of the state it ends in, and less the load's C VDD^2 when the output rises (`rise_power`, `fall_power`, fJ) |
+| pin capacitance | charge over swing of the pin's source over a 20 ps ramp, rise and fall apart, with the other inputs at the first state that lets the pin move the output and the smallest load on Y |
+| leakage | supply current times VDD at the operating point of each input state (`leakage_power` with `when`); `cell_leakage_power` is their mean |
+| area | the macro's `SIZE` in the kit's LEF |
+
+Units and thresholds are those of the kit's Liberty header (ps, fF, V, mA, kohm, pW, 50 % and 10 % to 90 %). The library header holds the corner's supply, temperature and the kit's `nom_process`. One timing group is written per input, and an input that the side inputs can enable in more than one way (AOI21xp5's B, XOR2xp5, MAJIxp5) gets one group per side state, with `when` and `sdf_cond`, each characterised at its own state.
+
+One transient gives both edges of a grid point: the input rises, the output settles, then the input falls. Every point of an arc runs in one ngspice deck. Two points of each arc (the smallest transition at the smallest and the largest load) are run first, and their output transitions set the settling time and the largest step of every point. A point whose output is more than 1 % of VDD from its rail at the end of either half runs again with 4 and then 16 times the settling time. A point that stops with "timestep too small" runs again alone in a deck with `reltol=1e-4`, then `chgtol=1e-16`, then gear integration.
+
+The full run grows the grid. Besides the 7 by 7 grid it simulates the point midway between each pair of neighbouring grid values in both indices and at the centre of each grid cell. A point is added to the index where linear interpolation of the grid misses a delay or transition there by more than 5 % or 2 ps, whichever is larger, and the new points and their midpoints are simulated in the next round. An arc that still misses after the third round is left out of the written library and listed with its worst miss. The grid of each arc and corner is written to `build/lib/grids.json`, which is committed as `liberty/grids.json` for CI.
+
+`icspark verilog` writes the Verilog models `verilog/CELL.v` from the functions in `icspark/cells.py`. `samples/icspark_R_tt_nominal.lib` is a copy of the full run's library at tt_nominal.
+
 ## Sign-off
 
 The project needs the `signoff` command installed on the machine. `signoff run signoff/icspark.toml` is the sign-off, and it runs the `qcrit` and `wire` benches (`python -m icspark bench qcrit`, `python -m icspark bench wire`) at the nine corners of the locked `signoff/icspark.limits.toml`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
 
 The `wire` bench prints `pi_qcrit_ratio` and `pi_width_ratio`, the worst pi error over its bound among the nets whose pi models are written, and `pi_nets_left_out`. A net whose pi model misses stands in `signoff/pending` as `wire:NET` with its error.
 
-`.ci/run` installs what CI uses, runs `make test`, then `icspark run --sample ci`, then `signoff run` whole, and prints the pending list and the wall and CPU minutes of each part.
+`.ci/run` installs what CI uses, runs `make test`, then `icspark run --sample ci`, then `icspark liberty --sample ci`, then `signoff run` whole, and prints the pending list and the wall and CPU minutes of each part.
 
 ## Packages
 
