@@ -20,6 +20,8 @@ def main(argv: list[str] | None = None) -> int:
                          help="ci: three cells on the committed grid; full: six cells, grid grown")
     verilog = commands.add_parser("verilog", help="write the Verilog models of the six cells")
     verilog.add_argument("--out", type=Path, default=Path("verilog"))
+    verilog.add_argument("--liberty", type=Path, default=Path("samples/icspark_R_tt_nominal.lib"),
+                         help="library whose tables give the specify delays")
     bench = commands.add_parser("bench", help="a signoff bench, on signoff's header and netlist")
     bench.add_argument("name", choices=["qcrit", "wire"])
     check = commands.add_parser("check-pending", help="accuracy and wire rows of signoff/pending "
@@ -50,7 +52,7 @@ def main(argv: list[str] | None = None) -> int:
         if args.command == "verilog":
             from icspark.verilog import write_models
 
-            for path in write_models(args.out):
+            for path in write_models(args.out, args.liberty):
                 print(f"written {path}")
             return 0
         if args.command == "bench":
