@@ -83,9 +83,9 @@ Findings R1 to R8 came from a review of the plan before design work, each with i
      - a width run whose input crossed VDD/2 once and had not come back is run again with 2 and then 4 times the span from t0 to the stop. An input that is still beyond VDD/2 then fails the configuration
      - ``test_long_width_gets_a_later_stop``; ``test_unfinished_width_gets_later_stops_up_to_the_last``
    * - R15
-     - a characterisation transient can stop with "timestep too small" on a fast input ramp, and whether it does can depend on the transients run before it in the same deck. NAND2xp5 R, A at tt_nominal, 10 ps and 11.52 fF stops after the other points of its deck and runs in a deck of its own. XOR2xp5 R, A with B = 0 at tt_nominal, 20 ps and 8.64 fF stops in a deck of its own with the default options, ``reltol=1e-4``, ``chgtol=1e-16``, ``trtol=1`` or ``gmin=1e-15``, and runs with gear integration or ``cshunt=1e-18``
+     - a characterisation transient can stop with "timestep too small" on a fast input ramp, and whether it does can depend on the transients run before it in the same deck. NAND2xp5 R, A at tt_nominal, 10 ps and 11.52 fF stops after the other points of its deck and runs in a deck of its own. XOR2xp5 R, A with B = 0 at tt_nominal, 20 ps and 8.64 fF stops in a deck of its own with the default options, ``reltol=1e-4``, ``chgtol=1e-16``, ``trtol=1`` or ``gmin=1e-15``, and runs with gear integration or ``cshunt=1e-18``. At 10 ps and 2.16 fF the same arc also stops with gear and with ``cshunt=1e-18``, and runs with half the largest step, with ``cshunt=1e-17`` or with gear and ``reltol=1e-5``
      - high
-     - a point that stops runs again in a deck of its own, first as it was and then with gear integration, a 1 aF shunt capacitor on every node (``cshunt``), both, and ``reltol=1e-4`` in turn. A point that still stops fails the run. The other points of the deck keep their figures
+     - a point that stops runs again in a deck of its own, first as it was and then, in turn, with half the largest step, gear integration, gear and a quarter of the step, ``cshunt=1e-17``, and gear with ``reltol=1e-5`` and a quarter of the step. A point that still stops fails the run. The other points of the deck keep their figures
      - ``test_a_stopped_point_reruns_alone_then_with_the_next_solver``; ``test_reruns_are_limited_by_count``
    * - R16
      - the supply current of a settled transient is numerical noise, not leakage: INVx1 R at tt_nominal read from -17.5 nA to +17.5 nA at settled times of a 1 ps step run, against 54 pA at the operating point, so leakage taken from the transient would move the internal energy by up to 25 %

@@ -109,19 +109,22 @@ def ngspice_block(block: str) -> str:
     return "\n".join(out) + "\n"
 
 
-def read_liberty_header(path: Path) -> dict:
+def liberty_header_group(path: Path):
+    """The library group of a Liberty file's header, the text ahead of its first cell."""
     import liberty.parser
 
-    opener = gzip.open if path.suffix == ".gz" else open
-    with opener(path, "rt") as handle:
-        text = handle.read()
+    text = liberty_text(path)
     cut = re.search(r"^\s*cell\s*\(", text, re.M)
     if not cut:
         raise KitError(f"{path}: no cell group, so the header has no end")
     try:
-        library = liberty.parser.parse_liberty(text[:cut.start()] + "}\n")
+        return liberty.parser.parse_liberty(text[:cut.start()] + "}\n")
     except Exception as error:
         raise KitError(f"{path}: Liberty header does not parse: {error}") from error
+
+
+def read_liberty_header(path: Path) -> dict:
+    library = liberty_header_group(path)
     header = {}
     for key in ("nom_voltage", "nom_temperature", "nom_process"):
         value = library[key]
@@ -142,17 +145,7 @@ THRESHOLDS = ("input_threshold_pct_rise", "input_threshold_pct_fall", "output_th
 
 def read_liberty_conventions(path: Path) -> tuple[dict[str, str], dict[str, float]]:
     """Units and measurement thresholds of the kit's Liberty, from its header."""
-    import liberty.parser
-
-    with gzip.open(path, "rt") if path.suffix == ".gz" else open(path) as handle:
-        text = handle.read()
-    cut = re.search(r"^\s*cell\s*\(", text, re.M)
-    if not cut:
-        raise KitError(f"{path}: no cell group, so the header has no end")
-    try:
-        library = liberty.parser.parse_liberty(text[:cut.start()] + "}\n")
-    except Exception as error:
-        raise KitError(f"{path}: Liberty header does not parse: {error}") from error
+    library = liberty_header_group(path)
     units = {}
     for key in UNITS:
         value = library[key]

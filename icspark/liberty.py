@@ -1,6 +1,5 @@
 import itertools
 import json
-import statistics
 from dataclasses import dataclass, field, replace
 from functools import lru_cache
 from pathlib import Path
@@ -11,7 +10,7 @@ from icspark.decks import DeckError, fill, number, subckt_ports
 from icspark.kit import (Kit, KitError, lef_area, liberty_text, load_index, read_liberty_conventions,
                          read_liberty_header)
 from icspark.nets import Ramp, crx_job, pin_capacitance
-from icspark.nldm import (TABLES, Arc, CellModel, Header, InputPin, Leakage, Table, TableError,
+from icspark.nldm import (TABLES, Arc, CellModel, Header, InputPin, Leakage, Table,
                           between_points, grown_index)
 from icspark.pool import Job, Outcome, Pool, RunError, parse_figures
 from icspark.strike import Bench, stopped_on_timestep
@@ -122,12 +121,16 @@ class Pace:
 PROBE_PACE = Pace((0.0, PROBE_SETTLE_PS / 5), (1.0, PROBE_SETTLE_PS / 5))
 
 
-def dut_line(bench: Bench, full_name: str, pin: str) -> str:
+def signal_ports(bench: Bench, full_name: str) -> list[str]:
     ports = subckt_ports(bench.text(), full_name)
     if [port.upper() for port in ports[:2]] != ["VSS", "VDD"]:
         raise DeckError(f"{full_name}: ports {ports} do not start with VSS VDD")
+    return ports[2:]
+
+
+def dut_line(bench: Bench, full_name: str, pin: str) -> str:
     nodes = []
-    for port in ports[2:]:
+    for port in signal_ports(bench, full_name):
         nodes.append("pin" if port == pin else "y" if port == "Y" else f"side_{port.lower()}")
     return " ".join(nodes)
 
@@ -331,11 +334,13 @@ def probe_points(index_2: tuple[float, ...]) -> list[Point]:
 def paces_from_probes(pool: Pool, tasks: list[ArcTask], index_2: list[tuple[float, ...]]) -> list[Pace]:
     probes = run_points(pool, tasks, [probe_points(index) for index in index_2],
                         [PROBE_PACE] * len(tasks), "probes")
-    paces = []
-    for index, (small, large) in zip(index_2, probes):
-        paces.append(Pace((index[0], max(small.rise_transition, small.fall_transition)),
-                          (index[-1], max(large.rise_transition, large.fall_transition))))
-    return paces
+    return [pace_of(index, small, large) for index, (small, large) in zip(index_2, probes)]
+
+
+def pace_of(index_2: tuple[float, ...], small: Measured, large: Measured) -> Pace:
+    """The slower edge of each probe sets the pace."""
+    return Pace((index_2[0], max(small.rise_transition, small.fall_transition)),
+                (index_2[-1], max(large.rise_transition, large.fall_transition)))
 
 
 # grid, grown where linear interpolation misses between points
@@ -408,10 +413,7 @@ def characterise_arcs(pool: Pool, tasks: list[ArcTask], grids: list[ArcGrid], gr
 
 def leakage_job(bench: Bench, cell: Cell) -> Job:
     full_name = cell.full_name(bench.flavour)
-    ports = subckt_ports(bench.text(), full_name)
-    if [port.upper() for port in ports[:2]] != ["VSS", "VDD"]:
-        raise DeckError(f"{full_name}: ports {ports} do not start with VSS VDD")
-    nodes = " ".join("y" if port == cell.output else f"in_{port.lower()}" for port in ports[2:])
+    nodes = " ".join("y" if port == cell.output else f"in_{port.lower()}" for port in signal_ports(bench, full_name))
     inputs = "\n".join(f"v_{pin.lower()} in_{pin.lower()} 0 0" for pin in cell.inputs)
     blocks = []
     for index, vector in enumerate(cell.vectors()):
@@ -457,6 +459,10 @@ def pin_load(bench: Bench, cell: Cell, pin: str, load: float) -> str:
 
 
 PIN_RAMP = Ramp(start=50e-12, edge=PIN_RAMP_PS / 0.8 * 1e-12, settle=2000e-12, step=1e-12)
+
+
+def smallest_load(grids: list["ArcGrid"]) -> float:
+    return min(grid.index_2[0] for grid in grids)
 
 
 def pin_job(bench: Bench, cell: Cell, pin: str, load: float) -> Job:
@@ -568,12 +574,10 @@ def characterise(pool: Pool, kit: Kit, benches: list[Bench], cells: list[str],
     leak_outcomes = pool.run([leakage_job(bench, cell) for bench, cell in cell_benches], "leakage")
     pin_items = []
     for bench, cell in cell_benches:
-        load = min(grid.index_2[0] for task, grid in zip(tasks, grids)
-                   if task.bench is bench and task.cell == cell.name) if any(
-            task.bench is bench and task.cell == cell.name for task in tasks) else None
-        if load is None:
+        own = [grid for task, grid in zip(tasks, grids) if task.bench is bench and task.cell == cell.name]
+        if not own:
             raise CharacterisationError(f"{cell.full_name(bench.flavour)} {bench.corner.name}: every arc left out")
-        pin_items.extend((bench, cell, pin, load) for pin in cell.inputs)
+        pin_items.extend((bench, cell, pin, smallest_load(own)) for pin in cell.inputs)
     pin_outcomes = pool.run([pin_job(*item) for item in pin_items], "pins")
     pins = {}
     for (bench, cell, pin, _), outcome in zip(pin_items, pin_outcomes):

@@ -230,3 +230,50 @@ def test_timing_report_is_read():
 def test_garbled_timing_report_is_refused(text, message):
     with pytest.raises(SynthError, match=message):
         read_timing(text, LOG)
+
+
+STAGE = re.compile(r"^\s*([0-9.]+)\s+([0-9.]+)\s+([0-9.]+)\s+[0-9.]+\s+([v^])\s+(\S+)/Y \((\S+)\)$")
+PIN = re.compile(r"^\s*([0-9.]+)\s+0\.000\s+[0-9.]+\s+([v^])\s+(\S+)/(\w+) \((\S+)\)$")
+
+
+def sample_table(cell_name: str, pin: str, table: str):
+    import liberty.parser
+
+    from icspark.nldm import Table
+
+    cell = liberty.parser.parse_liberty(LIBERTY.read_text()).get_group("cell", cell_name)
+    [output] = [group for group in cell.get_groups("pin") if group.args[0] == "Y"]
+    [timing] = [group for group in output.get_groups("timing") if str(group["related_pin"]).strip('"') == pin]
+    values = timing.get_group(table)
+    return Table(tuple(values.get_array("index_1")[0]), tuple(values.get_array("index_2")[0]),
+                 tuple(tuple(row) for row in values.get_array("values")))
+
+
+def test_worst_path_is_the_sum_of_its_table_lookups(tmp_path):
+    mapped = map_design(C17, "c17", LIBERTY, tmp_path)
+    timing = time_design(mapped.netlist, "c17", LIBERTY, tmp_path)
+    stages, pins = [], {}
+    for line in timing.log.read_text().splitlines():
+        pin = PIN.match(line)
+        if pin:
+            pins[pin.group(3)] = (float(pin.group(1)), pin.group(4))
+        stage = STAGE.match(line)
+        if stage:
+            stages.append((stage.group(5), float(stage.group(1)), float(stage.group(2)),
+                           float(stage.group(3)), stage.group(4), stage.group(6)))
+    assert len(stages) >= 2
+
+    # each cell's delay is its table at the input slew and the load that OpenSTA reports
+    total = 0.0
+    for instance, load, slew, delay, edge, cell_name in stages:
+        input_slew, pin = pins[instance]
+        table = "cell_rise" if edge == "^" else "cell_fall"
+        other = "cell_fall" if edge == "^" else "cell_rise"
+        expected = sample_table(cell_name, pin, table).at(input_slew, load)
+        # the report rounds loads and slews to 1e-3, which moves a lookup by a few 1e-3 ps
+        assert delay == pytest.approx(expected, abs=0.01)
+        assert abs(sample_table(cell_name, pin, other).at(input_slew, load) - delay) > 0.2
+        transition = sample_table(cell_name, pin, "rise_transition" if edge == "^" else "fall_transition")
+        assert slew == pytest.approx(transition.at(input_slew, load), abs=0.01)
+        total += delay
+    assert timing.arrival_ps == pytest.approx(total, abs=0.01)

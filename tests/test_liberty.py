@@ -6,8 +6,9 @@ import pytest
 from icspark.cells import Cell, cell
 from icspark.kit import KitError, lef_area, load_index
 from icspark.liberty import (SETTLE_STEPS, SOLVERS, ArcGrid, ArcSpec, ArcTask, CharacterisationError,
-                             GridPlan, Measured, Pace, Point, arc_specs, enabling_states, judge,
-                             point_times, read_leakage, read_points, run_points)
+                             GridPlan, Measured, Pace, Point, arc_specs, enabling_states, judge, pace_of,
+                             point_times, read_leakage, read_points, run_points, smallest_load, worst_miss)
+from icspark.nldm import Miss
 from icspark.pool import Job, Outcome
 
 # AOI21xp5's truth table, Y = !((A1 & A2) | B), as rows A1 A2 B Y
@@ -134,6 +135,28 @@ def test_pace_grows_with_load_and_scale():
     times = point_times(Point(8.0, 1.0), PACE)
     assert times.t1 - 20.0 == pytest.approx(10.0) and times.t3 - times.t2 == pytest.approx(10.0)
     assert times.t2 < times.end < times.stop
+
+
+def test_the_slower_probe_edge_sets_the_pace():
+    def probe(rise, fall):
+        return Measured(1, 1, rise, fall, 0, 0, 1, 1)
+
+    for small, large in ((probe(7, 9), probe(300, 200)), (probe(9, 7), probe(200, 300))):
+        assert pace_of((0.36, 23.04), small, large) == Pace((0.36, 9), (23.04, 300))
+
+
+def test_pins_take_the_smallest_load_in_either_order():
+    light, heavy = ArcGrid((5.0, 10.0), (0.36, 0.72)), ArcGrid((5.0, 10.0), (0.72, 1.44))
+    assert smallest_load([light, heavy]) == smallest_load([heavy, light]) == 0.36
+
+
+def test_worst_miss_in_either_order():
+    grid = ArcGrid((5.0, 10.0), (1.0, 2.0))
+    small = ("cell_rise", Miss((7.5, 1.0), 12.0, 10.0, 1.2))
+    large = ("fall_transition", Miss((5.0, 1.5), 30.0, 20.0, 5.0))
+    for misses in ([small, large], [large, small]):
+        grid.misses = misses
+        assert worst_miss(grid).startswith("fall_transition at 5 ps, 1.5 fF") and "ratio 5.000" in worst_miss(grid)
 
 
 # reruns, with a stand-in pool
@@ -303,3 +326,44 @@ def test_leakage_refuses_a_missing_or_negative_state():
         read_leakage(outcome(["leak0 = 5e-11", "done = 1"]), inverter, 0.7)
     with pytest.raises(Exception, match="delivers"):
         read_leakage(outcome(["leak0 = -5e-11", "leak1 = 6e-11", "done = 1"]), inverter, 0.7)
+
+
+HEADER = """library (x) {
+  time_unit : "1ps";
+  voltage_unit : "1V";
+  current_unit : "1mA";
+  pulling_resistance_unit : "1kohm";
+  leakage_power_unit : "1pW";
+  capacitive_load_unit (1,ff);
+  input_threshold_pct_rise : 50;
+  input_threshold_pct_fall : 50;
+  output_threshold_pct_rise : 50;
+  output_threshold_pct_fall : 50;
+  slew_lower_threshold_pct_rise : 10;
+  slew_lower_threshold_pct_fall : 10;
+  slew_upper_threshold_pct_rise : 90;
+  slew_upper_threshold_pct_fall : 90;
+  slew_derate_from_library : 1;
+  cell (INVx1_ASAP7_75t_R) {
+  }
+}
+"""
+
+
+def test_units_and_thresholds_from_a_header(tmp_path):
+    from icspark.kit import read_liberty_conventions
+
+    path = tmp_path / "header.lib"
+    path.write_text(HEADER)
+    units, thresholds = read_liberty_conventions(path)
+    assert units["time_unit"] == "1ps" and units["capacitive_load_unit"] == "1,ff"
+    assert thresholds["slew_upper_threshold_pct_fall"] == 90.0
+    path.write_text(HEADER.replace('  time_unit : "1ps";\n', ""))
+    with pytest.raises(KitError, match="no time_unit"):
+        read_liberty_conventions(path)
+    path.write_text(HEADER.replace("slew_derate_from_library : 1", "slew_derate_from_library : one"))
+    with pytest.raises(KitError, match="slew_derate_from_library"):
+        read_liberty_conventions(path)
+    path.write_text(HEADER.split("  cell (")[0])
+    with pytest.raises(KitError, match="no cell group"):
+        read_liberty_conventions(path)

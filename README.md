@@ -34,6 +34,10 @@ The cells are INVx1, NAND2xp5, AOI21xp5, XOR2xp5, MAJIxp5 and BUFx8, and the rec
 | `build/nets/pi_models.csv` | every net, whether its pi model is written or left out, its worst charge and width ratios, and its errors |
 | `build/plots/pi_charge_error.png`, `pi_width_error.png` | histograms of the pi's error over its bound, with their counts in a CSV beside each |
 | `build/misses.txt` | the list of misses, also printed at the end of every run |
+| `build/lib/icspark_R_CORNER.lib` | the Liberty of the characterised cells at one corner |
+| `build/lib/report.json` | the Liberty run's command, commit, minutes, each arc's grid, points and rounds, and C17's mapping and worst path per library |
+| `build/lib/grids.json` | the grid of every arc and corner after a full run, and the arcs left out with their worst miss |
+| `build/lib/c17/LIBRARY/` | C17's Yosys script, mapped netlist, truth-table runs and OpenSTA script and log |
 
 NET names the cell, flavour, corner, layer and length, for example `BUFx8_R_ff_nominal_M3_300um`. The wire's R and C per micron are read from the platform's RC file named by `SET_RC_TCL`, for M2 to M7. The ladder has one pi section per 3 um and at least 10. The net's Elmore delay is R (C/2 + Crx), where Crx is the receiver's input capacitance measured by an ngspice run at each flavour and corner.
 
@@ -70,9 +74,9 @@ A deck that stops with "timestep too small" is run once more with `trtol=1`, and
 
 Units and thresholds are those of the kit's Liberty header (ps, fF, V, mA, kohm, pW, 50 % and 10 % to 90 %). The library header holds the corner's supply, temperature and the kit's `nom_process`. One timing group is written per input, and an input that the side inputs can enable in more than one way (AOI21xp5's B, XOR2xp5, MAJIxp5) gets one group per side state, with `when` and `sdf_cond`, each characterised at its own state.
 
-One transient gives both edges of a grid point: the input rises, the output settles, then the input falls. Every point of an arc runs in one ngspice deck. Two points of each arc (the smallest transition at the smallest and the largest load) are run first, and their output transitions set the settling time and the largest step of every point. A point whose output is more than 1 % of VDD from its rail at the end of either half runs again with 4 and then 16 times the settling time. A point that stops with "timestep too small" runs again alone in a deck with `reltol=1e-4`, then `chgtol=1e-16`, then gear integration.
+One transient gives both edges of a grid point: the input rises, the output settles, then the input falls. Every point of an arc runs in one ngspice deck. Two points of each arc (the smallest transition at the smallest and the largest load) are run first, and their output transitions set the settling time and the largest step of every point. A point whose output is more than 1 % of VDD from its rail at the end of either half runs again with 4 and then 16 times the settling time. A point that stops with "timestep too small" runs again in a deck of its own, first as it was and then, in turn, with half the largest step, with gear integration, with gear and a quarter of the step, with a 10 aF shunt capacitor on every node (`cshunt=1e-17`), and with gear, `reltol=1e-5` and a quarter of the step. The output's crossings are its last ones within each half, so that a dip before the edge (XOR2xp5's B at low supply) is not taken for the edge.
 
-The full run grows the grid. Besides the 7 by 7 grid it simulates the point midway between each pair of neighbouring grid values in both indices and at the centre of each grid cell. A point is added to the index where linear interpolation of the grid misses a delay or transition there by more than 5 % or 2 ps, whichever is larger, and the new points and their midpoints are simulated in the next round. An arc that still misses after the third round is left out of the written library and listed with its worst miss. The grid of each arc and corner is written to `build/lib/grids.json`, which is committed as `liberty/grids.json` for CI.
+The full run grows the grid. Besides the 7 by 7 grid it simulates the point midway between each pair of neighbouring grid values in both indices and at the centre of each grid cell. A point is added to the index where linear interpolation of the grid misses a delay or transition there by more than 5 % or 2 ps, whichever is larger, and the new points and their midpoints are simulated in the next round. An arc that still misses after the third round is left out of the written library and listed with its worst miss. The grid of each arc and corner is written to `build/lib/grids.json`, which is committed as `liberty/grids.json` for CI. The full run on the code of commit 9776315 added no point, so every committed grid is 7 by 7. Its figures and its sign-off are in `doc/liberty.rst`.
 
 `icspark verilog` writes the Verilog models `verilog/CELL.v` from the functions in `icspark/cells.py`. Each timing group becomes a `specify` path, conditioned by its `sdf_cond` where it has one, whose rise and fall delays are the `cell_rise` and `cell_fall` entries at 40 ps and the fourth load index of `samples/icspark_R_tt_nominal.lib`. That sample is a copy of the full run's library at tt_nominal.
 
