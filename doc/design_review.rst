@@ -1,7 +1,7 @@
 Design review
 =============
 
-Findings R1 to R8 came from a review of the plan before design work, each with its failing case. R9 and R10 were found in ngspice runs of the strike decks while the search was built, R11 and R12 while the wire stage was built, R13 and R14 in the full run of the six cells, and R15 and R16 while the Liberty stage was built. S1 came from a second reading of the plan, and W1 to W3 from the review of the changed wire plan.
+Findings R1 to R8 came from a review of the plan before design work, each with its failing case. R9 and R10 were found in ngspice runs of the strike decks while the search was built, R11 and R12 while the wire stage was built, R13 and R14 in the full run of the six cells, and R15 to R17 while the Liberty stage was built. S1 came from a second reading of the plan, and W1 to W3 from the review of the changed wire plan.
 
 .. list-table::
    :header-rows: 1
@@ -92,6 +92,11 @@ Findings R1 to R8 came from a review of the plan before design work, each with i
      - medium
      - leakage comes from operating points, one per input state, and the internal energy subtracts the leakage of the state that the edge ends in over the half-period
      - ``test_energy_by_edge``; ``test_internal_energy_against_the_supply_current``
+   * - R17
+     - Yosys's ``abc -liberty`` stops with "ABC failed with status B" on a library without a buffer cell, which is the CI library of INVx1, NAND2xp5 and AOI21xp5, because ABC's default mapper (``&nf``) needs one
+     - high
+     - C17 is mapped with the script ``+strash;dch,-f;map,-a;topo``, ABC's classic area mapper, which maps C17 to six NAND2xp5 on the CI library and on the six-cell library alike
+     - the Liberty part of ``.ci/run``; ``test_c17.py`` on the six-cell sample
    * - S1
      - BUFx8 R on 300 um of M3, struck on its internal net: a rail-to-rail output stage drives the wire, and the pi's far node may reach VDD/2 for a shorter pulse than the ladder's far end, so the pi's critical charge could be about 8 % low against a 5 % bound
      - medium

@@ -13,6 +13,9 @@ from icspark.decks import TEMPLATES
 from icspark.sta import MESSAGE, TclTemplate, tcl_word
 
 TIMEOUT_S = 300
+# ABC's default mapper (&nf) stops with "ABC failed with status B" on a library that has no
+# buffer, as the CI library has none, so the classic area mapper runs instead
+ABC_SCRIPT = "+strash;dch,-f;map,-a;topo"
 MAX_INPUTS = 12
 TOOL_ENVIRONMENT = {"TMPDIR": "/tmp", "TERM": "xterm"}
 
@@ -139,7 +142,7 @@ def map_design(verilog: Path, top: str, liberty: Path, folder: Path) -> Mapped:
     netlist.unlink(missing_ok=True)
 
     script = "\n".join([f'read_verilog "{verilog}"', f"synth -top {top}",
-                        f'abc -liberty "{liberty}"', "opt_clean", f'stat -liberty "{liberty}"',
+                        f'abc -liberty "{liberty}" -script {ABC_SCRIPT}', "opt_clean", f'stat -liberty "{liberty}"',
                         f'write_verilog -noattr "{netlist.resolve()}"', ""])
     log = folder / f"{top}_map.log"
     total, types = read_stat(run_yosys(script, folder, f"{top}_map"), top, log)

@@ -259,13 +259,14 @@ def test_worst_path_is_the_sum_of_its_table_lookups(tmp_path):
             pins[pin.group(3)] = (float(pin.group(1)), pin.group(4))
         stage = STAGE.match(line)
         if stage:
-            stages.append((stage.group(5), float(stage.group(1)), float(stage.group(2)),
-                           float(stage.group(3)), stage.group(4), stage.group(6)))
+            stages.append((stage.group(5), float(stage.group(1)), float(stage.group(3)),
+                           stage.group(4), stage.group(6)))
     assert len(stages) >= 2
 
-    # each cell's delay is its table at the input slew and the load that OpenSTA reports
+    # each cell's delay is its table at the input slew and the load that OpenSTA reports. The
+    # output slews are not compared, because OpenSTA keeps the worst slew of every arc into a pin
     total = 0.0
-    for instance, load, slew, delay, edge, cell_name in stages:
+    for instance, load, delay, edge, cell_name in stages:
         input_slew, pin = pins[instance]
         table = "cell_rise" if edge == "^" else "cell_fall"
         other = "cell_fall" if edge == "^" else "cell_rise"
@@ -273,7 +274,5 @@ def test_worst_path_is_the_sum_of_its_table_lookups(tmp_path):
         # the report rounds loads and slews to 1e-3, which moves a lookup by a few 1e-3 ps
         assert delay == pytest.approx(expected, abs=0.01)
         assert abs(sample_table(cell_name, pin, other).at(input_slew, load) - delay) > 0.2
-        transition = sample_table(cell_name, pin, "rise_transition" if edge == "^" else "fall_transition")
-        assert slew == pytest.approx(transition.at(input_slew, load), abs=0.01)
         total += delay
     assert timing.arrival_ps == pytest.approx(total, abs=0.01)
