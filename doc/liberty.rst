@@ -91,31 +91,43 @@ Sign-off
 
 The worst is MAJIxp5's B with A = 0 and C = 1 at ff_low, whose rise delay lies 2.06 ps (4.11 %) from ngspice. The median error against the kit's own tables was 2.47 % at tt_nominal, 1.90 % at ff_nominal and 3.67 % at ss_nominal, against a bound of 25 %. The kit ships no tables at the other six corners, so signoff compares none there.
 
+In CI, ``icspark liberty --sample ci`` characterises INVx1, NAND2xp5 and AOI21xp5 at the nine corners on the committed grid. In ``.ci/run`` on a clean clone of commit ``2a98809`` it took 0.9 minutes wall and 6.2 CPU minutes on eight cores, and ``signoff run signoff/icspark.toml`` passed 120 liberty items, 54 logic items, 749 arcs items and the 3 reference items. The worst errors of those three cells equal the table above, and the median errors against the kit's tables were 2.55 % at tt_nominal, 2.06 % at ff_nominal and 3.59 % at ss_nominal.
+
 C17
 ---
 
-Yosys maps C17 onto each of the nine libraries as six NAND2xp5 cells, and the mapped netlist gives C17's truth table on all 32 vectors. With a 20 ps input transition and 1 fF on each output, OpenSTA's worst path runs from N3 to N22 at every corner.
+``icspark --jobs 8 liberty --sample full`` was run again at commit ``2a98809``, where C17 is mapped with ABC's area mapper. Its tables come from the same decks as the first run. Yosys maps C17 onto each of the nine libraries as six NAND2xp5 cells, and the mapped netlist gives C17's truth table on all 32 vectors. With a 20 ps input transition and 1 fF on each output, OpenSTA's worst paths are these.
 
 .. list-table::
    :header-rows: 1
 
    * - corner
-     - worst path (ps)
+     - worst path
+     - arrival (ps)
    * - tt_nominal
-     - 47.1
+     - N3 to N22
+     - 46.1
    * - tt_minus10
-     - 54.9
+     - N3 to N22
+     - 53.9
    * - tt_low
-     - 89.4
+     - N3 to N22
+     - 88.4
    * - ff_nominal
-     - 35.3
+     - N3 to N23
+     - 35.6
    * - ff_minus10
-     - 40.1
+     - N3 to N23
+     - 40.3
    * - ff_low
-     - 74.6
+     - N3 to N23
+     - 75.3
    * - ss_nominal
-     - 68.4
+     - N3 to N22
+     - 66.7
    * - ss_minus10
-     - 81.6
+     - N6 to N22
+     - 80.1
    * - ss_low
-     - 105.2
+     - N3 to N22
+     - 104.0
