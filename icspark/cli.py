@@ -35,18 +35,18 @@ def main(argv: list[str] | None = None) -> int:
     args = parser.parse_args(argv)
 
     from icspark import flow
+    from icspark.liberty import CharacterisationError, run_library
+    from icspark.synth import SynthError
 
     try:
         if args.command == "run":
             return flow.run(args.sample, args.jobs, args.build,
                             " ".join(["icspark", *(sys.argv[1:] if argv is None else argv)]))
         if args.command == "liberty":
-            from icspark.liberty import CharacterisationError, run_library
-
             try:
                 return run_library(args.sample, args.jobs, args.build,
                                    " ".join(["icspark", *(sys.argv[1:] if argv is None else argv)]))
-            except CharacterisationError as error:
+            except (CharacterisationError, SynthError) as error:
                 print(f"icspark: {error}", file=sys.stderr)
                 return 1
         if args.command == "verilog":
@@ -80,7 +80,7 @@ def main(argv: list[str] | None = None) -> int:
             pool = Pool(args.build, Kit.from_environment().osdi())
             sys.stdout.write(pool.deck(args.hash))
             return 0
-    except (KitError, DeckError, RunError, FileNotFoundError, ValueError, RuntimeError) as error:
+    except (KitError, DeckError, RunError, FileNotFoundError, ValueError, CharacterisationError) as error:
         print(f"icspark: {error}", file=sys.stderr)
         return 2
     return 2

@@ -47,9 +47,7 @@ class ArcSpec:
 
     @property
     def when(self) -> str | None:
-        if self.ways == 1:
-            return None
-        return " & ".join(name if bit else f"!{name}" for name, bit in self.side)
+        return None if self.ways == 1 else when_of(dict(self.side))
 
     @property
     def sdf_cond(self) -> str | None:
@@ -296,13 +294,13 @@ def run_points(pool: Pool, tasks: list[ArcTask], points: list[list[Point]], pace
     """Each task's points, a deck each. A point whose output had not settled runs again with longer
     halves. One whose transient stopped on a time step too small runs again in a deck of its own,
     first as it was and then with the options and step of each of SOLVERS in turn."""
+    def pace(key):
+        return replace(paces[key[0]], scale=SETTLE_STEPS[key[1]], fine=SOLVERS[key[2]][1])
+
     results = [dict() for _ in tasks]
     waiting = {(index, 0, 0, ()): list(points[index]) for index in range(len(tasks)) if points[index]}
     while waiting:
         keys = sorted(waiting)
-        def pace(key):
-            return replace(paces[key[0]], scale=SETTLE_STEPS[key[1]], fine=SOLVERS[key[2]][1])
-
         jobs = [arc_job(tasks[key[0]], waiting[key], pace(key), SOLVERS[key[2]][0]) for key in keys]
         again: dict[tuple, list[Point]] = {}
         for key, outcome in zip(keys, pool.run(jobs, progress)):
@@ -352,6 +350,13 @@ class ArcGrid:
     values: dict[Point, Measured] = field(default_factory=dict)
     misses: list = field(default_factory=list)
     rounds: int = 0
+
+    def __post_init__(self):
+        self.start = (len(self.index_1), len(self.index_2))
+
+    @property
+    def added(self) -> int:
+        return len(self.index_1) + len(self.index_2) - sum(self.start)
 
     def grid_points(self) -> list[Point]:
         return [Point(a, b) for a in self.index_1 for b in self.index_2]
@@ -497,6 +502,10 @@ class CellResult:
             tuple(grid.values[Point(a, b)].energy(edge, b, self.vdd, leakage) for b in grid.index_2)
             for a in grid.index_1))
 
+    @property
+    def written(self) -> bool:
+        return any(spec.key not in self.left_out for spec, _ in self.arcs)
+
     def model(self, flavour: str) -> CellModel:
         cell = cell_named(self.cell)
         arcs = tuple(Arc(spec.pin, spec.sense, spec.when, spec.sdf_cond,
@@ -569,15 +578,14 @@ def characterise(pool: Pool, kit: Kit, benches: list[Bench], cells: list[str],
                 grids.append(ArcGrid(index_1, index_2))
     characterise_arcs(pool, tasks, grids, grow_rounds)
 
-    # leakage and pins
+    # leakage, and the pins of every cell that keeps an arc
     cell_benches = [(bench, cell_named(name)) for bench in benches for name in cells]
     leak_outcomes = pool.run([leakage_job(bench, cell) for bench, cell in cell_benches], "leakage")
     pin_items = []
     for bench, cell in cell_benches:
         own = [grid for task, grid in zip(tasks, grids) if task.bench is bench and task.cell == cell.name]
-        if not own:
-            raise CharacterisationError(f"{cell.full_name(bench.flavour)} {bench.corner.name}: every arc left out")
-        pin_items.extend((bench, cell, pin, smallest_load(own)) for pin in cell.inputs)
+        if own:
+            pin_items.extend((bench, cell, pin, smallest_load(own)) for pin in cell.inputs)
     pin_outcomes = pool.run([pin_job(*item) for item in pin_items], "pins")
     pins = {}
     for (bench, cell, pin, _), outcome in zip(pin_items, pin_outcomes):
@@ -595,7 +603,7 @@ def characterise(pool: Pool, kit: Kit, benches: list[Bench], cells: list[str],
                              if key[:2] == (full_name, bench.corner.name)})
         results.append(CellResult(
             cell.name, bench.corner.name, bench.corner.vdd, arcs,
-            {pin: pins[(bench.corner.name, cell.name, pin)] for pin in cell.inputs},
+            {pin: pins[key] for pin in cell.inputs if (key := (bench.corner.name, cell.name, pin)) in pins},
             read_leakage(outcome, cell, bench.corner.vdd),
             round(lef_area(kit.lef_file(bench.flavour), full_name), 6), left_out))
     return results
@@ -622,8 +630,8 @@ def write_libraries(kit: Kit, benches: list[Bench], results: list[CellResult], f
     folder.mkdir(parents=True, exist_ok=True)
     written = []
     for bench in benches:
-        models = [result.model(bench.flavour) for result in results if result.corner == bench.corner.name
-                  and len(result.left_out) < len(result.arcs)]
+        models = [result.model(bench.flavour) for result in results
+                  if result.corner == bench.corner.name and result.written]
         if not models:
             continue
         path = library_path(folder, bench.flavour, bench.corner.name)
@@ -652,9 +660,13 @@ def summary_rows(results: list[CellResult], flavour: str) -> list[dict]:
         for spec, grid in result.arcs:
             rows.append({"cell": full_name, "corner": result.corner, "arc": spec.key,
                          "index_1": len(grid.index_1), "index_2": len(grid.index_2),
-                         "added": len(grid.index_1) + len(grid.index_2) - len(TRANSITIONS_PS) - 7,
+                         "added": grid.added,
                          "rounds": grid.rounds, "points": len(grid.values),
                          "left_out": result.left_out.get(spec.key, "")})
+        simulated = {spec.key for spec, _ in result.arcs}
+        rows.extend({"cell": full_name, "corner": result.corner, "arc": key, "index_1": 0, "index_2": 0,
+                     "added": 0, "rounds": 0, "points": 0, "left_out": reason}
+                    for key, reason in result.left_out.items() if key not in simulated)
     return rows
 
 
@@ -680,7 +692,8 @@ def run_library(sample: str, jobs: int | None, build: Path, command: str) -> int
     started = time.time()
     cells = list(LIBRARY_SAMPLES[sample])
     kit = Kit.from_environment()
-    benches = write_kit_stage(kit, build_corners(kit), tuple(cells), "R", build / "kit")
+    # the kit stage holds every cell, as the search writes it, so the two stages share one netlist
+    benches = write_kit_stage(kit, build_corners(kit), LIBRARY_SAMPLES["full"], "R", build / "kit")
     pool = Pool(build, kit.osdi(), jobs)
     growing = sample == "full"
     plan = None if growing else GridPlan.read(PLAN)

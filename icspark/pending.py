@@ -77,14 +77,11 @@ def arc_row(cell: str, corner: str, arc: str) -> str:
 def liberty_row_problems(plan_path: Path, pending_path: Path) -> list[str]:
     """Every arc that the grid plan leaves out stands as arc:CELL/CORNER/ARC, and every such row
     names an arc that the plan leaves out."""
-    import json
+    from icspark.liberty import GridPlan
 
-    try:
-        plan = json.loads(plan_path.read_text())
-        left_out = {arc_row(item["cell"], item["corner"], item["arc"]) for item in plan["left_out"]}
-        planned = {arc_row(item["cell"], item["corner"], item["arc"]) for item in plan["grids"]}
-    except (OSError, ValueError, KeyError, TypeError) as error:
-        raise ValueError(f"{plan_path}: not a grid plan: {error}") from None
+    plan = GridPlan.read(plan_path)
+    left_out = {arc_row(*key) for key in plan.left_out}
+    planned = {arc_row(*key) for key in plan.indices}
     rows = {key for key in pending_keys(pending_path) if key.startswith("arc:")}
     problems = [f"{key} is left out of the library, but {pending_path} has no such row"
                 for key in sorted(left_out - rows)]

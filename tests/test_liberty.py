@@ -5,9 +5,10 @@ import pytest
 
 from icspark.cells import Cell, cell
 from icspark.kit import KitError, lef_area, load_index
-from icspark.liberty import (SETTLE_STEPS, SOLVERS, ArcGrid, ArcSpec, ArcTask, CharacterisationError,
+from icspark.liberty import (SETTLE_STEPS, SOLVERS, ArcGrid, ArcSpec, ArcTask, CellResult, CharacterisationError,
                              GridPlan, Measured, Pace, Point, arc_specs, enabling_states, judge, pace_of,
-                             point_times, read_leakage, read_points, run_points, smallest_load, worst_miss)
+                             point_times, read_leakage, read_points, run_points, smallest_load, summary_rows,
+                             worst_miss)
 from icspark.nldm import Miss
 from icspark.pool import Job, Outcome
 
@@ -367,3 +368,23 @@ def test_units_and_thresholds_from_a_header(tmp_path):
     path.write_text(HEADER.split("  cell (")[0])
     with pytest.raises(KitError, match="no cell group"):
         read_liberty_conventions(path)
+
+
+def test_a_cell_is_written_while_one_arc_stays():
+    specs = arc_specs(cell("NAND2xp5"))
+    grids = [ArcGrid((5.0, 10.0), (0.36, 0.72)) for _ in specs]
+    result = CellResult("NAND2xp5", "tt_low", 0.5, list(zip(specs, grids)), {}, (), 0.05832,
+                        {"A": "cell_rise 6 %"})
+    assert result.written
+    result.left_out["B"] = "cell_fall 7 %"
+    assert not result.written
+
+
+def test_arcs_that_the_plan_leaves_out_are_reported():
+    specs = arc_specs(cell("NAND2xp5"))
+    # the plan left out B, so only A was simulated
+    result = CellResult("NAND2xp5", "tt_low", 0.5, [(specs[0], ArcGrid((5.0, 10.0), (0.36, 0.72)))], {}, (),
+                        0.05832, {"B": "cell_fall 7 %"})
+    rows = summary_rows([result], "R")
+    assert [(row["arc"], row["left_out"]) for row in rows] == [("A", ""), ("B", "cell_fall 7 %")]
+    assert rows[0]["added"] == 0

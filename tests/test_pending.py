@@ -2,6 +2,7 @@ import json
 
 import pytest
 
+from icspark.liberty import CharacterisationError
 from icspark.pending import accuracy_problems, liberty_row_problems, pending_keys, wire_row_problems
 
 CONFIG = '''include = "signoff/icspark.limits.toml"
@@ -114,5 +115,5 @@ def test_a_garbled_plan_fails(tmp_path):
     pending.write_text("# none\n")
     path = tmp_path / "grids.json"
     path.write_text('{"grids": []}')
-    with pytest.raises(ValueError, match="not a grid plan"):
+    with pytest.raises(CharacterisationError, match="not a grid plan"):
         liberty_row_problems(path, pending)
