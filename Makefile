@@ -1,6 +1,8 @@
 PYTHON ?= python3.11
 VENV := .venv
 BIN := $(VENV)/bin
+# JOBS=N sets the ngspice runs at once; empty means one per core
+JOBS ?=
 
 .PHONY: setup run test
 setup: $(VENV)/.installed
@@ -12,7 +14,7 @@ $(VENV)/.installed: pyproject.toml
 	touch $@
 
 run: setup
-	$(BIN)/icspark run --sample ci
+	$(BIN)/icspark $(if $(JOBS),--jobs $(JOBS)) run --sample ci
 
 test: setup
-	$(BIN)/python -m pytest -q
+	ICSPARK_JOBS=$(JOBS) $(BIN)/python -m pytest -q

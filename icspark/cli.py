@@ -1,23 +1,59 @@
 import argparse
+import re
 import sys
 from pathlib import Path
 
+from icspark.buildfolder import BuildError
+from icspark.cells import CELLS, FLAVOURS
+from icspark.corners import CORNER_NAMES
 from icspark.decks import DeckError
-from icspark.kit import Kit, KitError
-from icspark.pool import Pool, RunError
+from icspark.kit import KitError
+from icspark.pool import Interrupted, RunError, cached_deck
+from icspark.runinfo import Selection, SelectionError
+
+HASH = re.compile(r"[0-9a-fA-F]{64}")
+
+
+def whole_number(text: str) -> int:
+    if not re.fullmatch(r"\d+", text.strip()) or int(text) < 1:
+        raise argparse.ArgumentTypeError(f"{text!r} is not a whole number of at least 1")
+    return int(text)
+
+
+def deck_hash_text(text: str) -> str:
+    if not HASH.fullmatch(text):
+        raise argparse.ArgumentTypeError(f"{text!r} is not a deck hash of 64 hexadecimal digits")
+    return text.lower()
+
+
+def add_selection(parser: argparse.ArgumentParser) -> None:
+    parser.add_argument("--cell", action="append", default=[], choices=list(CELLS),
+                        help="run only this cell of the sample (repeatable)")
+    parser.add_argument("--flavour", action="append", default=[], choices=list(FLAVOURS),
+                        help="run only this flavour of the sample (repeatable)")
+    parser.add_argument("--corner", action="append", default=[], choices=list(CORNER_NAMES),
+                        help="run only this corner of the sample (repeatable)")
+
+
+def selection_of(args: argparse.Namespace) -> Selection:
+    return Selection(tuple(dict.fromkeys(args.cell)), tuple(dict.fromkeys(args.flavour)),
+                     tuple(dict.fromkeys(args.corner)))
 
 
 def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(prog="icspark")
     parser.add_argument("--build", type=Path, default=Path("build"), help="build folder")
-    parser.add_argument("--jobs", type=int, default=None, help="ngspice runs at once (default: cores)")
+    parser.add_argument("--jobs", type=whole_number, default=None,
+                        help="ngspice runs at once, a whole number of at least 1 (default: cores)")
     commands = parser.add_subparsers(dest="command", required=True)
     run = commands.add_parser("run", help="critical-charge searches of a sample")
     run.add_argument("--sample", default="ci",
                      help="ci (the default), wires (the wire study) or full (every configuration)")
+    add_selection(run)
     library = commands.add_parser("liberty", help="characterise the cells and write a Liberty per corner")
     library.add_argument("--sample", default="ci", choices=["ci", "full"],
                          help="ci: three cells on the committed grid; full: six cells, grid grown")
+    add_selection(library)
     verilog = commands.add_parser("verilog", help="write the Verilog models of the six cells")
     verilog.add_argument("--out", type=Path, default=Path("verilog"))
     verilog.add_argument("--liberty", type=Path, default=Path("samples/icspark_R_tt_nominal.lib"),
@@ -30,22 +66,22 @@ def main(argv: list[str] | None = None) -> int:
     check.add_argument("--pending", type=Path, default=Path("signoff/pending"))
     least = commands.add_parser("least", help="the page of least critical charges from the last run")
     least.add_argument("--out", type=Path, default=Path("doc/least_charges.rst"))
-    deck = commands.add_parser("deck", help="write out the deck of a deck hash")
-    deck.add_argument("hash")
+    deck = commands.add_parser("deck", help="write out the deck of a deck hash from the cache")
+    deck.add_argument("hash", type=deck_hash_text)
     args = parser.parse_args(argv)
+    command = " ".join(["icspark", *(sys.argv[1:] if argv is None else argv)])
 
     from icspark import flow
-    from icspark.liberty import CharacterisationError, run_library
+    from icspark.liberty import run_library
+    from icspark.nldm import CharacterisationError
     from icspark.synth import SynthError
 
     try:
         if args.command == "run":
-            return flow.run(args.sample, args.jobs, args.build,
-                            " ".join(["icspark", *(sys.argv[1:] if argv is None else argv)]))
+            return flow.run(args.sample, args.jobs, args.build, command, selection_of(args))
         if args.command == "liberty":
             try:
-                return run_library(args.sample, args.jobs, args.build,
-                                   " ".join(["icspark", *(sys.argv[1:] if argv is None else argv)]))
+                return run_library(args.sample, args.jobs, args.build, command, selection_of(args))
             except (CharacterisationError, SynthError) as error:
                 print(f"icspark: {error}", file=sys.stderr)
                 return 1
@@ -77,10 +113,17 @@ def main(argv: list[str] | None = None) -> int:
             print(f"written {args.out}")
             return 0
         if args.command == "deck":
-            pool = Pool(args.build, Kit.from_environment().osdi())
-            sys.stdout.write(pool.deck(args.hash))
+            sys.stdout.write(cached_deck(args.build / "cache", args.hash))
             return 0
-    except (KitError, DeckError, RunError, FileNotFoundError, ValueError, CharacterisationError) as error:
+    except Interrupted as interrupt:
+        print(f"icspark: {interrupt}", file=sys.stderr)
+        return 130
+    except KeyboardInterrupt:
+        print(f"icspark: interrupted; finished runs stay in {args.build / 'cache'}, and no file is left "
+              f"half-written", file=sys.stderr)
+        return 130
+    except (KitError, DeckError, RunError, BuildError, SelectionError, FileNotFoundError, ValueError,
+            CharacterisationError) as error:
         print(f"icspark: {error}", file=sys.stderr)
         return 2
     return 2

@@ -6,6 +6,8 @@ from icspark.kit import PROCESSES, Kit, KitError, read_liberty_header
 LOW_SUPPLY_V = 0.50
 MINUS10_SCALE = 0.90
 TEMPERATURE_RANGE_C = (-40.0, 125.0)
+SUPPLIES = ("nominal", "minus10", "low")
+CORNER_NAMES = tuple(f"{process}_{supply}" for process in PROCESSES for supply in SUPPLIES)
 
 
 def is_extrapolated(temp_c: float) -> bool:
@@ -45,10 +47,9 @@ def build_corners(kit: Kit) -> list[Corner]:
     corners = []
     for process in PROCESSES:
         vdd, temp = nominal_conditions(kit, process)
-        for suffix, supply in (("nominal", vdd),
-                               ("minus10", MINUS10_SCALE * vdd),
-                               ("low", LOW_SUPPLY_V)):
-            corners.append(Corner(f"{process}_{suffix}", process, round(supply, 6), temp))
+        levels = {"nominal": vdd, "minus10": MINUS10_SCALE * vdd, "low": LOW_SUPPLY_V}
+        for suffix in SUPPLIES:
+            corners.append(Corner(f"{process}_{suffix}", process, round(levels[suffix], 6), temp))
     return corners
 
 

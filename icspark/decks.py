@@ -2,11 +2,13 @@ import hashlib
 import re
 import string
 import subprocess
+from dataclasses import dataclass
 from functools import lru_cache
 from pathlib import Path
 
+from icspark.cells import RECEIVER, cell as cell_named
 from icspark.corners import Corner
-from icspark.kit import Kit, join_continuations
+from icspark.kit import Kit, join_continuations, ngspice_block
 
 TEMPLATES = Path(__file__).resolve().parent.parent / "templates"
 INCLUDE = re.compile(r"^\s*\.inc(?:lude)?\s+\"?([^\"\s]+)\"?\s*$", re.I)
@@ -204,3 +206,35 @@ def deck_hash(deck: str, folder: Path, osdi: Path, command: str = "ngspice") -> 
     digest.update(file_digest(str(osdi)).encode())
     digest.update(ngspice_version(command).encode())
     return digest.hexdigest()
+
+
+# benches of the kit stage
+
+@dataclass(frozen=True)
+class Bench:
+    """One corner's header and netlist, from the kit stage or from signoff."""
+    corner: Corner
+    header: Path
+    netlist: Path
+    flavour: str
+
+    def text(self) -> str:
+        return self.netlist.read_text()
+
+
+def write_kit_stage(kit: Kit, corners: list[Corner], cells: tuple[str, ...], flavour: str,
+                    folder: Path) -> list[Bench]:
+    names = list(dict.fromkeys((*cells, RECEIVER)))
+    netlist = folder / flavour / "cells.spice"
+    netlist.parent.mkdir(parents=True, exist_ok=True)
+    blocks = [ngspice_block(kit.cell_block(cell_named(name).full_name(flavour), flavour))
+              for name in names]
+    netlist.write_text(f"* {', '.join(names)} ({flavour}) from {kit.netlist_file(flavour)}\n"
+                       + "\n".join(blocks))
+    benches = []
+    for corner in corners:
+        header = folder / corner.name / "header.spice"
+        header.parent.mkdir(parents=True, exist_ok=True)
+        header.write_text(header_text(corner, kit))
+        benches.append(Bench(corner, header, netlist, flavour))
+    return benches

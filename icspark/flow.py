@@ -1,8 +1,6 @@
 import csv
 import json
 import os
-import resource
-import subprocess
 import time
 from collections import Counter
 from dataclasses import dataclass, replace
@@ -10,17 +8,19 @@ from datetime import datetime, timezone
 from pathlib import Path
 
 from icspark import pi_accuracy
-from icspark.cells import FLAVOURS, RECEIVER, cell as cell_named
-from icspark.corners import Corner, build_corners, corner_by_name
-from icspark.decks import header_text
+from icspark.buildfolder import build_lock, replaced, writable, write_text
+from icspark.cells import FLAVOURS, cell as cell_named
+from icspark.corners import CORNER_NAMES, build_corners, corner_by_name
+from icspark.decks import Bench, write_kit_stage
 from icspark.kit import Kit, KitError, ngspice_block
 from icspark.nets import NetFiles, crx_job, pin_capacitance, wire_net_name, write_net
-from icspark.pool import Pool
-from icspark.report import misses, write_histograms, write_misses, write_records
-from icspark.sta import StaNet, check_spefs
 from icspark.orderings import Ordering, OrderingResult, check_orderings, for_flavour, read_orderings
 from icspark.orderings import describe as describe_ordering
-from icspark.strike import (Bench, Label, Load, Record, Target, label_mismatches, load_inversions,
+from icspark.pool import Pool
+from icspark.report import misses, write_histograms, write_misses, write_records
+from icspark.runinfo import Selection, SelectionError, cpu_seconds, git_commit, replacement_notice
+from icspark.sta import StaNet, check_spefs
+from icspark.strike import (Label, Load, Record, Target, label_mismatches, load_inversions,
                             read_labels, search)
 from icspark.topology import differences, topology
 from icspark.wire import Layer, Wire, layer_table
@@ -79,6 +79,26 @@ class Sample:
                 wanted |= set(names if part.corners is None else part.corners)
         return [name for name in names if name in wanted]
 
+    def narrowed(self, selection: Selection, name: str) -> "Sample":
+        """The part of the sample that the selection keeps; a selection that keeps nothing fails."""
+        holder = f"sample {name}"
+        cells = selection.keep("cells", holder, self.cells)
+        flavours = selection.keep("flavours", holder, self.flavours)
+        every = [corner for flavour in self.flavours for corner in self.corners(flavour, list(CORNER_NAMES))]
+        corners = selection.keep("corners", holder, dict.fromkeys(sorted(every, key=CORNER_NAMES.index)))
+        parts = []
+        for part in self.parts:
+            kept_flavours = tuple(f for f in part.flavours if f in flavours)
+            kept_corners = tuple(c for c in (CORNER_NAMES if part.corners is None else part.corners)
+                                 if c in corners)
+            if kept_flavours and kept_corners:
+                whole_corners = part.corners is None and len(kept_corners) == len(CORNER_NAMES)
+                parts.append(replace(part, flavours=kept_flavours,
+                                     corners=None if whole_corners else kept_corners))
+        if not parts:
+            raise SelectionError(f"{selection.describe(name)} keeps no configuration of the sample")
+        return Sample(cells, tuple(parts))
+
     def lumped_at(self, flavour: str, corner: str, point: tuple[str, str, str],
                   labelled: set[tuple] = frozenset()) -> set[float]:
         return {load for part in self.parts if part.holds(flavour, corner, point, labelled)
@@ -134,24 +154,6 @@ SAMPLES = {
         Part(OUTPUT, wires=(("M3", 100.0), ("M3", 300.0)), flavours=("L", "SL"), corners=("tt_nominal",)),
     )),
 }
-
-
-def write_kit_stage(kit: Kit, corners: list[Corner], cells: tuple[str, ...], flavour: str,
-                    folder: Path) -> list[Bench]:
-    names = list(dict.fromkeys((*cells, RECEIVER)))
-    netlist = folder / flavour / "cells.spice"
-    netlist.parent.mkdir(parents=True, exist_ok=True)
-    blocks = [ngspice_block(kit.cell_block(cell_named(name).full_name(flavour), flavour))
-              for name in names]
-    netlist.write_text(f"* {', '.join(names)} ({flavour}) from {kit.netlist_file(flavour)}\n"
-                       + "\n".join(blocks))
-    benches = []
-    for corner in corners:
-        header = folder / corner.name / "header.spice"
-        header.parent.mkdir(parents=True, exist_ok=True)
-        header.write_text(header_text(corner, kit))
-        benches.append(Bench(corner, header, netlist, flavour))
-    return benches
 
 
 def sample_named(name: str) -> Sample:
@@ -221,21 +223,22 @@ class Checks:
         return held
 
 
-def git_commit() -> str:
-    try:
-        commit = subprocess.run(["git", "rev-parse", "HEAD"], cwd=ROOT, capture_output=True,
-                                text=True, check=True).stdout.strip()
-        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
-                               capture_output=True, text=True, check=True).stdout.strip()
-    except (OSError, subprocess.CalledProcessError):
-        return "unknown (not a git checkout)"
-    return f"{commit} with uncommitted changes" if dirty else commit
+def run(sample_name: str, jobs: int | None, build: Path, command: str = "",
+        selection: Selection = Selection()) -> int:
+    sample = sample_named(sample_name).narrowed(selection, sample_name)
+    command = command or f"icspark run --sample {sample_name}"
+    with build_lock(build, command):
+        return run_sample(sample, sample_name, selection, jobs, build, command)
 
 
-def run(sample_name: str, jobs: int | None, build: Path, command: str = "") -> int:
-    sample = sample_named(sample_name)
+def run_sample(sample: Sample, sample_name: str, selection: Selection, jobs: int | None, build: Path,
+               command: str) -> int:
     started = time.time()
     date = datetime.now(timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
+    chosen = selection.describe(sample_name)
+    notice = replacement_notice(build / "qcrit" / "run.json", selection, chosen, "tables")
+    if notice:
+        print(notice)
     kit = Kit.from_environment()
     every_corner = build_corners(kit)
     layers = layer_table(kit)
@@ -246,7 +249,8 @@ def run(sample_name: str, jobs: int | None, build: Path, command: str = "") -> i
     for flavour in sample.flavours:
         corners = [corner_by_name(every_corner, name)
                    for name in sample.corners(flavour, [c.name for c in every_corner])]
-        benches = write_kit_stage(kit, corners, sample.cells, flavour, build / "kit")
+        # the kit stage keeps every cell whatever the selection, so that both stages share its netlist
+        benches = write_kit_stage(kit, corners, CELLS, flavour, build / "kit")
         for bench in benches:
             found, failed = search(pool, bench, list(sample.cells),
                                    sample.loads(layers, bench.corner.name, labelled),
@@ -262,9 +266,11 @@ def run(sample_name: str, jobs: int | None, build: Path, command: str = "") -> i
         for bench, outcome in zip(wired, pool.run([crx_job(b) for b in wired])):
             capacitances[(flavour, bench.corner.name)] = pin_capacitance(outcome, bench.corner.vdd)
 
+    for record in records:
+        record.selection = chosen
     write_records(records, build / "qcrit")
     results = pi_accuracy.nets(pi_accuracy.points(records))
-    written = write_nets(records, results, capacitances, layers, build / "nets")
+    written = write_nets(records, results, capacitances, layers, build / "nets", chosen)
     left_out = {name: result for name, result in results.items() if not result.passes}
     spef_problems = read_spefs(kit, written, build / "nets") if written else []
     if results:
@@ -276,10 +282,12 @@ def run(sample_name: str, jobs: int | None, build: Path, command: str = "") -> i
     write_misses(lines, build / "misses.txt")
     counts = Counter(record.status for record in records)
     manifest = {
-        "command": command or f"icspark run --sample {sample_name}",
+        "command": command,
         "commit": git_commit(),
         "date": date,
         "sample": sample_name,
+        "selection": chosen,
+        "selected": selection.as_dict(),
         "wall_minutes": round((time.time() - started) / 60, 1),
         "cpu_minutes": round(cpu_seconds() / 60, 1),
         "records": len(records),
@@ -288,9 +296,9 @@ def run(sample_name: str, jobs: int | None, build: Path, command: str = "") -> i
         "runs": sum(record.runs for record in records),
         "orderings": dict(sorted(Counter(result.outcome for result in orderings).items())),
     }
-    (build / "qcrit" / "run.json").write_text(json.dumps(manifest, indent=1) + "\n")
+    write_text(build / "qcrit" / "run.json", json.dumps(manifest, indent=1) + "\n")
 
-    print(f"{len(records)} records, {len(failures)} failed searches, written to {build / 'qcrit'}")
+    print(f"{len(records)} records of the {chosen}, {len(failures)} failed searches, written to {build / 'qcrit'}")
     print("statuses: " + ", ".join(f"{count} {status}" for status, count in sorted(counts.items())))
     print("orderings: " + (", ".join(f"{count} {outcome}" for outcome, count in
                                      manifest["orderings"].items()) or "none in the sample"))
@@ -304,14 +312,9 @@ def run(sample_name: str, jobs: int | None, build: Path, command: str = "") -> i
     return 1 if failures or spef_problems else 0
 
 
-def cpu_seconds() -> float:
-    """CPU time of this process and of the ngspice runs it waited for."""
-    own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
-
-
 def write_nets(records: list[Record], results: dict[str, pi_accuracy.NetResult],
-               capacitances: dict, layers: dict[str, Layer], folder: Path) -> list[NetFiles]:
+               capacitances: dict, layers: dict[str, Layer], folder: Path,
+               selection: str = "") -> list[NetFiles]:
     """Ladder, SPEF and Verilog of every net struck, and the pi of each net whose pi passes."""
     date = datetime.now(timezone.utc).strftime("%Y-%m-%d %H:%M:%S UTC")
     nets = {}
@@ -325,14 +328,13 @@ def write_nets(records: list[Record], results: dict[str, pi_accuracy.NetResult],
                                   wire, capacitances[(record.flavour, record.corner)])
     for name, net in sorted(nets.items()):
         write_net(folder, net, results[name].passes, date)
-    folder.mkdir(parents=True, exist_ok=True)
-    with (folder / "pi_models.csv").open("w", newline="") as handle:
+    with replaced(folder / "pi_models.csv", newline="") as handle:
         writer = csv.writer(handle)
-        writer.writerow(["net", "pi_model", "charge_ratio", "width_ratio", "errors"])
+        writer.writerow(["net", "pi_model", "charge_ratio", "width_ratio", "errors", "selection"])
         for name, result in results.items():
             writer.writerow([name, "written" if result.passes else "left out",
                              pi_accuracy.fmt(result.charge), pi_accuracy.fmt(result.width),
-                             result.summary()])
+                             result.summary(), selection])
     return list(nets.values())
 
 
@@ -368,6 +370,7 @@ def signoff_bench(jobs: int | None, build: Path) -> tuple[Kit, Bench, Pool]:
                        f"{environment['SIGNOFF_TEMP']} C, the kit's headers give "
                        f"{corner.vdd} V {corner.temp} C")
     bench = Bench(corner, Path(environment["SIGNOFF_HEADER"]), Path(environment["SIGNOFF_NETLIST"]), "R")
+    writable(build)
     pool = Pool(build, kit.osdi(), jobs, run_root=Path(environment["SIGNOFF_DIR"]) / "runs")
     return kit, bench, pool
 

@@ -9,6 +9,8 @@ from icspark.cells import FLAVOURS
 PROCESSES = ("tt", "ff", "ss")
 LIBERTY_FLAVOUR = {"R": "RVT", "L": "LVT", "SL": "SLVT"}
 DEVICE_FLAVOUR = {"R": "rvt", "L": "lvt", "SL": "slvt"}
+ROOTS = {"PDK_ROOT": ("asap7", "the folder of the process kits"),
+         "FLOW_HOME": ("platforms/asap7", "the flow folder of OpenROAD-flow-scripts")}
 
 
 class KitError(RuntimeError):
@@ -39,10 +41,13 @@ class Kit:
     @classmethod
     def from_environment(cls) -> "Kit":
         roots = {}
-        for name in ("PDK_ROOT", "FLOW_HOME"):
+        for name, (folder, what) in ROOTS.items():
             value = os.environ.get(name)
             if not value:
-                raise KitError(f"{name} is not set; it must name the kit's install folder")
+                raise KitError(f"{name} is not set; it must name {what}, which holds {folder}")
+            if not (Path(value) / folder).is_dir():
+                raise KitError(f"{name} is {value}, but {Path(value) / folder} is not a folder; "
+                               f"{name} must name {what}, which holds {folder}")
             roots[name] = Path(value)
         return cls(roots["PDK_ROOT"], roots["FLOW_HOME"])
 

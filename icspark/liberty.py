@@ -1,19 +1,22 @@
 import itertools
 import json
+import time
 from dataclasses import dataclass, field, replace
+from datetime import datetime, timezone
 from functools import lru_cache
 from pathlib import Path
 
+from icspark.buildfolder import build_lock, write_text
 from icspark.cells import Cell, cell as cell_named, vector_text
-from icspark.corners import Corner
-from icspark.decks import DeckError, fill, number, subckt_ports
+from icspark.corners import CORNER_NAMES, Corner, build_corners
+from icspark.decks import Bench, DeckError, fill, number, subckt_ports, write_kit_stage
 from icspark.kit import (Kit, KitError, lef_area, liberty_text, load_index, read_liberty_conventions,
                          read_liberty_header)
 from icspark.nets import Ramp, crx_job, pin_capacitance
-from icspark.nldm import (TABLES, Arc, CellModel, Header, InputPin, Leakage, Table,
-                          between_points, grown_index)
-from icspark.pool import Job, Outcome, Pool, RunError, parse_figures
-from icspark.strike import Bench, stopped_on_timestep
+from icspark.nldm import (TABLES, Arc, CellModel, CharacterisationError, GridPlan, Header, InputPin,
+                          Leakage, Table, between_points, grown_index)
+from icspark.pool import Job, Outcome, Pool, RunError, parse_figures, stopped_on_timestep
+from icspark.runinfo import Selection, cpu_seconds, git_commit, replacement_notice
 
 TRANSITIONS_PS = (5.0, 10.0, 20.0, 40.0, 80.0, 160.0, 320.0)
 START_PS = 20.0
@@ -26,10 +29,6 @@ SOLVERS = (("", 1), ("", 2), (".options method=gear", 1), (".options method=gear
 PROBE_SETTLE_PS = 20000.0
 PIN_RAMP_PS = 20.0
 FIGURES = ("i1", "o1", "s1", "e1", "i2", "o2", "s2", "e2", "q1", "q2", "v1", "v2")
-
-
-class CharacterisationError(RuntimeError):
-    pass
 
 
 # timing groups from the cell's function
@@ -523,26 +522,6 @@ def worst_miss(grid: ArcGrid) -> str:
             f"simulated {miss.simulated:.4g} (ratio {miss.ratio:.3f})")
 
 
-@dataclass(frozen=True)
-class GridPlan:
-    """Indices per cell, corner and arc; none means the kit's load index and the default transitions."""
-    indices: dict[tuple[str, str, str], tuple[tuple[float, ...], tuple[float, ...]]]
-    left_out: dict[tuple[str, str, str], str]
-
-    @classmethod
-    def read(cls, path: Path) -> "GridPlan":
-        try:
-            data = json.loads(path.read_text())
-            indices = {(item["cell"], item["corner"], item["arc"]):
-                       (tuple(float(v) for v in item["index_1"]), tuple(float(v) for v in item["index_2"]))
-                       for item in data["grids"]}
-            left_out = {(item["cell"], item["corner"], item["arc"]): str(item["reason"])
-                        for item in data["left_out"]}
-        except (OSError, ValueError, KeyError, TypeError) as error:
-            raise CharacterisationError(f"{path}: not a grid plan: {error}") from None
-        return cls(indices, left_out)
-
-
 def default_index(kit: Kit, full_name: str, flavour: str, process: str) -> tuple[float, ...]:
     from icspark.sta import liberty_files
 
@@ -627,7 +606,6 @@ def write_libraries(kit: Kit, benches: list[Bench], results: list[CellResult], f
                     comment: str) -> list[Path]:
     from icspark.nldm import liberty_text as library_text
 
-    folder.mkdir(parents=True, exist_ok=True)
     written = []
     for bench in benches:
         models = [result.model(bench.flavour) for result in results
@@ -635,7 +613,7 @@ def write_libraries(kit: Kit, benches: list[Bench], results: list[CellResult], f
         if not models:
             continue
         path = library_path(folder, bench.flavour, bench.corner.name)
-        path.write_text(library_text(library_header(kit, bench.corner, bench.flavour, comment), models))
+        write_text(path, library_text(library_header(kit, bench.corner, bench.flavour, comment), models))
         written.append(path)
     return written
 
@@ -680,46 +658,68 @@ LIBRARY_SAMPLES = {
 }
 
 
-def run_library(sample: str, jobs: int | None, build: Path, command: str) -> int:
-    import time
-    from datetime import datetime, timezone
-
-    from icspark.corners import build_corners
-    from icspark.flow import cpu_seconds, git_commit, write_kit_stage
-
+def run_library(sample: str, jobs: int | None, build: Path, command: str,
+                selection: Selection = Selection()) -> int:
     if sample not in LIBRARY_SAMPLES:
         raise KitError(f"unknown library sample {sample!r}, expected one of {sorted(LIBRARY_SAMPLES)}")
+    holder = f"library sample {sample}"
+    cells = list(selection.keep("cells", holder, LIBRARY_SAMPLES[sample]))
+    selection.keep("flavours", holder, ("R",))
+    corners = selection.keep("corners", holder, CORNER_NAMES)
+    growing = sample == "full"
+    plan = None if growing else GridPlan.read(PLAN)
+    with build_lock(build, command):
+        return characterise_sample(sample, selection, cells, corners, plan, jobs, build, command)
+
+
+def characterise_sample(sample: str, selection: Selection, cells: list[str], corners: tuple[str, ...],
+                        plan: GridPlan | None, jobs: int | None, build: Path, command: str) -> int:
     started = time.time()
-    cells = list(LIBRARY_SAMPLES[sample])
+    chosen = selection.describe(sample)
+    notice = replacement_notice(build / "lib" / "report.json", selection, chosen, "libraries")
+    if notice:
+        print(notice)
     kit = Kit.from_environment()
     # the kit stage holds every cell, as the search writes it, so the two stages share one netlist
     benches = write_kit_stage(kit, build_corners(kit), LIBRARY_SAMPLES["full"], "R", build / "kit")
+    benches = [bench for bench in benches if bench.corner.name in corners]
     pool = Pool(build, kit.osdi(), jobs)
-    growing = sample == "full"
-    plan = None if growing else GridPlan.read(PLAN)
+    growing = plan is None
     results = characterise(pool, kit, benches, cells, plan, GROWTH_ROUNDS if growing else 0)
 
     commit = git_commit()
-    comment = f"generated by {command} at commit {commit}, from ngspice runs of the kit's netlists"
+    comment = (f"generated by {command} at commit {commit} ({chosen}), "
+               f"from ngspice runs of the kit's netlists")
     written = write_libraries(kit, benches, results, build / "lib", comment)
     rows = summary_rows(results, "R")
     if growing:
         plan_file = build / "lib" / "grids.json"
-        plan_file.write_text(json.dumps(plan_of(results, "R", comment), indent=1) + "\n")
-        print(f"grid plan written to {plan_file}; copy it to {PLAN.relative_to(ROOT)} to commit it")
+        write_text(plan_file, json.dumps(plan_of(results, "R", comment), indent=1) + "\n")
+        if selection.whole:
+            print(f"grid plan written to {plan_file}; copy it to {PLAN.relative_to(ROOT)} to commit it")
+        else:
+            print(f"grid plan of the {chosen} written to {plan_file}; it holds only the selected arcs, "
+                  f"so it is not the plan to commit")
 
-    mapped = map_c17(written, build / "lib" / "c17")
+    # C17 needs the sample's cells, so a run that selects cells leaves it out
+    if selection.cells:
+        mapped, c17 = [], f"not mapped: the libraries hold only the selected cells {', '.join(cells)}"
+        print(f"c17 {c17}")
+    else:
+        mapped = map_c17(written, build / "lib" / "c17")
+        c17 = mapped
 
     report = {"command": command, "commit": commit,
               "date": datetime.now(timezone.utc).strftime("%Y-%m-%d %H:%M UTC"),
+              "selection": chosen, "selected": selection.as_dict(),
               "wall_minutes": round((time.time() - started) / 60, 1),
               "cpu_minutes": round(cpu_seconds() / 60, 1),
-              "libraries": [str(path) for path in written], "c17": mapped, "arcs": rows}
-    (build / "lib" / "report.json").write_text(json.dumps(report, indent=1) + "\n")
+              "libraries": [str(path) for path in written], "c17": c17, "arcs": rows}
+    write_text(build / "lib" / "report.json", json.dumps(report, indent=1) + "\n")
 
     added = sum(row["added"] for row in rows)
     left_out = [row for row in rows if row["left_out"]]
-    print(f"{len(written)} libraries, {len(rows)} arcs, {added} index points added, "
+    print(f"{len(written)} libraries of the {chosen}, {len(rows)} arcs, {added} index points added, "
           f"{len(left_out)} arcs left out, {report['cpu_minutes']} CPU minutes")
     for row in left_out:
         print(f"  left out {row['cell']} {row['corner']} {row['arc']}: {row['left_out']}")

@@ -1,12 +1,12 @@
 from dataclasses import dataclass
 from pathlib import Path
 
+from icspark.buildfolder import write_text
 from icspark.cells import RECEIVER, cell as cell_named
-from icspark.decks import fill, number
+from icspark.decks import Bench, fill, number
 from icspark.pool import Job, Outcome, RunError
 from icspark.spef import Pin, write_spef
 from icspark.sta import net_verilog
-from icspark.strike import Bench
 from icspark.wire import Wire, ladder_elements, ladder_subckt, net_elmore_ps, pi_model, pi_subckt
 
 CRX_EXPECTS = ("rise_charge", "fall_charge", "done")
@@ -122,14 +122,14 @@ def write_net(folder: Path, net: NetFiles, with_pi: bool, date: str):
     driver = cell_named(net.cell)
     driver_full = driver.full_name(net.flavour)
     receiver_full = cell_named(RECEIVER).full_name(net.flavour)
-    (folder / f"{net.name}_ladder.sp").write_text(ladder_text(net))
+    write_text(folder / f"{net.name}_ladder.sp", ladder_text(net))
     if with_pi:
-        (folder / f"{net.name}_pi.sp").write_text(pi_text(net))
+        write_text(folder / f"{net.name}_pi.sp", pi_text(net))
     else:
         (folder / f"{net.name}_pi.sp").unlink(missing_ok=True)
     capacitors, resistors = ladder_elements(net.wire)
     spef = folder / f"{net.name}.spef"
     write_spef(spef, net.name, "wire_net", Pin("drv", driver.output, driver_full),
                Pin("rx", "A", receiver_full), capacitors, resistors, net.elmore_ps, date)
-    (folder / f"{net.name}.v").write_text(net_verilog(net.name, "wire_net", driver_full,
-                                                      list(driver.inputs), driver.output, receiver_full))
+    write_text(folder / f"{net.name}.v", net_verilog(net.name, "wire_net", driver_full, list(driver.inputs),
+                                                     driver.output, receiver_full))

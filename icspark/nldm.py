@@ -1,8 +1,10 @@
 import bisect
+import json
 import math
 import numbers
 import re
 from dataclasses import dataclass, field
+from pathlib import Path
 
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 POWER_TABLES = ("rise_power", "fall_power")
@@ -24,6 +26,10 @@ MISS_FLOOR_PS = 2.0
 
 
 class TableError(ValueError):
+    pass
+
+
+class CharacterisationError(RuntimeError):
     pass
 
 
@@ -501,3 +507,52 @@ def liberty_text(header: Header, cells: list[CellModel]) -> str:
         lines += _cell_lines(cell)
     lines.append("}")
     return "\n".join(lines) + "\n"
+
+
+# the committed grid plan
+
+@dataclass(frozen=True)
+class GridPlan:
+    """Indices per cell, corner and arc, and the arcs left out with their worst miss."""
+    indices: dict[tuple[str, str, str], tuple[tuple[float, ...], tuple[float, ...]]]
+    left_out: dict[tuple[str, str, str], str]
+
+    @classmethod
+    def read(cls, path: Path) -> "GridPlan":
+        try:
+            data = json.loads(Path(path).read_text())
+            indices, left_out = {}, {}
+            for item in data["grids"]:
+                key = plan_key(item, path)
+                if key in indices:
+                    raise CharacterisationError(f"{path}: {' '.join(key)} has two grids")
+                indices[key] = tuple(plan_index(item[name], key, name, path) for name in ("index_1", "index_2"))
+            for item in data["left_out"]:
+                key = plan_key(item, path)
+                if key in indices or key in left_out:
+                    raise CharacterisationError(f"{path}: {' '.join(key)} is left out and also planned")
+                left_out[key] = str(item["reason"])
+        except (OSError, ValueError, KeyError, TypeError) as error:
+            raise CharacterisationError(f"{path}: not a grid plan: {error}") from None
+        return cls(indices, left_out)
+
+
+def plan_key(item: dict, path: Path) -> tuple[str, str, str]:
+    key = tuple(item[name] for name in ("cell", "corner", "arc"))
+    if not all(isinstance(part, str) and part.strip() for part in key):
+        raise CharacterisationError(f"{path}: an arc is named {key!r}")
+    return key
+
+
+def plan_index(values, key: tuple[str, str, str], name: str, path: Path) -> tuple[float, ...]:
+    """A planned index must be non-empty, positive and strictly increasing."""
+    where = f"{path}: {' '.join(key)}"
+    if not isinstance(values, list) or not values:
+        raise CharacterisationError(f"{where}: {name} is {values!r}, not a list of numbers")
+    try:
+        index = _index(values, name)
+    except TableError as error:
+        raise CharacterisationError(f"{where}: {error}") from None
+    if index[0] <= 0:
+        raise CharacterisationError(f"{where}: {name} starts at {index[0]:g}, not above zero")
+    return index

@@ -2,6 +2,9 @@ import csv
 import tomllib
 from pathlib import Path
 
+from icspark.nldm import GridPlan
+from icspark.runinfo import WHOLE
+
 # accuracy rows and the bench that ends their stay on the list
 ACCURACY_BENCHES = {"pi_qcrit": "wire", "pi_width": "wire", "path_delay": "dcalc"}
 PI_STATES = ("written", "left out")
@@ -49,6 +52,10 @@ def pi_model_states(table: Path) -> dict[str, str]:
         for number, row in enumerate(reader, 2):
             if row["pi_model"] not in PI_STATES or not row["net"]:
                 raise ValueError(f"{table}:{number}: net {row['net']!r} with pi_model {row['pi_model']!r}")
+            selection = row.get("selection")
+            if selection is not None and not selection.startswith(WHOLE):
+                raise ValueError(f"{table}:{number}: written by a run of {selection or 'no stated sample'}; "
+                                 f"the rows are judged on a whole sample's table")
             states[row["net"]] = row["pi_model"]
     if not states:
         raise ValueError(f"{table}: no nets")
@@ -77,8 +84,6 @@ def arc_row(cell: str, corner: str, arc: str) -> str:
 def liberty_row_problems(plan_path: Path, pending_path: Path) -> list[str]:
     """Every arc that the grid plan leaves out stands as arc:CELL/CORNER/ARC, and every such row
     names an arc that the plan leaves out."""
-    from icspark.liberty import GridPlan
-
     plan = GridPlan.read(plan_path)
     left_out = {arc_row(*key) for key in plan.left_out}
     planned = {arc_row(*key) for key in plan.indices}

@@ -1,9 +1,13 @@
 import fcntl
+import hashlib
 import os
 import re
+import secrets
 import subprocess
+import sys
+import threading
 import time
-from concurrent.futures import Executor, ThreadPoolExecutor, as_completed
+from concurrent.futures import Executor, Future, ThreadPoolExecutor, as_completed
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -13,10 +17,32 @@ from icspark.decks import deck_hash
 
 FIGURE = re.compile(r"^(?:[A-Za-z_]\w*\.)?([A-Za-z_]\w*) = (\S+)$")
 TROUBLE = re.compile(r"^\s*(error\b|fatal\b)|timestep too small|singular matrix", re.I)
+CHECKSUM = re.compile(rb"# sha256 ([0-9a-f]{64})")
+
+# seconds from SIGTERM to SIGKILL
+KILL_AFTER = 1.0
 
 
 class RunError(RuntimeError):
     pass
+
+
+class Interrupted(KeyboardInterrupt):
+    def __init__(self, kept: int, cancelled: int, ended: int, cache: Path):
+        super().__init__(kept, cancelled, ended, cache)
+        self.kept = kept
+        self.cancelled = cancelled
+        self.ended = ended
+        self.cache = cache
+
+    def __str__(self) -> str:
+        return (f"interrupted: {plural(self.kept, 'finished run')} kept in {self.cache}, "
+                f"{plural(self.cancelled, 'queued run')} cancelled, "
+                f"{plural(self.ended, 'running ngspice process', 'running ngspice processes')} ended")
+
+
+def plural(count: int, one: str, many: str | None = None) -> str:
+    return f"{count} {one if count == 1 else many or one + 's'}"
 
 
 @dataclass(frozen=True)
@@ -77,7 +103,91 @@ def check_output(stdout: str, returncode: int, expects: tuple[str, ...]) -> tupl
     return lines, None
 
 
-def _lock_folder(run_root: Path, count: int):
+def entry_text(lines: list[str]) -> bytes:
+    body = "".join(f"{line}\n" for line in lines).encode()
+    return b"# sha256 " + hashlib.sha256(body).hexdigest().encode() + b"\n" + body
+
+
+def read_entry(data: bytes, expects: tuple[str, ...]) -> tuple[list[str], str | None]:
+    """The figure lines of a cache entry, and what is wrong with the entry if anything."""
+    if not data:
+        return [], "empty file"
+    try:
+        data.decode()
+    except UnicodeDecodeError:
+        return [], "not UTF-8 text"
+
+    header, newline, body = data.partition(b"\n")
+    if not header.startswith(b"# sha256"):
+        return [], "no checksum line"
+    match = CHECKSUM.fullmatch(header)
+    if not match or not newline:
+        return [], "garbled checksum line"
+    if hashlib.sha256(body).hexdigest() != match.group(1).decode():
+        return [], "checksum does not match its text"
+
+    text = body.decode()
+    stray = [line for line in text.splitlines() if not FIGURE.match(line)]
+    if stray:
+        return [], f"unparsed line {stray[0]!r}"
+    return check_output(text, 0, expects)
+
+
+def write_atomically(path: Path, data: bytes):
+    # a temporary name of its own per writer, as another process may store the same key at once
+    partial = path.with_name(f".{path.name}.{secrets.token_hex(8)}")
+    try:
+        with open(partial, "xb") as handle:
+            handle.write(data)
+        os.replace(partial, path)
+    except BaseException:
+        partial.unlink(missing_ok=True)
+        raise
+
+
+class Processes:
+    """The live simulator processes of one Pool.run, so that an interrupt can end them."""
+
+    def __init__(self):
+        self.lock = threading.Lock()
+        self.running: set[subprocess.Popen] = set()
+        self.stopping = False
+
+    def start(self, arguments: list[str], **options) -> subprocess.Popen:
+        # start under the lock, so that end() either sees the process or keeps it from starting
+        with self.lock:
+            if self.stopping:
+                raise RunError("interrupted before the run started")
+            process = subprocess.Popen(arguments, **options)
+            self.running.add(process)
+            return process
+
+    def forget(self, process: subprocess.Popen):
+        with self.lock:
+            self.running.discard(process)
+
+    def end(self) -> int:
+        with self.lock:
+            self.stopping = True
+            alive = [process for process in self.running if process.poll() is None]
+
+        for process in alive:
+            process.terminate()
+        deadline = time.monotonic() + KILL_AFTER
+        try:
+            for process in alive:
+                try:
+                    process.wait(max(deadline - time.monotonic(), 0))
+                except subprocess.TimeoutExpired:
+                    pass
+        finally:
+            for process in alive:
+                if process.poll() is None:
+                    process.kill()
+        return len(alive)
+
+
+def _lock_folder(run_root: Path, count: int, live: Processes):
     while True:
         for index in range(count):
             folder = run_root / f"worker{index}"
@@ -88,22 +198,41 @@ def _lock_folder(run_root: Path, count: int):
                 handle.close()
                 continue
             return folder, handle
+        if live.stopping:
+            raise RunError("interrupted before the run started")
         time.sleep(0.05)
 
 
-def simulate(deck: str, key: str, run_root: str, count: int, command: str) -> tuple[str, int, str]:
-    folder, handle = _lock_folder(Path(run_root), count)
+def simulate(deck: str, key: str, run_root: str, count: int, command: str,
+             live: Processes | None = None) -> tuple[str, int, str]:
+    if live is None:
+        live = Processes()
+    folder, handle = _lock_folder(Path(run_root), count, live)
     try:
         deck_file = folder / f"{key[:16]}.sp"
         deck_file.write_text(deck)
         environment = dict(os.environ, OMP_NUM_THREADS="1")
-        result = subprocess.run([command, "-b", deck_file.name], cwd=folder, env=environment,
-                                capture_output=True, text=True, check=False)
+        process = live.start([command, "-b", deck_file.name], cwd=folder, env=environment,
+                             stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
+        try:
+            stdout, stderr = process.communicate()
+        finally:
+            live.forget(process)
         log = folder / f"{key[:16]}.log"
-        log.write_text(result.stdout + result.stderr)
-        return result.stdout, result.returncode, str(log)
+        log.write_text(stdout + stderr)
+        return stdout, process.returncode, str(log)
     finally:
         handle.close()
+
+
+def cached_deck(cache: Path, key: str) -> str:
+    """The deck stored with a cache entry, found by its hash alone."""
+    if not re.fullmatch(r"[0-9a-f]{64}", key):
+        raise RunError(f"{key!r} is not a deck hash of 64 hexadecimal digits")
+    path = Path(cache) / key[:2] / f"{key}.sp"
+    if not path.is_file():
+        raise RunError(f"no deck for hash {key} in {cache}")
+    return path.read_text()
 
 
 class Pool:
@@ -114,10 +243,15 @@ class Pool:
         self.cache = self.build / "cache"
         self.failed = self.build / "failed"
         self.osdi = Path(osdi)
-        self.jobs = jobs or os.cpu_count() or 1
+        if jobs is None:
+            jobs = os.cpu_count() or 1
+        elif isinstance(jobs, bool) or not isinstance(jobs, int) or jobs < 1:
+            raise ValueError(f"jobs must be a whole number of at least 1, not {jobs!r}")
+        self.jobs = jobs
         self.executor = executor
         self.command = command
         self.run_root = Path(run_root) if run_root else self.build / "runs"
+        self.stored = 0
 
     def prepare(self):
         self.cache.mkdir(parents=True, exist_ok=True)
@@ -134,46 +268,74 @@ class Pool:
 
     def lookup(self, job: Job, key: str) -> Outcome | None:
         path = self.entry(key)
-        if not path.is_file():
+        try:
+            with open(path, "rb") as handle:
+                data = handle.read()
+                identity = os.fstat(handle.fileno())
+        except FileNotFoundError:
             return None
-        lines = path.read_text().splitlines()
-        _, error = check_output("\n".join(lines), 0, job.expects)
-        return Outcome(job, key, lines, error, cached=True)
+
+        lines, reason = read_entry(data, job.expects)
+        if reason is None:
+            return Outcome(job, key, lines, cached=True)
+        self.set_aside(path, key, reason, identity)
+        return None
+
+    def set_aside(self, path: Path, key: str, reason: str, identity: os.stat_result):
+        # another process may have moved this entry, or stored a fresh one, since it was read
+        try:
+            now = os.stat(path)
+        except FileNotFoundError:
+            return
+        if (now.st_dev, now.st_ino) != (identity.st_dev, identity.st_ino):
+            return
+
+        self.failed.mkdir(parents=True, exist_ok=True)
+        target = self.failed / f"{key}.out"
+        try:
+            os.replace(path, target)
+        except FileNotFoundError:
+            return
+        (self.failed / f"{key}.reason").write_text(reason + "\n")
+        print(f"icspark: cache entry {path} is damaged ({reason}); moved to {target} and run again",
+              file=sys.stderr, flush=True)
 
     def store(self, outcome: Outcome):
         path = self.entry(outcome.key)
         path.parent.mkdir(parents=True, exist_ok=True)
-        partial = path.with_suffix(".tmp")
-        partial.write_text("\n".join(outcome.lines) + "\n")
-        path.with_suffix(".sp").write_text(outcome.job.deck)
-        partial.replace(path)
+        write_atomically(path.with_suffix(".sp"), outcome.job.deck.encode())
+        write_atomically(path, entry_text(outcome.lines))
+        self.stored += 1
 
     def deck(self, key: str) -> str:
-        path = self.entry(key).with_suffix(".sp")
-        if not path.is_file():
-            raise RunError(f"no deck for hash {key} in {self.cache}")
-        return path.read_text()
+        return cached_deck(self.cache, key)
 
     def run(self, jobs: list[Job], progress: str | None = None) -> list[Outcome]:
         self.prepare()
         outcomes: list[Outcome | None] = [None] * len(jobs)
-        pending = {}
-        for index, job in enumerate(jobs):
-            key = self.key(job)
-            hit = self.lookup(job, key)
-            if hit is not None:
-                outcomes[index] = hit
-            else:
-                pending.setdefault(key, []).append(index)
-
+        pending: dict[str, list[int]] = {}
+        futures: dict[Future, str] = {}
+        live = Processes() if self.executor is None else None
         executor = self.executor or ThreadPoolExecutor(max_workers=self.jobs)
+        interrupted = False
         try:
-            futures = {executor.submit(simulate, jobs[indices[0]].deck, key, str(self.run_root),
-                                       self.jobs, self.command): key
-                       for key, indices in pending.items()}
+            for index, job in enumerate(jobs):
+                key = self.key(job)
+                hit = self.lookup(job, key)
+                if hit is not None:
+                    outcomes[index] = hit
+                else:
+                    pending.setdefault(key, []).append(index)
+            report = ProgressLines(progress, len(jobs), len(jobs) - sum(map(len, pending.values())))
+
+            for key, indices in pending.items():
+                future = executor.submit(simulate, jobs[indices[0]].deck, key, str(self.run_root),
+                                         self.jobs, self.command, live)
+                futures[future] = key
             done = as_completed(futures)
             if progress:
                 done = tqdm(done, total=len(futures), desc=progress, leave=False, disable=None)
+
             for future in done:
                 key = futures[future]
                 stdout, returncode, log = future.result()
@@ -189,7 +351,49 @@ class Pool:
                     outcome.log = kept
                 for index in pending[key]:
                     outcomes[index] = Outcome(jobs[index], key, lines, error, outcome.log)
+                report.add(len(pending[key]), error is not None)
+        except KeyboardInterrupt:
+            interrupted = True
+            cancelled = sum(future.cancel() for future in futures)
+            ended = live.end() if live is not None else 0
+            raise Interrupted(self.stored, cancelled, ended, self.cache) from None
         finally:
             if self.executor is None:
-                executor.shutdown()
+                executor.shutdown(wait=not interrupted, cancel_futures=True)
         return outcomes
+
+
+class ProgressLines:
+    """Progress for logs, one stderr line per tenth of the runs, where tqdm draws no bar."""
+
+    def __init__(self, label: str | None, total: int, cached: int):
+        self.label = label
+        self.shown = bool(label) and total > 0 and not sys.stderr.isatty()
+        self.total = total
+        self.done = cached
+        self.cached = cached
+        self.failed = 0
+        self.tenth = -1
+        self.show()
+
+    def add(self, runs: int, failed: bool):
+        self.done += runs
+        if failed:
+            self.failed += runs
+        self.show()
+
+    def show(self):
+        if not self.shown or self.done * 10 // self.total <= self.tenth:
+            return
+        self.tenth = self.done * 10 // self.total
+        print(f"{self.label}: {self.done}/{self.total} runs, {self.cached} cached, {self.failed} failed",
+              file=sys.stderr, flush=True)
+
+
+def stopped_on_timestep(outcome: Outcome) -> bool:
+    if outcome.ok or outcome.log is None:
+        return False
+    try:
+        return "timestep too small" in Path(outcome.log).read_text(errors="replace").lower()
+    except OSError:
+        return False

@@ -3,26 +3,27 @@ import json
 from dataclasses import fields
 from pathlib import Path
 
+from icspark.buildfolder import replaced, write_text
 from icspark.pi_accuracy import charge_error, width_error
 from icspark.least import least_charges
 from icspark.strike import Failure, Label, Record, load_inversions
 
 LEAST_COLUMNS = ("cell", "flavour", "corner", "vdd", "temp", "extrapolated", "vector", "net",
-                 "polarity", "model", "layer", "length_um", "load_ff", "charge_fc", "deck_hash")
+                 "polarity", "model", "layer", "length_um", "load_ff", "charge_fc", "deck_hash",
+                 "selection")
 
 
 def write_records(records: list[Record], folder: Path):
-    folder.mkdir(parents=True, exist_ok=True)
     columns = [f.name for f in fields(Record)]
     ordered = sorted(records, key=lambda r: (r.cell, r.flavour, r.corner, r.vector, r.net, r.model,
                                              r.layer, r.length_um, r.load_ff))
-    with (folder / "qcrit.csv").open("w", newline="") as handle:
+    with replaced(folder / "qcrit.csv", newline="") as handle:
         writer = csv.DictWriter(handle, columns)
         writer.writeheader()
         for record in ordered:
             writer.writerow({k: "" if v is None else v for k, v in record.row().items()})
-    (folder / "qcrit.json").write_text(json.dumps([r.row() for r in ordered], indent=1) + "\n")
-    with (folder / "least.csv").open("w", newline="") as handle:
+    write_text(folder / "qcrit.json", json.dumps([r.row() for r in ordered], indent=1) + "\n")
+    with replaced(folder / "least.csv", newline="") as handle:
         writer = csv.DictWriter(handle, LEAST_COLUMNS, extrasaction="ignore")
         writer.writeheader()
         for record in least_charges(records):
@@ -65,8 +66,7 @@ def misses(records: list[Record], failures: list[Failure],
 
 
 def write_misses(lines: list[str], path: Path):
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text("".join(line + "\n" for line in lines) if lines else "no misses\n")
+    write_text(path, "".join(line + "\n" for line in lines) if lines else "no misses\n")
 
 
 def write_histograms(points: list, folder: Path):
@@ -103,7 +103,7 @@ def write_histograms(points: list, folder: Path):
         figure.tight_layout()
         figure.savefig(folder / f"{name}.png", dpi=120)
         plt.close(figure)
-        with (folder / f"{name}.csv").open("w", newline="") as handle:
+        with replaced(folder / f"{name}.csv", newline="") as handle:
             writer = csv.writer(handle)
             writer.writerow(["bin_low", "bin_high", "count"])
             for low_edge, high_edge, count in zip(bins, bins[1:], counts):

@@ -4,6 +4,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from icspark import __version__
+from icspark.buildfolder import write_text
 
 NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
 INNER_NODE = re.compile(r"n([1-9][0-9]*)")
@@ -119,7 +120,7 @@ def write_spef(path: Path, design: str, net: str, driver: Pin, receiver: Pin,
         "*END",
     ]
     path = Path(path)
-    path.write_text("\n".join(lines) + "\n")
+    write_text(path, "\n".join(lines) + "\n")
     return path
 
 

@@ -5,9 +5,8 @@ from dataclasses import asdict, dataclass, field, replace
 from pathlib import Path
 
 from icspark.cells import RECEIVER, Cell, cell as cell_named, parse_vector, vector_text
-from icspark.corners import Corner
-from icspark.decks import fill, number, struck_copy
-from icspark.pool import Job, Outcome, Pool, RunError
+from icspark.decks import Bench, fill, number, struck_copy
+from icspark.pool import Job, Outcome, Pool, RunError, stopped_on_timestep
 from icspark.topology import Topology, candidate_nets, floating, topology
 from icspark.wire import Wire, ladder_subckt, pi_model, pi_subckt
 
@@ -84,18 +83,6 @@ def probe_node(topo: Topology, net: str, cell: Cell) -> str:
             if node in nodes:
                 return f"xdut.{node.lower()}"
     return f"xdut.{nodes[0].lower()}"
-
-
-@dataclass(frozen=True)
-class Bench:
-    """One corner's header and netlist, from the kit stage or from signoff."""
-    corner: Corner
-    header: Path
-    netlist: Path
-    flavour: str
-
-    def text(self) -> str:
-        return self.netlist.read_text()
 
 
 def state_job(bench: Bench, cell: Cell, vector: dict[str, int], topo: Topology) -> tuple[Job, dict[str, str]]:
@@ -471,6 +458,7 @@ class Record:
     width_12_ps: float | None = None
     width_hash: str = ""
     floating: bool = False
+    selection: str = ""
 
     def row(self) -> dict:
         return asdict(self)
@@ -513,15 +501,6 @@ def lumped(loads_ff: list[float], only: set[tuple[str, str, str]] | None = None)
             return []
         return [Load("lumped", load) for load in loads_ff]
     return loads
-
-
-def stopped_on_timestep(outcome: Outcome) -> bool:
-    if outcome.ok or outcome.log is None:
-        return False
-    try:
-        return "timestep too small" in Path(outcome.log).read_text(errors="replace").lower()
-    except OSError:
-        return False
 
 
 def unfinished_width(outcome: Outcome) -> bool:

@@ -1,9 +1,12 @@
+import os
+import re
 from pathlib import Path
 
 import pytest
 
 from icspark.corners import build_corners
-from icspark.flow import SAMPLES, write_kit_stage
+from icspark.decks import write_kit_stage
+from icspark.flow import SAMPLES
 from icspark.kit import Kit
 from icspark.pool import Pool
 
@@ -20,9 +23,19 @@ def corners(kit):
     return build_corners(kit)
 
 
+def jobs_from_environment() -> int | None:
+    """ngspice runs at once, from ICSPARK_JOBS (make test JOBS=N); unset or empty means one per core."""
+    text = os.environ.get("ICSPARK_JOBS", "").strip()
+    if not text:
+        return None
+    if not re.fullmatch(r"\d+", text) or int(text) < 1:
+        raise pytest.UsageError(f"ICSPARK_JOBS is {text!r}, not a whole number of at least 1")
+    return int(text)
+
+
 @pytest.fixture(scope="session")
 def pool(kit):
-    return Pool(ROOT / "build", kit.osdi())
+    return Pool(ROOT / "build", kit.osdi(), jobs_from_environment())
 
 
 @pytest.fixture(scope="session")

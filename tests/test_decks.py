@@ -3,8 +3,8 @@ from pathlib import Path
 import pytest
 
 from icspark.cells import cell
-from icspark.decks import DeckError, deck_hash, normalise, struck_copy
-from icspark.strike import Bench, Load, Strike, Target, strike_job
+from icspark.decks import Bench, DeckError, deck_hash, normalise, struck_copy
+from icspark.strike import Load, Strike, Target, strike_job
 from icspark.topology import topology
 
 ROOT = Path(__file__).resolve().parent.parent

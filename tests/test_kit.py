@@ -74,3 +74,19 @@ def test_garbled_liberty_header_fails(tmp_path):
         handle.write("library (x) {\n  nom_voltage : 0.7;\n}\n")
     with pytest.raises(KitError, match="no cell group"):
         read_liberty_header(missing)
+
+
+def test_unset_flow_home_names_the_flow_folder(monkeypatch):
+    monkeypatch.delenv("FLOW_HOME", raising=False)
+    with pytest.raises(KitError, match="FLOW_HOME is not set; it must name the flow folder of "
+                                       "OpenROAD-flow-scripts, which holds platforms/asap7"):
+        Kit.from_environment()
+
+
+def test_a_root_without_its_kit_folder_fails(monkeypatch, tmp_path):
+    monkeypatch.setenv("FLOW_HOME", str(tmp_path / "nokit"))
+    with pytest.raises(KitError, match=f"FLOW_HOME is {tmp_path / 'nokit'}, but .*platforms/asap7 is not a folder"):
+        Kit.from_environment()
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(KitError, match=f"{tmp_path / 'asap7'} is not a folder; PDK_ROOT must name"):
+        Kit.from_environment()

@@ -5,11 +5,10 @@ import pytest
 
 from icspark.cells import Cell, cell
 from icspark.kit import KitError, lef_area, load_index
-from icspark.liberty import (SETTLE_STEPS, SOLVERS, ArcGrid, ArcSpec, ArcTask, CellResult, CharacterisationError,
-                             GridPlan, Measured, Pace, Point, arc_specs, enabling_states, judge, pace_of,
-                             point_times, read_leakage, read_points, run_points, smallest_load, summary_rows,
-                             worst_miss)
-from icspark.nldm import Miss
+from icspark.liberty import (SETTLE_STEPS, SOLVERS, ArcGrid, ArcSpec, ArcTask, CellResult, Measured, Pace, Point,
+                             arc_specs, enabling_states, judge, pace_of, point_times, read_leakage, read_points,
+                             run_points, smallest_load, summary_rows, worst_miss)
+from icspark.nldm import CharacterisationError, GridPlan, Miss
 from icspark.pool import Job, Outcome
 
 # AOI21xp5's truth table, Y = !((A1 & A2) | B), as rows A1 A2 B Y
@@ -388,3 +387,59 @@ def test_arcs_that_the_plan_leaves_out_are_reported():
     rows = summary_rows([result], "R")
     assert [(row["arc"], row["left_out"]) for row in rows] == [("A", ""), ("B", "cell_fall 7 %")]
     assert rows[0]["added"] == 0
+
+
+def test_settle_by_hand():
+    # ramp 8 / 0.8 = 10 ps, output transition 10 ps at 1 fF and 55 ps at 5.5 fF
+    assert PACE.settle(Point(8.0, 1.0)) == pytest.approx(2 * 10 + 5 * 10 + 20)
+    assert PACE.settle(Point(8.0, 5.5)) == pytest.approx(2 * 10 + 5 * 55 + 20)
+    assert Pace(PACE.small, PACE.large, 3).settle(Point(8.0, 1.0)) == pytest.approx(3 * 90.0)
+    times = point_times(Point(8.0, 1.0), PACE)
+    assert times.t2 - times.t1 == pytest.approx(90.0) and times.stop - times.t3 == pytest.approx(90.0)
+
+
+def test_read_points_windows_and_leakage():
+    spec = ArcSpec("A", (), "negative_unate", 1)
+    [measured] = read_points(outcome(point_lines(0, 0.0, VDD, q2=-2e-15)), [Point(5.0, 1.0)], PACE, spec, VDD)
+    # ramp 6.25 ps, settle 2 x 6.25 + 5 x 10 + 20 = 82.5 ps, so t2 = 20 + 6.25 + 82.5 = 108.75 ps
+    # and stop = 108.75 + 6.25 + 82.5 = 197.5 ps: each half is 88.75 ps
+    assert measured.fall_window == pytest.approx(88.75)
+    assert measured.rise_window == pytest.approx(88.75)
+    # rise: 0.7 V x 2 fC = 1.4 fJ, less 100 nW x 88.75 ps = 0.008875 fJ and 1 fF x 0.49 V2
+    assert measured.energy("rise", 1.0, VDD, 1e5) == pytest.approx(1.4 - 0.008875 - 0.49)
+
+
+def plan_with(tmp_path, index_1, index_2=(1.0, 2.0), extra=()):
+    path = tmp_path / "grids.json"
+    grids = [{"cell": "INVx1_ASAP7_75t_R", "corner": "ss_low", "arc": "A", "index_1": index_1,
+              "index_2": index_2}, *extra]
+    path.write_text(json.dumps({"generated_by": "test", "grids": grids, "left_out": []}))
+    return path
+
+
+@pytest.mark.parametrize("index_1, problem", [
+    ([], "is \\[\\], not a list of numbers"),
+    ([10.0, 5.0], "not strictly increasing: 10.0 then 5.0"),
+    ([5.0, 5.0], "not strictly increasing"),
+    ([0.0, 5.0], "starts at 0, not above zero"),
+    ([-5.0, 5.0], "starts at -5, not above zero"),
+    (["5", "10"], "not a number"),
+    ([5.0, float("nan")], "not a finite number"),
+    (5.0, "not a list of numbers"),
+])
+def test_a_bad_planned_index_names_its_arc(tmp_path, index_1, problem):
+    with pytest.raises(CharacterisationError, match=f"INVx1_ASAP7_75t_R ss_low A: index_1.*{problem}"):
+        GridPlan.read(plan_with(tmp_path, index_1))
+
+
+def test_a_planned_index_just_inside_the_limits_reads(tmp_path):
+    plan = GridPlan.read(plan_with(tmp_path, [1e-9, 1e-9 * (1 + 1e-12)], [0.25]))
+    assert plan.indices[("INVx1_ASAP7_75t_R", "ss_low", "A")][1] == (0.25,)
+    with pytest.raises(CharacterisationError, match="index_2 is \\[\\]"):
+        GridPlan.read(plan_with(tmp_path, [5.0], []))
+
+
+def test_an_arc_planned_twice_fails(tmp_path):
+    twice = {"cell": "INVx1_ASAP7_75t_R", "corner": "ss_low", "arc": "A", "index_1": [5.0], "index_2": [1.0]}
+    with pytest.raises(CharacterisationError, match="INVx1_ASAP7_75t_R ss_low A has two grids"):
+        GridPlan.read(plan_with(tmp_path, [5.0], extra=[twice]))

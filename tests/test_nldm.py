@@ -613,3 +613,14 @@ def test_rejects_what_would_break_the_syntax():
                      [inverter])
     with pytest.raises(ValueError, match="thresholds"):
         liberty_text(replace(HEADER, thresholds={}), [inverter])
+
+
+def test_key_off_by_more_than_rounding_is_missing():
+    inside = big_simulated()
+    inside[(20.0 * (1 + 0.9e-9), 2.0)] = inside.pop((20.0, 2.0))
+    assert grown_index(BIG, inside)[2] == []
+
+    outside = big_simulated()
+    outside[(20.0 * (1 + 1.5e-9), 2.0)] = outside.pop((20.0, 2.0))
+    with pytest.raises(TableError, match=re.escape("no simulated value at between point (20.0, 2.0)")):
+        grown_index(BIG, outside)

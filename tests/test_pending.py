@@ -2,7 +2,7 @@ import json
 
 import pytest
 
-from icspark.liberty import CharacterisationError
+from icspark.nldm import CharacterisationError
 from icspark.pending import accuracy_problems, liberty_row_problems, pending_keys, wire_row_problems
 
 CONFIG = '''include = "signoff/icspark.limits.toml"
@@ -117,3 +117,14 @@ def test_a_garbled_plan_fails(tmp_path):
     path.write_text('{"grids": []}')
     with pytest.raises(CharacterisationError, match="not a grid plan"):
         liberty_row_problems(path, pending)
+
+
+def test_a_table_of_a_selected_run_is_not_judged(tmp_path):
+    whole = TABLE.replace("width_ratio\n", "width_ratio,selection\n").replace(
+        "0.231\n", "0.231,whole sample ci\n").replace("0.1\n", "0.1,whole sample ci\n")
+    _, pending, table = files(tmp_path, "wire:A_M3_300um  charge -5.25 %\n", whole)
+    assert wire_row_problems(table, pending) == []
+    _, pending, table = files(tmp_path, "wire:A_M3_300um  charge -5.25 %\n",
+                              whole.replace("0.1,whole sample ci", "0.1,\"sample ci, cells INVx1\""))
+    with pytest.raises(ValueError, match="pi_models.csv:3: written by a run of sample ci, cells INVx1"):
+        wire_row_problems(table, pending)

@@ -1,8 +1,22 @@
+import hashlib
+import json
+import os
+import random
+import re
+import signal
 import stat
+import subprocess
+import sys
+import time
+from concurrent.futures import Executor, Future
+from pathlib import Path
 
 import pytest
 
-from icspark.pool import Job, Pool, RunError, check_output, parse_figures
+import icspark.pool
+from icspark.pool import Interrupted, Job, Pool, Processes, RunError, check_output, parse_figures
+
+ROOT = Path(__file__).resolve().parent.parent
 
 DECK = "* pool test\nr1 a 0 1\n.control\nprint x\n.endc\n.end\n"
 
@@ -75,3 +89,309 @@ def test_unparsed_figure_text():
         parse_figures(["x = one"])
     lines, error = check_output("x = 1\n", 0, ("x",))
     assert error is None and lines == ["x = 1"]
+
+
+def counting_ngspice(folder):
+    counter = folder / "runs.count"
+    body = (f"echo run >> '{counter}'\n"
+            f"n=$(wc -l < '{counter}' | tr -d ' ')\n"
+            "echo \"const.x = $n.5\"\n"
+            "echo 'done = 1'\n")
+    return fake_ngspice(folder, body), counter
+
+
+def runs(counter):
+    return len(counter.read_text().splitlines()) if counter.exists() else 0
+
+
+def with_checksum(body):
+    return b"# sha256 " + hashlib.sha256(body).hexdigest().encode() + b"\n" + body
+
+
+def body_of(entry):
+    return entry.split(b"\n", 1)[1]
+
+
+DAMAGE = {
+    "changed value": (lambda entry: entry.replace(b"x = 1.5", b"x = 1.6"),
+                      "checksum does not match its text"),
+    "cut short": (lambda entry: entry[:-4], "checksum does not match its text"),
+    "emptied": (lambda entry: b"", "empty file"),
+    "random bytes": (lambda entry: b"\xff" + random.Random(5).randbytes(300), "not UTF-8 text"),
+    "no checksum line": (body_of, "no checksum line"),
+    "garbled checksum line": (lambda entry: b"# sha256 0bad\n" + body_of(entry), "garbled checksum line"),
+    "missing figure": (lambda entry: with_checksum(b"x = 1.5\n"), "expected figures not printed: done"),
+    "unparsed line": (lambda entry: with_checksum(body_of(entry) + b"hello\n"), "unparsed line 'hello'"),
+}
+
+
+def test_intact_entry_carries_its_checksum_and_is_used_without_a_rerun(tmp_path, osdi, capsys):
+    command, counter = counting_ngspice(tmp_path)
+    pool = Pool(tmp_path / "build", osdi, jobs=1, command=command)
+    job = Job(DECK, ("x", "done"))
+    (first,) = pool.run([job])
+    assert first.ok and runs(counter) == 1
+
+    entry = pool.entry(first.key)
+    header, body = entry.read_bytes().split(b"\n", 1)
+    assert re.fullmatch(rb"# sha256 [0-9a-f]{64}", header)
+    assert header.split()[2].decode() == hashlib.sha256(body).hexdigest()
+    assert body == b"const.x = 1.5\ndone = 1\n"
+    assert sorted(path.name for path in entry.parent.iterdir()) == [entry.name, f"{first.key}.sp"]
+
+    (second,) = pool.run([job])
+    assert second.cached and second.figures() == [("x", 1.5), ("done", 1.0)]
+    assert runs(counter) == 1
+    assert pool.stored == 1
+    assert capsys.readouterr().err == ""
+
+
+@pytest.mark.parametrize("damage, reason", DAMAGE.values(), ids=DAMAGE.keys())
+def test_damaged_entry_is_set_aside_and_run_again(tmp_path, osdi, capsys, damage, reason):
+    command, counter = counting_ngspice(tmp_path)
+    pool = Pool(tmp_path / "build", osdi, jobs=1, command=command)
+    job = Job(DECK, ("x", "done"))
+    (first,) = pool.run([job])
+    assert first.figures() == [("x", 1.5), ("done", 1.0)]
+    entry = pool.entry(first.key)
+    damaged = damage(entry.read_bytes())
+    entry.write_bytes(damaged)
+    capsys.readouterr()
+
+    (second,) = pool.run([job])
+    assert runs(counter) == 2
+    assert second.ok and not second.cached
+    assert second.figures() == [("x", 2.5), ("done", 1.0)]
+
+    kept = tmp_path / "build" / "failed" / f"{first.key}.out"
+    assert kept.read_bytes() == damaged
+    assert kept.with_suffix(".reason").read_text() == f"{reason}\n"
+    assert capsys.readouterr().err.splitlines() == [
+        f"icspark: cache entry {entry} is damaged ({reason}); moved to {kept} and run again"]
+
+    (third,) = pool.run([job])
+    assert third.cached and third.figures() == second.figures()
+    assert runs(counter) == 2
+    assert capsys.readouterr().err == ""
+
+
+def test_entry_moved_by_another_process_is_a_plain_miss(tmp_path, osdi, capsys, monkeypatch):
+    command, counter = counting_ngspice(tmp_path)
+    pool = Pool(tmp_path / "build", osdi, jobs=1, command=command)
+    job = Job(DECK, ("x", "done"))
+    (first,) = pool.run([job])
+    entry = pool.entry(first.key)
+    entry.write_bytes(body_of(entry.read_bytes()))
+    capsys.readouterr()
+
+    replace = os.replace
+
+    def moved_first(source, target):
+        Path(source).unlink()
+        replace(source, target)
+
+    monkeypatch.setattr(icspark.pool.os, "replace", moved_first)
+    assert pool.lookup(job, first.key) is None
+    monkeypatch.undo()
+
+    assert not entry.exists()
+    assert not (tmp_path / "build" / "failed" / f"{first.key}.reason").exists()
+    assert capsys.readouterr().err == ""
+    (second,) = pool.run([job])
+    assert second.ok and not second.cached and runs(counter) == 2
+
+
+@pytest.mark.parametrize("jobs", [0, -1, 2.5, True, "4"])
+def test_jobs_must_be_a_whole_number_of_at_least_one(tmp_path, osdi, jobs):
+    with pytest.raises(ValueError, match="jobs must be a whole number of at least 1"):
+        Pool(tmp_path / "build", osdi, jobs=jobs)
+
+
+def test_one_job_is_accepted(tmp_path, osdi):
+    assert Pool(tmp_path / "build", osdi, jobs=1).jobs == 1
+
+
+def numbered_deck(number, title="pool test"):
+    return DECK.replace("* pool test", f"* {title}").replace("r1 a 0 1", f"r1 a 0 {number}")
+
+
+def test_progress_lines_in_logs(tmp_path, osdi, capsys):
+    pool = make_pool(tmp_path, osdi, 'if grep -q broken "$2"; then exit 1; fi\necho "x = 1"\n')
+    jobs = [Job(numbered_deck(n + 1, "broken run" if n >= 17 else "pool test"), ("x",)) for n in range(20)]
+    pool.run(jobs[:4], None)
+    assert capsys.readouterr().err == ""
+
+    outcomes = pool.run(jobs, "tt_nominal R")
+    assert sum(outcome.cached for outcome in outcomes) == 4
+    assert sum(not outcome.ok for outcome in outcomes) == 3
+    lines = capsys.readouterr().err.splitlines()
+    assert 2 <= len(lines) <= 11
+    assert lines[0] == "tt_nominal R: 4/20 runs, 4 cached, 0 failed"
+    assert lines[-1] == "tt_nominal R: 20/20 runs, 4 cached, 3 failed"
+    done = []
+    for line in lines:
+        match = re.fullmatch(r"tt_nominal R: (\d+)/20 runs, 4 cached, ([0-3]) failed", line)
+        assert match, line
+        done.append(int(match.group(1)))
+    tenths = [count * 10 // 20 for count in done]
+    assert tenths == sorted(set(tenths))
+
+
+def test_ended_processes_start_no_more(tmp_path):
+    live = Processes()
+    process = live.start(["sleep", "30"])
+    assert live.end() == 1
+    assert process.wait(5) == -signal.SIGTERM
+    with pytest.raises(RunError, match="interrupted"):
+        live.start(["touch", str(tmp_path / "started")])
+    assert not (tmp_path / "started").exists()
+
+
+def test_process_that_ignores_sigterm_is_killed(tmp_path):
+    live = Processes()
+    process = live.start(["sh", "-c", "trap '' TERM; echo ready; exec sleep 30"],
+                         stdout=subprocess.PIPE, text=True)
+    try:
+        assert process.stdout.readline() == "ready\n"
+        assert live.end() == 1
+        assert process.wait(5) == -signal.SIGKILL
+    finally:
+        process.kill()
+        process.wait()
+        process.stdout.close()
+
+
+class OutsideExecutor(Executor):
+    """Runs the first submissions at once, holds the next and is interrupted at the last."""
+
+    def __init__(self, run_now, interrupt_at):
+        self.run_now = run_now
+        self.interrupt_at = interrupt_at
+        self.submitted = []
+        self.shut = False
+
+    def submit(self, fn, /, *args, **kwargs):
+        if len(self.submitted) == self.interrupt_at:
+            raise KeyboardInterrupt
+        assert args[-1] is None
+        future = Future()
+        if len(self.submitted) < self.run_now:
+            future.set_result(fn(*args, **kwargs))
+        self.submitted.append(future)
+        return future
+
+    def shutdown(self, wait=True, *, cancel_futures=False):
+        self.shut = True
+
+
+def test_interrupt_with_an_outside_executor_cancels_its_futures(tmp_path, osdi):
+    executor = OutsideExecutor(run_now=2, interrupt_at=6)
+    command = fake_ngspice(tmp_path, 'echo "x = 1"\n')
+    pool = Pool(tmp_path / "build", osdi, jobs=2, executor=executor, command=command)
+    jobs = [Job(numbered_deck(n + 1), ("x",)) for n in range(7)]
+    assert all(outcome.ok for outcome in pool.run(jobs[:2]))
+
+    caught = None
+    try:
+        pool.run(jobs[2:])
+    except KeyboardInterrupt as error:
+        caught = error
+    assert isinstance(caught, Interrupted)
+    assert (caught.kept, caught.cancelled, caught.ended) == (2, 4, 0)
+    assert str(caught) == (f"interrupted: 2 finished runs kept in {pool.cache}, "
+                           "4 queued runs cancelled, 0 running ngspice processes ended")
+    assert all(future.cancelled() for future in executor.submitted[2:])
+    assert not executor.shut
+
+
+INTERRUPTED_SCRIPT = """
+import json
+import signal
+import sys
+from pathlib import Path
+
+from icspark.pool import Interrupted, Job, Pool
+
+signal.signal(signal.SIGINT, signal.default_int_handler)
+build, osdi, command, keys = sys.argv[1:]
+pool = Pool(Path(build), Path(osdi), jobs=2, command=command)
+deck = "* {}\\nr1 a 0 {}\\n.control\\nprint x\\n.endc\\n.end\\n"
+jobs = [Job(deck.format("fast", n + 1), ("x",)) for n in range(2)]
+jobs += [Job(deck.format("slow", n + 11), ("x",)) for n in range(6)]
+Path(keys).write_text(json.dumps([pool.key(job) for job in jobs]))
+try:
+    pool.run(jobs)
+except Interrupted as interrupt:
+    print(interrupt, flush=True)
+    sys.exit(130)
+"""
+
+
+def alive(pid):
+    try:
+        os.kill(pid, 0)
+    except ProcessLookupError:
+        return False
+    return True
+
+
+def test_interrupt_ends_running_simulators_and_keeps_finished_runs(tmp_path, osdi):
+    pids = tmp_path / "pids"
+    pids.mkdir()
+    command = fake_ngspice(tmp_path, (f'if grep -q slow "$2"; then\n'
+                                      f'  echo $$ > "{pids}/$$.part"\n'
+                                      f'  mv "{pids}/$$.part" "{pids}/$$.pid"\n'
+                                      f'  exec sleep 30\n'
+                                      f'fi\n'
+                                      f'echo "x = 1"\n'))
+    build = tmp_path / "build"
+    keys_file = tmp_path / "keys.json"
+    pool = Pool(build, osdi, jobs=2, command=command)
+    script = subprocess.Popen([sys.executable, "-c", INTERRUPTED_SCRIPT, str(build), str(osdi), command,
+                               str(keys_file)],
+                              cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
+    slow_pids = []
+    finished = False
+    try:
+        # both workers on slow runs, both fast runs stored
+        deadline = time.monotonic() + 60
+        while True:
+            if script.poll() is not None:
+                pytest.fail(f"the script ended before the interrupt: {script.communicate()}")
+            slow_pids = [int(path.read_text()) for path in pids.glob("*.pid")]
+            if len(slow_pids) == 2:
+                keys = json.loads(keys_file.read_text())
+                if all(pool.entry(key).is_file() for key in keys[:2]):
+                    break
+            assert time.monotonic() < deadline, "the slow runs did not start within 60 s"
+            time.sleep(0.02)
+
+        script.send_signal(signal.SIGINT)
+        try:
+            stdout, stderr = script.communicate(timeout=5)
+        except subprocess.TimeoutExpired:
+            pytest.fail("the script did not end within 5 s of the interrupt")
+        assert script.returncode == 130, stderr
+        assert stdout.splitlines() == [f"interrupted: 2 finished runs kept in {build / 'cache'}, "
+                                       "4 queued runs cancelled, 2 running ngspice processes ended"]
+
+        assert all(pool.entry(key).is_file() for key in keys[:2])
+        assert not any(pool.entry(key).exists() for key in keys[2:])
+        assert not (build / "failed").exists()
+        assert len(list(pids.glob("*.pid"))) == 2
+
+        deadline = time.monotonic() + 2
+        while any(alive(pid) for pid in slow_pids) and time.monotonic() < deadline:
+            time.sleep(0.02)
+        for pid in slow_pids:
+            with pytest.raises(ProcessLookupError):
+                os.kill(pid, 0)
+        finished = True
+    finally:
+        if script.poll() is None:
+            script.kill()
+            script.communicate()
+        if not finished:
+            for pid in slow_pids:
+                if alive(pid):
+                    os.kill(pid, signal.SIGKILL)

@@ -1,7 +1,7 @@
 from pathlib import Path
 
-from icspark.pool import Job, Outcome
-from icspark.strike import SETTINGS, run_with_reruns, stopped_on_timestep, unfinished_width
+from icspark.pool import Job, Outcome, stopped_on_timestep
+from icspark.strike import SETTINGS, run_with_reruns, unfinished_width
 
 TIMESTEP = "doAnalyses: TRAN:  Timestep too small; time = 6.2408e-11, timestep = 6.25e-24"
 MISSING = "expected figures not printed: gated_amp, gated_start, gated_cross1, gated_cross2"

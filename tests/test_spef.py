@@ -337,3 +337,17 @@ def test_reader_problems():
     no_liberty = run_reader(sta_output("15.3955", markers=("read", "end")))
     assert no_liberty.problems == ["sta: Liberty reading did not finish"]
     assert not run_reader("").passed
+
+
+def test_zero_and_small_resistors_are_written_and_read(tmp_path):
+    driver, receiver = Pin("drv", "Y", "INVx1_ASAP7_75t_R"), Pin("rx", "A", RX_CELL)
+    capacitors = [("near", 1e-15), ("n1", 2e-15), ("far", 1e-15)]
+    path = write_spef(tmp_path / "short.spef", "top", NET, driver, receiver, capacitors,
+                      [("near", "n1", 0.0), ("n1", "far", 0.5)], 0.0, DATE)
+    spef = read_spef(path)
+    assert spef.resistors == [("drv:Y", "w:1", 0.0), ("w:1", "rx:A", 0.5)]
+    assert spef.resistance_ohm == 0.5
+
+    with pytest.raises(SpefError, match="n1 to far has value -0.5 ohm"):
+        write_spef(tmp_path / "negative.spef", "top", NET, driver, receiver, capacitors,
+                   [("near", "n1", 0.0), ("n1", "far", -0.5)], 0.0, DATE)

@@ -290,3 +290,12 @@ def test_elmore_counts_only_capacitance_beyond():
     assert elmore_s(capacitors, swapped, 1e-15) == pytest.approx(200 * 6e-15 + 100 * 4e-15, rel=1e-12)
     with pytest.raises(ValueError, match="load"):
         elmore_s(capacitors, forward, -1e-15)
+
+
+def test_layer_line_with_a_trailing_word(tmp_path):
+    bad = "set_layer_rc -layer M4 -resistance 4.0E-02 -capacitance 1.4E-01 extra"
+    path = tmp_path / "setRC.tcl"
+    path.write_text(rc_text(replace={"M4": bad}))
+    with pytest.raises(KitError, match=re.escape(f"{path}:5: options do not pair up")) as failure:
+        read_layers(path)
+    assert bad in str(failure.value)

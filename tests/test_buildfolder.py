@@ -1,0 +1,106 @@
+import os
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import pytest
+
+from icspark.buildfolder import BuildError, build_lock, replaced, writable, write_text
+
+ROOT = Path(__file__).resolve().parent.parent
+
+HOLDER = """
+import sys, time
+from pathlib import Path
+from icspark.buildfolder import build_lock
+with build_lock(Path(sys.argv[1]), "icspark run --sample ci"):
+    Path(sys.argv[2]).write_text("held")
+    time.sleep(60)
+"""
+
+
+def test_a_table_is_replaced_whole(tmp_path):
+    path = tmp_path / "qcrit" / "qcrit.csv"
+    write_text(path, "old\n")
+    with pytest.raises(RuntimeError):
+        with replaced(path) as handle:
+            handle.write("half of a new ta")
+            raise RuntimeError("stopped while writing")
+    assert path.read_text() == "old\n"
+    assert [p.name for p in path.parent.iterdir()] == ["qcrit.csv"]
+    write_text(path, "new\n")
+    assert path.read_text() == "new\n"
+
+
+def test_an_interrupt_while_writing_leaves_the_old_table(tmp_path):
+    path = tmp_path / "run.json"
+    write_text(path, "{}\n")
+    with pytest.raises(KeyboardInterrupt):
+        with replaced(path) as handle:
+            handle.write('{"half"')
+            raise KeyboardInterrupt
+    assert path.read_text() == "{}\n" and len(list(tmp_path.iterdir())) == 1
+
+
+def test_a_build_folder_under_a_file_is_named(tmp_path):
+    blocker = tmp_path / "build"
+    blocker.write_text("a file, not a folder")
+    with pytest.raises(BuildError, match=f"cannot write the folder {blocker / 'sub'}"):
+        writable(blocker / "sub")
+    with pytest.raises(BuildError, match=str(blocker)):
+        write_text(blocker / "qcrit.csv", "x")
+
+
+def test_a_folder_that_takes_no_file_is_named():
+    # sysfs refuses new files to every user, root too
+    with pytest.raises(BuildError, match="cannot write the folder /sys"):
+        writable(Path("/sys"))
+    with pytest.raises(BuildError, match="/sys"):
+        with build_lock(Path("/sys"), "icspark run"):
+            pass
+
+
+def test_a_second_run_is_refused_while_the_first_holds_the_folder(tmp_path):
+    build, flag = tmp_path / "build", tmp_path / "held"
+    holder = subprocess.Popen([sys.executable, "-c", HOLDER, str(build), str(flag)], cwd=ROOT)
+    try:
+        for _ in range(200):
+            if flag.exists():
+                break
+            time.sleep(0.05)
+        assert flag.exists()
+        with pytest.raises(BuildError, match=rf"in use by pid {holder.pid}: icspark run --sample ci"):
+            with build_lock(build, "icspark liberty"):
+                pass
+    finally:
+        holder.kill()
+        holder.wait()
+
+    # the kernel released the dead holder's lock, and its line names it
+    with build_lock(build, "icspark liberty") as lock:
+        assert f"pid {os.getpid()}: icspark liberty" in lock.read_text()
+    assert (build / "lock").read_text() == ""
+
+
+def test_a_lock_file_left_by_a_dead_run_is_taken_over(tmp_path, capsys):
+    build = tmp_path / "build"
+    build.mkdir()
+    (build / "lock").write_text("pid 999999: icspark run --sample full, since 2026-12-01 10:00:00 UTC\n")
+    with build_lock(build, "icspark run"):
+        pass
+    said = capsys.readouterr().out
+    assert "taking over" in said and "pid 999999" in said
+    with build_lock(build, "icspark run"):
+        pass
+    assert "taking over" not in capsys.readouterr().out
+
+
+def test_the_lock_is_given_back_after_an_error(tmp_path, capsys):
+    build = tmp_path / "build"
+    with pytest.raises(ValueError):
+        with build_lock(build, "icspark run"):
+            raise ValueError("a bad vector")
+    with build_lock(build, "icspark run"):
+        pass
+    assert "taking over" not in capsys.readouterr().out

@@ -11,7 +11,17 @@ Two commands do all set-up on a fresh machine of this project's kind, from the p
 | `make run` | creates `.venv`, installs the package and runs `icspark run --sample ci`, the embedded default sample |
 | `make test` | creates `.venv`, installs the package with pytest and runs the tests |
 
-The kit is found through `PDK_ROOT` and `FLOW_HOME`. ngspice must be on `PATH` with OSDI support, and OpenSTA as `sta`. `--jobs N` sets the number of ngspice runs at once (default: one per core), and `icspark deck HASH` writes out the deck of a record's `deck_hash` or `width_hash`.
+The kit is found through two variables. `PDK_ROOT` must name the folder that holds the process kit's `asap7` folder (`/opt/pdk` on this project's machines), and `FLOW_HOME` the flow folder of OpenROAD-flow-scripts, which holds `platforms/asap7` (`/opt/orfs/flow`). ngspice must be on `PATH` with OSDI support, and OpenSTA as `sta`.
+
+Both commands run one ngspice process per core. `make run JOBS=N` and `make test JOBS=N` run N at once, as `icspark --jobs N` does, and N must be a whole number of at least 1. On eight cores `make test` took WALL_TEST and `make run` WALL_RUN from an empty build folder (MEASURED_BY). On two cores expect about three times as long. Both use the same `build/` folder and share its cache, so whichever runs second finds most of its runs there.
+
+`icspark run` and `icspark liberty` take `--cell`, `--flavour` and `--corner`, each repeatable, to run only that part of the sample, for example `icspark run --cell NAND2xp5 --corner ss_low`. A name that the sample does not hold fails with the names it does. The records, `run.json`, `pi_models.csv`, the Liberty's comment and `report.json` name the selection that made them. A selected run replaces the tables in its build folder and says so when they came from a whole sample, so give it another `--build` to keep both. `icspark check-pending` refuses a `pi_models.csv` written by a selected run.
+
+One run at a time writes to a build folder. A run holds `build/lock` while it works, and a second `icspark run` or `icspark liberty` on the same folder is refused with the first one's command and process id. A lock left by a run that died is taken over. Every table is written to a temporary file and renamed into place. Ctrl-C stops a run within a second: queued runs are cancelled, the running ngspice processes are ended, finished runs stay in the cache, and the command prints what it kept and exits with 130. On a terminal a bar shows progress, and in a log each step prints a line at every tenth of its runs.
+
+`icspark deck HASH` writes out the deck of a record's `deck_hash` or `width_hash` from the cache, and needs neither kit variable.
+
+Each cache entry in `build/cache/` starts with the SHA-256 of its own text. An entry whose checksum does not match, that is not text, or that lacks a figure its run must print, is reported as damaged in one line naming it, moved to `build/failed/` with a `.reason` file beside it, and run again. Nothing more needs to be done. If the same entries are reported again and again, something other than icspark is writing into `build/cache/`. Entries written before the checksum was added are all reported once and run again.
 
 | sample | what runs |
 |---|---|
@@ -27,21 +37,21 @@ The cells are INVx1, NAND2xp5, AOI21xp5, XOR2xp5, MAJIxp5 and BUFx8, and the rec
 |---|---|
 | `build/qcrit/qcrit.csv`, `qcrit.json` | one record per configuration |
 | `build/qcrit/least.csv` | least critical charge per cell, flavour and corner on the receiver alone, with its vector, net and polarity |
-| `build/qcrit/run.json` | the run's command, commit, date, minutes and counts of records by status |
+| `build/qcrit/run.json` | the run's command, commit, date, selection, minutes and counts of records by status |
 | `build/nets/NET_ladder.sp` | ladder subcircuit of the net, ports `near` and `far` |
 | `build/nets/NET_pi.sp` | pi subcircuit of the net, with the net's Elmore delay in its comment lines; absent when the pi model missed |
 | `build/nets/NET.spef`, `NET.v` | SPEF of the ladder, and the netlist that OpenSTA reads it with |
-| `build/nets/pi_models.csv` | every net, whether its pi model is written or left out, its worst charge and width ratios, and its errors |
+| `build/nets/pi_models.csv` | every net, whether its pi model is written or left out, its worst charge and width ratios, its errors and the run's selection |
 | `build/plots/pi_charge_error.png`, `pi_width_error.png` | histograms of the pi's error over its bound, with their counts in a CSV beside each |
 | `build/misses.txt` | the list of misses, also printed at the end of every run |
 | `build/lib/icspark_R_CORNER.lib` | the Liberty of the characterised cells at one corner |
-| `build/lib/report.json` | the Liberty run's command, commit, minutes, each arc's grid, points and rounds, and C17's mapping and worst path per library |
+| `build/lib/report.json` | the Liberty run's command, commit, selection, minutes, each arc's grid, points and rounds, and C17's mapping and worst path per library |
 | `build/lib/grids.json` | the grid of every arc and corner after a full run, and the arcs left out with their worst miss |
 | `build/lib/c17/LIBRARY/` | C17's Yosys script, mapped netlist, truth-table runs and OpenSTA script and log |
 
 NET names the cell, flavour, corner, layer and length, for example `BUFx8_R_ff_nominal_M3_300um`. The wire's R and C per micron are read from the platform's RC file named by `SET_RC_TCL`, for M2 to M7. The ladder has one pi section per 3 um and at least 10. The net's Elmore delay is R (C/2 + Crx), where Crx is the receiver's input capacitance measured by an ngspice run at each flavour and corner.
 
-A record holds the configuration (cell, flavour, corner, vector, struck net, polarity, load or wire), the struck net's state and operating-point voltage, its status, the critical charge in fC with the search's bracket, the run count and the deck hash. A wire record also holds the receiver input's far-end pulse width at 2 times the ladder's critical amplitude (`width_ps`, which is compared) and at 1.2 times (`width_12_ps`, which is only reported). The table has a row for every cell, flavour, corner, vector and net of the sample.
+A record holds the configuration (cell, flavour, corner, vector, struck net, polarity, load or wire), the struck net's state and operating-point voltage, its status, the critical charge in fC with the search's bracket, the run count, the deck hash and the selection of the run that made it (`whole sample ci`, or the cells, flavours and corners kept). A wire record also holds the receiver input's far-end pulse width at 2 times the ladder's critical amplitude (`width_ps`, which is compared) and at 1.2 times (`width_12_ps`, which is only reported). The table has a row for every cell, flavour, corner, vector and net of the sample.
 
 | status | meaning |
 |---|---|
@@ -59,7 +69,7 @@ A deck that stops with "timestep too small" is run once more with `trtol=1`, and
 
 ## Liberty
 
-`icspark liberty --sample ci` characterises INVx1, NAND2xp5 and AOI21xp5 in R at the nine corners on the committed grid (`liberty/grids.json`), and `icspark liberty --sample full` characterises the six cells and grows the grid. Each run writes `build/lib/icspark_R_CORNER.lib`, maps C17 onto each library and times it, and writes `build/lib/report.json`. The cells are the very netlists that the search strikes, from the kit's `.sp` with the kit's cards.
+`icspark liberty --sample ci` characterises INVx1, NAND2xp5 and AOI21xp5 in R at the nine corners on the committed grid (`liberty/grids.json`), and `icspark liberty --sample full` characterises the six cells and grows the grid. Each run writes `build/lib/icspark_R_CORNER.lib`, maps C17 onto each library and times it, and writes `build/lib/report.json`. A run that selects cells does not map C17, which needs the sample's cells, and its `report.json` says so. The committed grid is checked when it is read. Every index must be non-empty, positive and strictly increasing, and a bad plan stops the run before any simulation, naming the arc. The cells are the very netlists that the search strikes, from the kit's `.sp` with the kit's cards.
 
 | quantity | how it is measured |
 |---|---|
