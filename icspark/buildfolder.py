@@ -17,11 +17,11 @@ def replaced(path: Path, newline: str | None = None):
     """A text file written beside its destination and renamed into place when the block ends,
     so that an interrupt or a failed write never leaves half a table behind."""
     path = Path(path)
-    folder = writable(path.parent)
     try:
-        descriptor, temporary = tempfile.mkstemp(dir=folder, prefix=f".{path.name}.", suffix=".tmp")
+        path.parent.mkdir(parents=True, exist_ok=True)
+        descriptor, temporary = tempfile.mkstemp(dir=path.parent, prefix=f".{path.name}.", suffix=".tmp")
     except OSError as error:
-        raise BuildError(f"cannot write in {folder}: {error.strerror}") from None
+        raise BuildError(f"cannot write the folder {path.parent}: {error.strerror or error}") from None
     try:
         with os.fdopen(descriptor, "w", newline=newline) as handle:
             yield handle

@@ -526,7 +526,8 @@ class GridPlan:
                 key = plan_key(item, path)
                 if key in indices:
                     raise CharacterisationError(f"{path}: {' '.join(key)} has two grids")
-                indices[key] = tuple(plan_index(item[name], key, name, path) for name in ("index_1", "index_2"))
+                indices[key] = tuple(plan_index(item[name], key, name, path)
+                                     for name in ("index_1", "index_2"))
             for item in data["left_out"]:
                 key = plan_key(item, path)
                 if key in indices or key in left_out:

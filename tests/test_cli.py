@@ -1,8 +1,10 @@
 import json
+import subprocess
 from pathlib import Path
 
 import pytest
 
+from conftest import jobs_from_environment
 from icspark import cli, flow, liberty
 from icspark.pool import Interrupted
 
@@ -111,3 +113,27 @@ def test_the_selection_reaches_the_run(monkeypatch):
     assert seen["jobs"] == 3 and seen["sample"] == "ci"
     assert seen["selection"].cells == ("NAND2xp5", "INVx1") and seen["selection"].corners == ("ss_low",)
     assert seen["command"].endswith("run --cell NAND2xp5 --cell INVx1 --cell INVx1 --corner ss_low")
+
+
+def test_make_passes_jobs_to_the_run_and_the_tests():
+    root = Path(__file__).resolve().parent.parent
+    said = subprocess.run(["make", "-n", "-W", "pyproject.toml", "run", "test", "JOBS=3"], cwd=root,
+                          capture_output=True, text=True, check=True).stdout
+    assert ".venv/bin/icspark --jobs 3 run --sample ci" in said
+    assert "ICSPARK_JOBS=3 .venv/bin/python -m pytest -q" in said
+    plain = subprocess.run(["make", "-n", "-W", "pyproject.toml", "run"], cwd=root,
+                           capture_output=True, text=True, check=True).stdout
+    assert ".venv/bin/icspark  run --sample ci" in plain
+
+
+@pytest.mark.parametrize("text, jobs", [("", None), ("1", 1), (" 4 ", 4)])
+def test_the_tests_take_their_jobs_from_the_environment(monkeypatch, text, jobs):
+    monkeypatch.setenv("ICSPARK_JOBS", text)
+    assert jobs_from_environment() == jobs
+
+
+@pytest.mark.parametrize("text", ["0", "-2", "2.5", "all"])
+def test_the_tests_refuse_a_bad_job_count(monkeypatch, text):
+    monkeypatch.setenv("ICSPARK_JOBS", text)
+    with pytest.raises(pytest.UsageError, match="not a whole number of at least 1"):
+        jobs_from_environment()
