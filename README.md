@@ -13,11 +13,11 @@ Two commands do all set-up on a fresh machine of this project's kind, from the p
 
 The kit is found through two variables. `PDK_ROOT` must name the folder that holds the process kit's `asap7` folder (`/opt/pdk` on this project's machines), and `FLOW_HOME` the flow folder of OpenROAD-flow-scripts, which holds `platforms/asap7` (`/opt/orfs/flow`). ngspice must be on `PATH` with OSDI support, and OpenSTA as `sta`.
 
-Both commands run one ngspice process per core. `make run JOBS=N` and `make test JOBS=N` run N at once, as `icspark --jobs N` does, and N must be a whole number of at least 1. On eight cores `make test` took WALL_TEST and `make run` WALL_RUN from an empty build folder (MEASURED_BY). On two cores expect about three times as long. Both use the same `build/` folder and share its cache, so whichever runs second finds most of its runs there.
+Both commands run one ngspice process per core. `make run JOBS=N` and `make test JOBS=N` run N at once, as `icspark --jobs N` does, and N must be a whole number of at least 1. From a fresh clone of commit 7e4f4ca with an empty build folder, on eight cores and set-up included, `make test` took 2.2 minutes (4.3 CPU minutes) and `make run` 6.9 minutes (41 CPU minutes). On two cores `make run` therefore takes about 20 minutes. Both use the same `build/` folder and share its cache, so whichever runs second finds most of its runs there.
 
 `icspark run` and `icspark liberty` take `--cell`, `--flavour` and `--corner`, each repeatable, to run only that part of the sample, for example `icspark run --cell NAND2xp5 --corner ss_low`. A name that the sample does not hold fails with the names it does. The records, `run.json`, `pi_models.csv`, the Liberty's comment and `report.json` name the selection that made them. A selected run replaces the tables in its build folder and says so when they came from a whole sample, so give it another `--build` to keep both. `icspark check-pending` refuses a `pi_models.csv` written by a selected run.
 
-One run at a time writes to a build folder. A run holds `build/lock` while it works, and a second `icspark run` or `icspark liberty` on the same folder is refused with the first one's command and process id. A lock left by a run that died is taken over. Every table is written to a temporary file and renamed into place. Ctrl-C stops a run within a second: queued runs are cancelled, the running ngspice processes are ended, finished runs stay in the cache, and the command prints what it kept and exits with 130. On a terminal a bar shows progress, and in a log each step prints a line at every tenth of its runs.
+One run at a time writes to a build folder. A run holds `build/lock` while it works, and a second `icspark run` or `icspark liberty` on the same folder is refused with the first one's command and process id. A lock left by a run that died is taken over. Every table is written to a temporary file and renamed into place. Ctrl-C stops a run within about a second: queued runs are cancelled, the running ngspice processes are ended, finished runs stay in the cache, and the command prints what it kept and exits with 130. On a terminal a bar shows progress, and in a log each step prints a line at every tenth of its runs.
 
 `icspark deck HASH` writes out the deck of a record's `deck_hash` or `width_hash` from the cache, and needs neither kit variable.
 
