@@ -6,6 +6,7 @@ from dataclasses import dataclass
 from functools import lru_cache
 from pathlib import Path
 
+from icspark.buildfolder import write_text
 from icspark.cells import RECEIVER, cell as cell_named
 from icspark.corners import Corner
 from icspark.kit import Kit, join_continuations, ngspice_block
@@ -224,17 +225,16 @@ class Bench:
 
 def write_kit_stage(kit: Kit, corners: list[Corner], cells: tuple[str, ...], flavour: str,
                     folder: Path) -> list[Bench]:
+    # renamed into place, because the tests and a run may share the build folder
     names = list(dict.fromkeys((*cells, RECEIVER)))
     netlist = folder / flavour / "cells.spice"
-    netlist.parent.mkdir(parents=True, exist_ok=True)
     blocks = [ngspice_block(kit.cell_block(cell_named(name).full_name(flavour), flavour))
               for name in names]
-    netlist.write_text(f"* {', '.join(names)} ({flavour}) from {kit.netlist_file(flavour)}\n"
-                       + "\n".join(blocks))
+    write_text(netlist, f"* {', '.join(names)} ({flavour}) from {kit.netlist_file(flavour)}\n"
+               + "\n".join(blocks))
     benches = []
     for corner in corners:
         header = folder / corner.name / "header.spice"
-        header.parent.mkdir(parents=True, exist_ok=True)
-        header.write_text(header_text(corner, kit))
+        write_text(header, header_text(corner, kit))
         benches.append(Bench(corner, header, netlist, flavour))
     return benches
