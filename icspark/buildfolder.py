@@ -13,9 +13,10 @@ class BuildError(RuntimeError):
 
 
 @contextmanager
-def replaced(path: Path, newline: str | None = None):
-    """A text file written beside its destination and renamed into place when the block ends,
-    so that an interrupt or a failed write never leaves half a table behind."""
+def replaced(path: Path, newline: str | None = None, mode: str = "w"):
+    """A file written beside its destination under a name of its own and renamed into place when
+    the block ends, so that an interrupt, a failed write or a second writer never leaves half a
+    file behind."""
     path = Path(path)
     try:
         path.parent.mkdir(parents=True, exist_ok=True)
@@ -23,7 +24,7 @@ def replaced(path: Path, newline: str | None = None):
     except OSError as error:
         raise BuildError(f"cannot write the folder {path.parent}: {error.strerror or error}") from None
     try:
-        with os.fdopen(descriptor, "w", newline=newline) as handle:
+        with os.fdopen(descriptor, mode, newline=newline) as handle:
             yield handle
         os.replace(temporary, path)
     except BaseException:
@@ -34,6 +35,11 @@ def replaced(path: Path, newline: str | None = None):
 def write_text(path: Path, text: str) -> None:
     with replaced(path) as handle:
         handle.write(text)
+
+
+def write_bytes(path: Path, data: bytes) -> None:
+    with replaced(path, mode="wb") as handle:
+        handle.write(data)
 
 
 def writable(folder: Path) -> Path:
@@ -54,12 +60,13 @@ def build_lock(build: Path, command: str):
 
     The kernel drops the lock of a process that ends in any way, so a lock file left by a dead
     process is simply taken over; its line says whose it was."""
-    build = writable(build)
+    build = Path(build)
     path = build / LOCK_NAME
     try:
+        build.mkdir(parents=True, exist_ok=True)
         handle = open(path, "a+")
     except OSError as error:
-        raise BuildError(f"cannot write the build folder {build}: {error.strerror}") from None
+        raise BuildError(f"cannot write the folder {build}: {error.strerror or error}") from None
     try:
         try:
             fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)

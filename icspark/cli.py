@@ -1,5 +1,4 @@
 import argparse
-import re
 import sys
 from pathlib import Path
 
@@ -8,20 +7,18 @@ from icspark.cells import CELLS, FLAVOURS
 from icspark.corners import CORNER_NAMES
 from icspark.decks import DeckError
 from icspark.kit import KitError
-from icspark.pool import Interrupted, RunError, cached_deck
-from icspark.runinfo import Selection, SelectionError
-
-HASH = re.compile(r"[0-9a-fA-F]{64}")
-
+from icspark.pool import DECK_HASH, Interrupted, RunError, cached_deck
+from icspark.runinfo import Selection, SelectionError, job_count
 
 def whole_number(text: str) -> int:
-    if not re.fullmatch(r"\d+", text.strip()) or int(text) < 1:
-        raise argparse.ArgumentTypeError(f"{text!r} is not a whole number of at least 1")
-    return int(text)
+    try:
+        return job_count(text)
+    except ValueError as error:
+        raise argparse.ArgumentTypeError(str(error)) from None
 
 
 def deck_hash_text(text: str) -> str:
-    if not HASH.fullmatch(text):
+    if not DECK_HASH.fullmatch(text.lower()):
         raise argparse.ArgumentTypeError(f"{text!r} is not a deck hash of 64 hexadecimal digits")
     return text.lower()
 

@@ -2,7 +2,6 @@ import fcntl
 import hashlib
 import os
 import re
-import secrets
 import subprocess
 import sys
 import threading
@@ -13,11 +12,13 @@ from pathlib import Path
 
 from tqdm import tqdm
 
+from icspark.buildfolder import write_bytes
 from icspark.decks import deck_hash
 
 FIGURE = re.compile(r"^(?:[A-Za-z_]\w*\.)?([A-Za-z_]\w*) = (\S+)$")
 TROUBLE = re.compile(r"^\s*(error\b|fatal\b)|timestep too small|singular matrix", re.I)
 CHECKSUM = re.compile(rb"# sha256 ([0-9a-f]{64})")
+DECK_HASH = re.compile(r"[0-9a-f]{64}")
 
 # seconds from SIGTERM to SIGKILL
 KILL_AFTER = 1.0
@@ -133,18 +134,6 @@ def read_entry(data: bytes, expects: tuple[str, ...]) -> tuple[list[str], str | 
     return check_output(text, 0, expects)
 
 
-def write_atomically(path: Path, data: bytes):
-    # a temporary name of its own per writer, as another process may store the same key at once
-    partial = path.with_name(f".{path.name}.{secrets.token_hex(8)}")
-    try:
-        with open(partial, "xb") as handle:
-            handle.write(data)
-        os.replace(partial, path)
-    except BaseException:
-        partial.unlink(missing_ok=True)
-        raise
-
-
 class Processes:
     """The live simulator processes of one Pool.run, so that an interrupt can end them."""
 
@@ -227,7 +216,7 @@ def simulate(deck: str, key: str, run_root: str, count: int, command: str,
 
 def cached_deck(cache: Path, key: str) -> str:
     """The deck stored with a cache entry, found by its hash alone."""
-    if not re.fullmatch(r"[0-9a-f]{64}", key):
+    if not DECK_HASH.fullmatch(key):
         raise RunError(f"{key!r} is not a deck hash of 64 hexadecimal digits")
     path = Path(cache) / key[:2] / f"{key}.sp"
     if not path.is_file():
@@ -302,9 +291,8 @@ class Pool:
 
     def store(self, outcome: Outcome):
         path = self.entry(outcome.key)
-        path.parent.mkdir(parents=True, exist_ok=True)
-        write_atomically(path.with_suffix(".sp"), outcome.job.deck.encode())
-        write_atomically(path, entry_text(outcome.lines))
+        write_bytes(path.with_suffix(".sp"), outcome.job.deck.encode())
+        write_bytes(path, entry_text(outcome.lines))
         self.stored += 1
 
     def deck(self, key: str) -> str:

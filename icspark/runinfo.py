@@ -1,4 +1,5 @@
 import json
+import re
 import resource
 import subprocess
 from dataclasses import dataclass
@@ -10,6 +11,13 @@ WHOLE = "whole sample"
 
 class SelectionError(ValueError):
     pass
+
+
+def job_count(text: str) -> int:
+    """ngspice runs at once, as a user writes it."""
+    if not re.fullmatch(r"\d+", text.strip()) or int(text) < 1:
+        raise ValueError(f"{text!r} is not a whole number of at least 1")
+    return int(text)
 
 
 def git_commit() -> str:

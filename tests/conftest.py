@@ -1,5 +1,4 @@
 import os
-import re
 from pathlib import Path
 
 import pytest
@@ -9,6 +8,7 @@ from icspark.decks import write_kit_stage
 from icspark.flow import SAMPLES
 from icspark.kit import Kit
 from icspark.pool import Pool
+from icspark.runinfo import job_count
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -28,9 +28,10 @@ def jobs_from_environment() -> int | None:
     text = os.environ.get("ICSPARK_JOBS", "").strip()
     if not text:
         return None
-    if not re.fullmatch(r"\d+", text) or int(text) < 1:
-        raise pytest.UsageError(f"ICSPARK_JOBS is {text!r}, not a whole number of at least 1")
-    return int(text)
+    try:
+        return job_count(text)
+    except ValueError as error:
+        raise pytest.UsageError(f"ICSPARK_JOBS: {error}") from None
 
 
 @pytest.fixture(scope="session")
