@@ -57,8 +57,10 @@ def main(argv: list[str] | None = None) -> int:
                          help="library whose tables give the specify delays")
     bench = commands.add_parser("bench", help="a signoff bench, on signoff's header and netlist")
     bench.add_argument("name", choices=["qcrit", "wire"])
+    bench.add_argument("--sample", help="the sample whose wire nets the wire bench runs, as the "
+                       "configuration's command names it (needed by wire; qcrit runs the ci sample)")
     check = commands.add_parser("check-pending", help="accuracy and wire rows of signoff/pending "
-                                "against the configuration and the last run")
+                                "against the configuration and the table of the sample it names")
     check.add_argument("--config", type=Path, default=Path("signoff/icspark.toml"))
     check.add_argument("--pending", type=Path, default=Path("signoff/pending"))
     least = commands.add_parser("least", help="the page of least critical charges from the last run")
@@ -90,14 +92,22 @@ def main(argv: list[str] | None = None) -> int:
             return 0
         if args.command == "bench":
             if args.name == "wire":
-                return flow.bench_wire(args.jobs, args.build)
+                if not args.sample:
+                    parser.error("bench wire needs --sample, the sample that the configuration judges")
+                return flow.bench_wire(args.jobs, args.build, args.sample)
+            if args.sample:
+                parser.error("bench qcrit runs the ci sample and takes no --sample")
             return flow.bench_qcrit(args.jobs, args.build)
         if args.command == "check-pending":
             from icspark.liberty import PLAN
-            from icspark.pending import accuracy_problems, liberty_row_problems, wire_row_problems
+            from icspark.pending import (accuracy_problems, config_name, liberty_row_problems,
+                                         wire_row_problems, wire_sample)
 
+            sample = wire_sample(args.config)
+            flow.sample_named(sample)
             problems = accuracy_problems(args.config, args.pending)
-            problems += wire_row_problems(args.build / "nets" / "pi_models.csv", args.pending)
+            problems += wire_row_problems(args.build / "nets" / "pi_models.csv", args.pending, sample,
+                                          config_name(args.config))
             problems += liberty_row_problems(PLAN, args.pending)
             for problem in problems:
                 print(f"icspark: {problem}", file=sys.stderr)

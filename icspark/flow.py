@@ -10,6 +10,7 @@ from pathlib import Path
 from icspark import pi_accuracy
 from icspark.buildfolder import build_lock, replaced, writable, write_text
 from icspark.cells import FLAVOURS, cell as cell_named
+from icspark.coarse import coarse_ladders
 from icspark.corners import CORNER_NAMES, build_corners, corner_by_name
 from icspark.decks import Bench, write_kit_stage
 from icspark.kit import Kit, KitError, ngspice_block
@@ -143,6 +144,7 @@ SAMPLES = {
         Part(WIRE_POINTS, wires=(("M3", 100.0),)),
         Part((("INVx1", "A=0", "Y"), ("BUFx8", "A=0", "net4"), ("BUFx8", "A=1", "net4")),
              wires=(("M3", 300.0),)),
+        Part((("XOR2xp5", "A=0 B=0", "net5"),), wires=(("M3", 300.0),), corners=("tt_nominal",)),
     )),
     "wires": Sample(CELLS, (
         Part(ALL_NETS, (0.0,), WIRE_GRID, corners=("tt_nominal",)),
@@ -151,6 +153,7 @@ SAMPLES = {
         Part(ALL_NETS, (0.0, 1.0, 3.0), flavours=FLAVOURS),
         Part(ALL_NETS, wires=WIRE_GRID, corners=("tt_nominal",)),
         Part(OUTPUT, wires=(("M3", 100.0), ("M3", 300.0))),
+        Part(ALL_NETS, wires=(("M3", 300.0),)),
         Part(OUTPUT, wires=(("M3", 100.0), ("M3", 300.0)), flavours=("L", "SL"), corners=("tt_nominal",)),
     )),
 }
@@ -245,7 +248,7 @@ def run_sample(sample: Sample, sample_name: str, selection: Selection, jobs: int
     pool = Pool(build, kit.osdi(), jobs)
     checks = Checks.read(kit, sample)
     labelled = checks.labelled()
-    records, failures, mismatches, capacitances = [], [], {}, {}
+    records, failures, mismatches, capacitances, coarse = [], [], {}, {}, {}
     for flavour in sample.flavours:
         corners = [corner_by_name(every_corner, name)
                    for name in sample.corners(flavour, [c.name for c in every_corner])]
@@ -255,8 +258,11 @@ def run_sample(sample: Sample, sample_name: str, selection: Selection, jobs: int
             found, failed = search(pool, bench, list(sample.cells),
                                    sample.loads(layers, bench.corner.name, labelled),
                                    progress=f"{bench.corner.name} {flavour}")
-            records.extend(found)
-            failures.extend(failed)
+            ladders, failed_ladders, choices = coarse_ladders(pool, bench, found, layers,
+                                                              progress=f"{bench.corner.name} {flavour}")
+            records.extend(found + ladders)
+            failures.extend(failed + failed_ladders)
+            coarse.update(choices)
             held = checks.labels_held(sample, flavour, bench.corner.name)
             mismatches.setdefault(bench.corner.name, []).extend(
                 label_mismatches(found, held, bench.corner.name))
@@ -270,14 +276,16 @@ def run_sample(sample: Sample, sample_name: str, selection: Selection, jobs: int
         record.selection = chosen
     write_records(records, build / "qcrit")
     results = pi_accuracy.nets(pi_accuracy.points(records))
-    written = write_nets(records, results, capacitances, layers, build / "nets", chosen)
+    written = write_nets(records, results, coarse, capacitances, layers, build / "nets", chosen)
     left_out = {name: result for name, result in results.items() if not result.passes}
     spef_problems = read_spefs(kit, written, build / "nets") if written else []
     if results:
-        write_histograms(list(p for r in results.values() for p in r.points), build / "plots")
+        write_histograms([p for r in results.values() for p in r.points],
+                         [p for choice in coarse.values() if choice.result for p in choice.result.points],
+                         build / "plots")
     orderings = checks.ordering_results(sample, records)
 
-    lines = misses(records, failures, mismatches, left_out, spef_problems)
+    lines = misses(records, failures, mismatches, left_out, spef_problems, coarse)
     lines += [f"ordering     {describe_ordering(result)}" for result in orderings if result.outcome != "held"]
     write_misses(lines, build / "misses.txt")
     counts = Counter(record.status for record in records)
@@ -307,16 +315,26 @@ def run_sample(sample: Sample, sample_name: str, selection: Selection, jobs: int
         charge, width = pi_accuracy.written_ratios(results)
         print(f"{len(results)} nets, {len(left_out)} pi models left out; worst over the written "
               f"pi models: charge ratio {pi_accuracy.fmt(charge)}, width ratio {pi_accuracy.fmt(width)}")
+    if coarse:
+        charge, width = pi_accuracy.written_coarse_ratios(coarse)
+        kept = sum(choice.sections is not None for choice in coarse.values())
+        print(f"{kept} of {len(coarse)} coarse ladders written; worst over them: charge ratio "
+              f"{pi_accuracy.fmt(charge)}, width ratio {pi_accuracy.fmt(width)}")
     print("misses:" if lines else "misses: none")
     for line in lines:
         print(f"  {line}")
     return 1 if failures or spef_problems else 0
 
 
+PI_COLUMNS = ("net", "pi_model", "charge_ratio", "width_ratio", "errors", "rc_model", "rc_sections",
+              "rc_charge_ratio", "rc_width_ratio", "rc_errors", "selection")
+
+
 def write_nets(records: list[Record], results: dict[str, pi_accuracy.NetResult],
-               capacitances: dict, layers: dict[str, Layer], folder: Path,
-               selection: str = "") -> list[NetFiles]:
-    """Ladder, SPEF and Verilog of every net struck, and the pi of each net whose pi passes."""
+               coarse: dict[str, pi_accuracy.CoarseChoice], capacitances: dict,
+               layers: dict[str, Layer], folder: Path, selection: str = "") -> list[NetFiles]:
+    """Ladder, SPEF and Verilog of every net struck, the pi of each net whose pi passes, and the
+    coarse ladder with the fewest sections that passes where the pi does not."""
     date = datetime.now(timezone.utc).strftime("%Y-%m-%d %H:%M:%S UTC")
     nets = {}
     for record in records:
@@ -328,14 +346,23 @@ def write_nets(records: list[Record], results: dict[str, pi_accuracy.NetResult],
             nets[name] = NetFiles(name, record.cell, record.flavour, record.corner, record.process,
                                   wire, capacitances[(record.flavour, record.corner)])
     for name, net in sorted(nets.items()):
-        write_net(folder, net, results[name].passes, date)
+        choice = coarse.get(name)
+        write_net(folder, net, results[name].passes, date, choice.sections if choice else None)
     with replaced(folder / "pi_models.csv", newline="") as handle:
         writer = csv.writer(handle)
-        writer.writerow(["net", "pi_model", "charge_ratio", "width_ratio", "errors", "selection"])
+        writer.writerow(PI_COLUMNS)
         for name, result in results.items():
-            writer.writerow([name, "written" if result.passes else "left out",
-                             pi_accuracy.fmt(result.charge), pi_accuracy.fmt(result.width),
-                             result.summary(), selection])
+            row = [name, "written" if result.passes else "left out",
+                   pi_accuracy.fmt(result.charge), pi_accuracy.fmt(result.width), result.summary()]
+            choice = coarse.get(name)
+            if choice is None or choice.result is None:
+                row += ["", "", "", "", ""]
+            else:
+                shown = choice.sections if choice.sections is not None else max(choice.tried)
+                row += ["written" if choice.sections is not None else "left out", shown,
+                        pi_accuracy.fmt(choice.result.charge), pi_accuracy.fmt(choice.result.width),
+                        choice.summary()]
+            writer.writerow(row + [selection])
     return list(nets.values())
 
 
@@ -394,18 +421,26 @@ def bench_qcrit(jobs: int | None, build: Path) -> int:
     return 0
 
 
-def bench_wire(jobs: int | None, build: Path) -> int:
+def bench_wire(jobs: int | None, build: Path, sample_name: str) -> int:
+    """The wire nets of the named sample at signoff's corner: ladder, pi, and the coarse ladder
+    where the pi misses."""
+    sample = sample_named(sample_name)
     kit, bench, pool = signoff_bench(jobs, build)
-    sample = SAMPLES["ci"]
+    layers = layer_table(kit)
     records, failures = search(pool, bench, list(sample.cells),
-                               sample.loads(layer_table(kit), bench.corner.name, lumped=False))
-    for line in misses(records, failures, {}):
+                               sample.loads(layers, bench.corner.name, lumped=False))
+    ladders, failed_ladders, coarse = coarse_ladders(pool, bench, records, layers)
+    failures += failed_ladders
+    for line in misses(records + ladders, failures, {}, coarse=coarse):
         print(f"# {line}")
     if failures:
         return 1
     results = pi_accuracy.nets(pi_accuracy.points(records))
+    print(f"# sample {sample_name}, {len(results)} nets at {bench.corner.name}")
     for name, result in results.items():
         print(f"# {'written ' if result.passes else 'left out'} {name}: {result.summary()}")
+    for name, choice in coarse.items():
+        print(f"# coarse ladder {name}: {choice.summary()}")
     charge, width = pi_accuracy.written_ratios(results)
 
     # with every pi model left out there is no ratio to print, and signoff fails the row
@@ -414,4 +449,14 @@ def bench_wire(jobs: int | None, build: Path) -> int:
     if width is not None:
         print(f"pi_width_ratio = {width:.6g}")
     print(f"pi_nets_left_out = {sum(not r.passes for r in results.values())}")
+
+    # the coarse ladders' figures exist only where one is written; a configuration's rows
+    # name the corners where its sample writes one, and signoff fails a row that gets no figure
+    charge, width = pi_accuracy.written_coarse_ratios(coarse)
+    if charge is not None:
+        print(f"rc_qcrit_ratio = {charge:.6g}")
+    if width is not None:
+        print(f"rc_width_ratio = {width:.6g}")
+    if charge is None and width is None:
+        print(f"# no coarse ladder is written at {bench.corner.name}")
     return 0

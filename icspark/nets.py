@@ -117,7 +117,18 @@ def ladder_text(net: NetFiles) -> str:
             + ladder_subckt(f"{net.name}_ladder", net.wire))
 
 
-def write_net(folder: Path, net: NetFiles, with_pi: bool, date: str):
+def coarse_text(net: NetFiles, sections: int) -> str:
+    return (f"* coarse ladder of {sections} pi sections (R/{sections} with C/{2 * sections} at both ends), "
+            f"{net.wire.layer.name} at {net.wire.length_um:g} um (R {net.wire.resistance_ohm:.6g} ohm, "
+            f"C {net.wire.capacitance_ff:.6g} fF); written because the net's pi model missed the ladder\n"
+            f"* net elmore delay {net.elmore_ps:.6g} ps with Crx {net.crx.mean_ff:.6g} fF at {net.corner}\n"
+            f"* near to the driver's output, far to the receiver's input\n"
+            + ladder_subckt(f"{net.name}_rc{sections}", net.wire, sections))
+
+
+def write_net(folder: Path, net: NetFiles, with_pi: bool, date: str, coarse_sections: int | None = None):
+    """The net's ladder, SPEF and Verilog, its pi model when with_pi, and its coarse ladder of
+    coarse_sections sections when given; a pi or coarse ladder written before and not now is removed."""
     folder.mkdir(parents=True, exist_ok=True)
     driver = cell_named(net.cell)
     driver_full = driver.full_name(net.flavour)
@@ -127,6 +138,11 @@ def write_net(folder: Path, net: NetFiles, with_pi: bool, date: str):
         write_text(folder / f"{net.name}_pi.sp", pi_text(net))
     else:
         (folder / f"{net.name}_pi.sp").unlink(missing_ok=True)
+    for old in folder.glob(f"{net.name}_rc*.sp"):
+        if old.name != f"{net.name}_rc{coarse_sections}.sp":
+            old.unlink()
+    if coarse_sections is not None:
+        write_text(folder / f"{net.name}_rc{coarse_sections}.sp", coarse_text(net, coarse_sections))
     capacitors, resistors = ladder_elements(net.wire)
     spef = folder / f"{net.name}.spef"
     write_spef(spef, net.name, "wire_net", Pin("drv", driver.output, driver_full),

@@ -1,49 +1,95 @@
 import csv
+import re
+import shlex
 import tomllib
 from pathlib import Path
 
 from icspark.nldm import GridPlan
 from icspark.runinfo import WHOLE
 
-# accuracy rows and the bench that ends their stay on the list
-ACCURACY_BENCHES = {"pi_qcrit": "wire", "pi_width": "wire", "path_delay": "dcalc"}
+# accuracy rows and the bench that ends their stay on the list; pi_left_out counts misses
+# and may stand there
+ACCURACY_BENCHES = {"pi_qcrit": "wire", "pi_width": "wire", "rc_qcrit": "wire", "rc_width": "wire",
+                    "path_delay": "dcalc"}
 PI_STATES = ("written", "left out")
 
 
-def pending_keys(path: Path) -> list[str]:
+def pending_rows(path: Path) -> dict[str, str]:
+    """Each row's key and its reason."""
     if not path.is_file():
         raise FileNotFoundError(f"pending list missing: {path}")
-    keys = []
+    rows = {}
     for number, line in enumerate(path.read_text().splitlines(), 1):
-        words = line.split("#")[0].split()
+        words = line.split("#")[0].split(maxsplit=1)
         if not words:
             continue
         if len(words) < 2:
             raise ValueError(f"{path}:{number}: row {words[0]} gives no reason")
-        keys.append(words[0])
-    return keys
+        if words[0] in rows:
+            raise ValueError(f"{path}:{number}: row {words[0]} stands twice")
+        rows[words[0]] = words[1].strip()
+    return rows
+
+
+def pending_keys(path: Path) -> list[str]:
+    return list(pending_rows(path))
+
+
+def read_config(config_path: Path) -> dict:
+    if not config_path.is_file():
+        raise FileNotFoundError(f"signoff configuration missing: {config_path}")
+    with config_path.open("rb") as handle:
+        try:
+            return tomllib.load(handle)
+        except tomllib.TOMLDecodeError as error:
+            raise ValueError(f"{config_path}: {error}") from None
+
+
+def config_name(config_path: Path) -> str:
+    """The NAME of the configuration's pending rows: its name key, else the file's name."""
+    return str(read_config(config_path).get("name", config_path.stem))
+
+
+def wire_sample(config_path: Path) -> str:
+    """The sample that the configuration's wire bench runs, from --sample in its command."""
+    config = read_config(config_path)
+    benches = [bench for bench in config.get("bench", []) if bench.get("name") == "wire"]
+    if len(benches) != 1:
+        raise ValueError(f"{config_path}: {len(benches)} [[bench]] entries named wire, expected one")
+    command = str(benches[0].get("command", ""))
+    try:
+        words = shlex.split(command)
+    except ValueError as error:
+        raise ValueError(f"{config_path}: the wire bench's command {command!r} does not read: {error}") from None
+    named = [after for word, after in zip(words, words[1:]) if word == "--sample"]
+    named += [word.split("=", 1)[1] for word in words if word.startswith("--sample=")]
+    if len(named) != 1 or not named[0]:
+        raise ValueError(f"{config_path}: the wire bench's command {command!r} must name one sample "
+                         f"with --sample")
+    return named[0]
 
 
 def accuracy_problems(config_path: Path, pending_path: Path) -> list[str]:
     """Accuracy rows that stand in the pending list although their bench or library exists."""
-    with config_path.open("rb") as handle:
-        config = tomllib.load(handle)
+    config = read_config(config_path)
     benches = {bench["name"] for bench in config.get("bench", [])}
     liberty = "no_liberty" not in config.get("models", {})
     problems = []
     for key in pending_keys(pending_path):
         parts = key.split(":")
         if len(parts) >= 3 and parts[1] == "spec" and ACCURACY_BENCHES.get(parts[2]) in benches:
-            problems.append(f"{key} stands in {pending_path}, but the {ACCURACY_BENCHES[parts[2]]} "
-                            f"bench exists")
+            problems.append(f"{key} stands in {pending_path}, but it is an accuracy row and the "
+                            f"{ACCURACY_BENCHES[parts[2]]} bench exists; such a row never stands there")
         if len(parts) >= 2 and parts[1] in ("arcs", "reference") and liberty:
             problems.append(f"{key} stands in {pending_path}, but the Liberty is written")
     return problems
 
 
-def pi_model_states(table: Path) -> dict[str, str]:
+def pi_model_states(table: Path, sample: str | None = None) -> dict[str, str]:
+    """Each net's pi model state, from a whole sample's table; from the named sample's when given."""
     if not table.is_file():
-        raise FileNotFoundError(f"pi model table missing: {table}")
+        wanted = f" of the sample {sample}; run icspark run --sample {sample}" if sample else ""
+        raise FileNotFoundError(f"pi model table missing: {table}{wanted}")
     states = {}
     with table.open(newline="") as handle:
         reader = csv.DictReader(handle)
@@ -53,6 +99,9 @@ def pi_model_states(table: Path) -> dict[str, str]:
             if row["pi_model"] not in PI_STATES or not row["net"]:
                 raise ValueError(f"{table}:{number}: net {row['net']!r} with pi_model {row['pi_model']!r}")
             selection = row.get("selection")
+            if sample is not None and selection != f"{WHOLE} {sample}":
+                raise ValueError(f"{table}:{number}: written by a run of {selection or 'no stated sample'}, "
+                                 f"not of the {WHOLE} {sample}; run icspark run --sample {sample}")
             if selection is not None and not selection.startswith(WHOLE):
                 raise ValueError(f"{table}:{number}: written by a run of {selection or 'no stated sample'}; "
                                  f"the rows are judged on a whole sample's table")
@@ -62,18 +111,42 @@ def pi_model_states(table: Path) -> dict[str, str]:
     return states
 
 
-def wire_row_problems(table: Path, pending_path: Path) -> list[str]:
-    """Every pi model left out stands as wire:NET, and no such row names a net whose pi passed.
+def names_net(reason: str, net: str) -> bool:
+    """Whether the reason names the net as a word of its own; a name that goes on (NET.x, NETa) is another."""
+    return re.search(rf"(?<![\w.]){re.escape(net)}(?!\w|\.\w)", reason) is not None
 
-    A row for a net that the table does not hold (one from the wire study) is not judged here."""
-    states = pi_model_states(table)
-    rows = {key[len("wire:"):] for key in pending_keys(pending_path) if key.startswith("wire:")}
+
+def wire_row_problems(table: Path, pending_path: Path, sample: str | None = None,
+                      name: str | None = None) -> list[str]:
+    """Every pi model left out stands as wire:NET, and no such row names a net whose pi passed.
+    With the configuration's name, its NAME:spec:pi_left_out row names every net left out and
+    no net whose pi model is written.
+
+    A row for a net that the table does not hold (one from another sample) is not judged here."""
+    states = pi_model_states(table, sample)
+    every = pending_rows(pending_path)
+    rows = {key[len("wire:"):] for key in every if key.startswith("wire:")}
     problems = []
-    for name, state in sorted(states.items()):
-        if state == "left out" and name not in rows:
-            problems.append(f"pi model of {name} is left out, but {pending_path} has no wire:{name} row")
-        if state == "written" and name in rows:
-            problems.append(f"{pending_path} holds wire:{name}, but its pi model passed")
+    for net, state in sorted(states.items()):
+        if state == "left out" and net not in rows:
+            problems.append(f"pi model of {net} is left out, but {pending_path} has no wire:{net} row")
+        if state == "written" and net in rows:
+            problems.append(f"{pending_path} holds wire:{net}, but its pi model passed")
+    if name is None:
+        return problems
+    key = f"{name}:spec:pi_left_out"
+    left_out = [net for net, state in sorted(states.items()) if state == "left out"]
+    if key not in every:
+        if left_out:
+            problems.append(f"{len(left_out)} pi models are left out ({', '.join(left_out)}), but "
+                            f"{pending_path} has no {key} row naming them")
+        return problems
+    unnamed = [net for net in left_out if not names_net(every[key], net)]
+    if unnamed:
+        problems.append(f"{key} in {pending_path} does not name the left-out {', '.join(unnamed)}")
+    named = [net for net, state in sorted(states.items()) if state == "written" and names_net(every[key], net)]
+    if named:
+        problems.append(f"{key} in {pending_path} names {', '.join(named)}, whose pi models are written")
     return problems
 
 

@@ -9,15 +9,18 @@ CHARGE_FLOOR_FC = 0.02
 WIDTH_SHARE = 0.05
 WIDTH_FLOOR_PS = 2.0
 
-
-def charge_error(ladder_fc: float, pi_fc: float) -> float:
-    """(Qpi - Qladder) over max(5 % of Qladder, 0.02 fC), so 1 is the edge of the bound."""
-    return (pi_fc - ladder_fc) / max(CHARGE_SHARE * abs(ladder_fc), CHARGE_FLOOR_FC)
+# section counts of the coarse ladder, tried from the fewest up where a net's pi model misses
+RC_SECTIONS = tuple(range(2, 9))
 
 
-def width_error(ladder_ps: float, pi_ps: float) -> float:
-    """(Wpi - Wladder) over max(5 % of Wladder, 2 ps)."""
-    return (pi_ps - ladder_ps) / max(WIDTH_SHARE * abs(ladder_ps), WIDTH_FLOOR_PS)
+def charge_error(ladder_fc: float, reduced_fc: float) -> float:
+    """(Qreduced - Qladder) over max(5 % of Qladder, 0.02 fC), so 1 is the edge of the bound."""
+    return (reduced_fc - ladder_fc) / max(CHARGE_SHARE * abs(ladder_fc), CHARGE_FLOOR_FC)
+
+
+def width_error(ladder_ps: float, reduced_ps: float) -> float:
+    """(Wreduced - Wladder) over max(5 % of Wladder, 2 ps)."""
+    return (reduced_ps - ladder_ps) / max(WIDTH_SHARE * abs(ladder_ps), WIDTH_FLOOR_PS)
 
 
 def charge_ratio(ladder_fc: float, pi_fc: float) -> float:
@@ -33,76 +36,91 @@ def net_key(record: Record) -> str:
     return f"{record.cell}_{record.flavour}_{record.corner}_{wire_name(record.layer, record.length_um)}"
 
 
+def model_of(record: Record) -> str:
+    """lumped, ladder, pi, or rcN for a coarse ladder of N sections."""
+    if record.model != "rc":
+        return record.model
+    if isinstance(record.sections, bool) or not isinstance(record.sections, int) or record.sections < 1:
+        raise ValueError(f"coarse-ladder record {record.cell}_{record.flavour} {record.corner} {record.vector} "
+                         f"{record.net} has section count {record.sections!r}")
+    return f"rc{record.sections}"
+
+
 @dataclass
 class Point:
-    """One configuration struck through the ladder and through the pi of the same wire."""
+    """One configuration struck through the ladder and through a reduced model of the same wire:
+    the pi, or a coarse ladder (rcN)."""
     net: str
     ladder: Record | None
-    pi: Record | None
+    reduced: Record | None
+    model: str = "pi"
     charge: float | None = None
     width: float | None = None
     problem: str = ""
 
     @property
     def label(self) -> str:
-        record = self.ladder or self.pi
+        record = self.ladder or self.reduced
         return f"{self.net} {record.vector} {record.net} {record.polarity}"
 
     @property
     def charge_error_pct(self) -> float | None:
         if self.charge is None:
             return None
-        return 100 * (self.pi.charge_fc / self.ladder.charge_fc - 1)
+        return 100 * (self.reduced.charge_fc / self.ladder.charge_fc - 1)
 
     @property
     def width_error_ps(self) -> float | None:
         if self.width is None:
             return None
-        return self.pi.width_ps - self.ladder.width_ps
+        return self.reduced.width_ps - self.ladder.width_ps
 
     @property
     def width_12_error_ps(self) -> float | None:
-        if self.width is None or self.pi.width_12_ps is None or self.ladder.width_12_ps is None:
+        if self.width is None or self.reduced.width_12_ps is None or self.ladder.width_12_ps is None:
             return None
-        return self.pi.width_12_ps - self.ladder.width_12_ps
+        return self.reduced.width_12_ps - self.ladder.width_12_ps
 
 
-def compare(ladder: Record | None, pi: Record | None, net: str) -> Point:
-    point = Point(net, ladder, pi)
-    if ladder is None or pi is None:
-        point.problem = f"no {'ladder' if ladder is None else 'pi'} record"
+def compare(ladder: Record | None, reduced: Record | None, net: str, model: str = "pi") -> Point:
+    point = Point(net, ladder, reduced, model)
+    if ladder is None or reduced is None:
+        point.problem = f"no {'ladder' if ladder is None else model} record"
         return point
-    if ladder.status != pi.status:
-        point.problem = f"ladder {ladder.status}, pi {pi.status}"
+    if ladder.status != reduced.status:
+        point.problem = f"ladder {ladder.status}, {model} {reduced.status}"
         return point
     if ladder.status in ("masked", "beyond", "unstruck"):
         return point
     if ladder.status != "flip":
         point.problem = f"both {ladder.status}"
         return point
-    point.charge = charge_ratio(ladder.charge_fc, pi.charge_fc)
-    if ladder.width_ps is None or pi.width_ps is None:
+    point.charge = charge_ratio(ladder.charge_fc, reduced.charge_fc)
+    if ladder.width_ps is None or reduced.width_ps is None:
         point.problem = "no far-end width"
         return point
-    point.width = width_ratio(ladder.width_ps, pi.width_ps)
+    point.width = width_ratio(ladder.width_ps, reduced.width_ps)
     return point
 
 
-def points(records: list[Record]) -> list[Point]:
+def points(records: list[Record], model: str = "pi") -> list[Point]:
+    """Each configuration that has a ladder or a model record, paired; records of other models
+    are not looked at."""
     pairs: dict[tuple, dict[str, Record]] = {}
     for record in records:
-        if record.model == "lumped":
+        kind = model_of(record)
+        if kind not in ("ladder", model):
             continue
         key = (record.cell, record.flavour, record.corner, record.vector, record.net,
                record.polarity, record.layer, record.length_um)
         models = pairs.setdefault(key, {})
-        if record.model in models:
-            raise ValueError(f"two {record.model} records for {' '.join(map(str, key))}")
-        models[record.model] = record
+        if kind in models:
+            raise ValueError(f"two {kind} records for {' '.join(map(str, key))}")
+        models[kind] = record
     found = []
     for models in pairs.values():
-        ladder, pi = models.get("ladder"), models.get("pi")
-        found.append(compare(ladder, pi, net_key(ladder or pi)))
+        ladder, reduced = models.get("ladder"), models.get(model)
+        found.append(compare(ladder, reduced, net_key(ladder or reduced), model))
     return found
 
 
@@ -143,6 +161,21 @@ class NetResult:
                          f"{worst_width.ladder.width_ps:.1f} ps ({worst_width.label})")
         return ", ".join(parts + self.problems)
 
+    def errors(self) -> str:
+        """The worst charge and width errors alone, for a pending row."""
+        parts = []
+        worst_charge = max((p for p in self.points if p.charge is not None),
+                           key=lambda p: p.charge, default=None)
+        if worst_charge is not None:
+            parts.append(f"charge {worst_charge.charge_error_pct:+.2f} % (ratio {worst_charge.charge:.3f}) "
+                         f"at {worst_charge.label[len(self.name) + 1:]}, ladder {worst_charge.ladder.charge_fc:.2f} fC")
+        worst_width = max((p for p in self.points if p.width is not None),
+                          key=lambda p: p.width, default=None)
+        if worst_width is not None:
+            parts.append(f"width {worst_width.width_error_ps:+.2f} ps of {worst_width.ladder.width_ps:.1f} ps "
+                         f"(ratio {worst_width.width:.3f})")
+        return "; ".join(parts + self.problems) or "no point compared"
+
 
 def fmt(value: float | None) -> str:
     return "none" if value is None else f"{value:.3f}"
@@ -164,6 +197,51 @@ def nets(found: list[Point]) -> dict[str, NetResult]:
 
 
 def written_ratios(results: dict[str, NetResult]) -> tuple[float | None, float | None]:
-    """Worst charge and width ratios over the nets whose pi models pass and are written."""
+    """Worst charge and width ratios over the nets whose models pass and are written."""
     kept = [result for result in results.values() if result.passes]
+    return worst([r.charge for r in kept]), worst([r.width for r in kept])
+
+
+def choose_sections(tried: dict[int, NetResult]) -> int | None:
+    """The fewest sections whose coarse ladder passes at every tested point; None when none does."""
+    for sections in tried:
+        if type(sections) is not int or sections not in RC_SECTIONS:
+            raise ValueError(f"coarse ladder of {sections!r} sections tried, expected one of {RC_SECTIONS}")
+    return min((sections for sections, result in tried.items() if result.passes), default=None)
+
+
+@dataclass
+class CoarseChoice:
+    """The coarse ladders tried on a net whose pi model missed, by section count."""
+    name: str
+    tried: dict[int, NetResult] = field(default_factory=dict)
+
+    @property
+    def sections(self) -> int | None:
+        return choose_sections(self.tried)
+
+    @property
+    def result(self) -> NetResult | None:
+        """The chosen ladder's result, or, when none passes, that of the most sections tried."""
+        if not self.tried:
+            return None
+        chosen = self.sections
+        return self.tried[chosen if chosen is not None else max(self.tried)]
+
+    def summary(self) -> str:
+        if not self.tried:
+            return "no coarse ladder tried"
+        chosen = self.sections
+        shown = chosen if chosen is not None else max(self.tried)
+        head = (f"{chosen} sections pass" if chosen is not None
+                else f"no coarse ladder of {min(self.tried)} to {max(self.tried)} sections passes; "
+                     f"{shown} sections")
+        missed = [f"{n} sections missed (charge ratio {fmt(r.charge)}, width ratio {fmt(r.width)})"
+                  for n, r in sorted(self.tried.items()) if not r.passes and n != shown]
+        return "; ".join([f"{head}: {self.tried[shown].summary()}", *missed])
+
+
+def written_coarse_ratios(choices: dict[str, CoarseChoice]) -> tuple[float | None, float | None]:
+    """Worst charge and width ratios over the coarse ladders that pass and are written."""
+    kept = [choice.result for choice in choices.values() if choice.sections is not None]
     return worst([r.charge for r in kept]), worst([r.width for r in kept])

@@ -16,7 +16,7 @@ LEAST_COLUMNS = ("cell", "flavour", "corner", "vdd", "temp", "extrapolated", "ve
 def write_records(records: list[Record], folder: Path):
     columns = [f.name for f in fields(Record)]
     ordered = sorted(records, key=lambda r: (r.cell, r.flavour, r.corner, r.vector, r.net, r.model,
-                                             r.layer, r.length_um, r.load_ff))
+                                             r.layer, r.length_um, r.load_ff, r.sections or 0))
     with replaced(folder / "qcrit.csv", newline="") as handle:
         writer = csv.DictWriter(handle, columns)
         writer.writeheader()
@@ -33,12 +33,16 @@ def write_records(records: list[Record], folder: Path):
 def where(record: Record) -> str:
     if record.model == "lumped":
         return f"{record.load_ff:g} fF"
-    return f"{record.layer} {record.length_um:g} um {record.model}"
+    model = f"rc{record.sections}" if record.model == "rc" else record.model
+    return f"{record.layer} {record.length_um:g} um {model}"
 
 
 def misses(records: list[Record], failures: list[Failure],
            mismatches: dict[str, list[tuple[Label, str]]],
-           left_out: dict | None = None, spef_problems: list[str] = ()) -> list[str]:
+           left_out: dict | None = None, spef_problems: list[str] = (),
+           coarse: dict | None = None) -> list[str]:
+    """One line for each miss. A pi model left out is listed with its errors and the coarse
+    ladder that was chosen for its net; a net where no coarse ladder passes is listed again."""
     lines = []
     for failure in failures:
         lines.append(f"failed       {failure.label}: {failure.error} (log {failure.log})")
@@ -58,8 +62,14 @@ def misses(records: list[Record], failures: list[Failure],
         for label, reason in found:
             lines.append(f"label        {label.cell}_{label.flavour} {corner} {label.vector} {label.net}: "
                          f"labelled {label.outcome} {label.polarity}, {reason}")
+    coarse = coarse or {}
     for name, result in sorted((left_out or {}).items()):
-        lines.append(f"pi left out  {name}: {result.summary()}")
+        choice = coarse.get(name)
+        instead = f"; coarse ladder: {choice.summary()}" if choice is not None else ""
+        lines.append(f"pi left out  {name}: {result.summary()}{instead}")
+    for name, choice in sorted(coarse.items()):
+        if choice.tried and choice.sections is None:
+            lines.append(f"rc left out  {name}: {choice.summary()}")
     for problem in spef_problems:
         lines.append(f"spef         {problem}")
     return lines
@@ -69,8 +79,17 @@ def write_misses(lines: list[str], path: Path):
     write_text(path, "".join(line + "\n" for line in lines) if lines else "no misses\n")
 
 
-def write_histograms(points: list, folder: Path):
-    """Histograms of the pi's signed error over its bound, in charge and in far-end width."""
+def histogram_bins(values: list[float]) -> list[float]:
+    """Bins of 0.1 from -1.5 to 1.5, with one more bin out to each value beyond them."""
+    edges = [-1.5 + 0.1 * index for index in range(31)]
+    low = min([edges[0], *values])
+    high = max([edges[-1], *values])
+    return ([low] if low < edges[0] else []) + edges + ([high] if high > edges[-1] else [])
+
+
+def write_histograms(pi_points: list, coarse_points: list, folder: Path):
+    """Histograms of the signed error over its bound, in charge and in far-end width, of the pi
+    models and, beside them, of the coarse ladders chosen where the pi missed."""
     import matplotlib
 
     matplotlib.use("Agg")
@@ -78,33 +97,32 @@ def write_histograms(points: list, folder: Path):
 
     folder.mkdir(parents=True, exist_ok=True)
     kinds = (
-        ("pi_charge_error", "critical charge",
-         [p for p in points if p.charge is not None],
-         lambda p: charge_error(p.ladder.charge_fc, p.pi.charge_fc),
-         "(Qpi - Qladder) / max(5 % of Qladder, 0.02 fC)"),
-        ("pi_width_error", "far-end pulse width at 2x the ladder's critical amplitude",
-         [p for p in points if p.width is not None],
-         lambda p: width_error(p.ladder.width_ps, p.pi.width_ps),
-         "(Wpi - Wladder) / max(5 % of Wladder, 2 ps)"),
+        ("pi_charge_error", "critical charge", "charge",
+         lambda p: charge_error(p.ladder.charge_fc, p.reduced.charge_fc),
+         "(Qmodel - Qladder) / max(5 % of Qladder, 0.02 fC)"),
+        ("pi_width_error", "far-end pulse width at 2x the ladder's critical amplitude", "width",
+         lambda p: width_error(p.ladder.width_ps, p.reduced.width_ps),
+         "(Wmodel - Wladder) / max(5 % of Wladder, 2 ps)"),
     )
-    edges = [-1.5 + 0.1 * index for index in range(31)]
-    for name, title, chosen, error, label in kinds:
-        values = [error(p) for p in chosen]
-        low = min([edges[0], *values])
-        high = max([edges[-1], *values])
-        bins = ([low] if low < edges[0] else []) + edges + ([high] if high > edges[-1] else [])
+    for name, title, ratio, error, label in kinds:
+        series = [[error(p) for p in found if getattr(p, ratio) is not None]
+                  for found in (pi_points, coarse_points)]
+        bins = histogram_bins(series[0] + series[1])
         figure, axes = plt.subplots(figsize=(6, 3.5))
-        counts, _, _ = axes.hist(values, bins=bins, color="tab:blue")
+        counts, _, _ = axes.hist(series, bins=bins, color=["tab:blue", "tab:orange"],
+                                 label=[f"pi, {len(series[0])} records",
+                                        f"coarse ladder, {len(series[1])} records"])
         for side in (-1, 1):
             axes.axvline(side, color="tab:red", linestyle="--")
         axes.set_xlabel(label)
         axes.set_ylabel("configurations")
-        axes.set_title(f"pi against ladder, {title}: {len(values)} records", fontsize=9)
+        axes.set_title(f"reduced models against the ladder, {title}", fontsize=9)
+        axes.legend(fontsize=8)
         figure.tight_layout()
         figure.savefig(folder / f"{name}.png", dpi=120)
         plt.close(figure)
         with replaced(folder / f"{name}.csv", newline="") as handle:
             writer = csv.writer(handle)
-            writer.writerow(["bin_low", "bin_high", "count"])
-            for low_edge, high_edge, count in zip(bins, bins[1:], counts):
-                writer.writerow([f"{low_edge:.4g}", f"{high_edge:.4g}", int(count)])
+            writer.writerow(["bin_low", "bin_high", "pi_count", "rc_count"])
+            for low_edge, high_edge, pi_count, rc_count in zip(bins, bins[1:], *counts):
+                writer.writerow([f"{low_edge:.4g}", f"{high_edge:.4g}", int(pi_count), int(rc_count)])

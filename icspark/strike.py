@@ -14,7 +14,7 @@ STATE_EXPECTS = ("rx_level", "done")
 RUN_FIGURES = ("run", "phase", "amp", "charge", "rx_start", "rx_min", "rx_max",
                "net_start", "net_min", "net_max")
 WIDTH_FIGURES = ("amp", "start", "cross1", "cross2")
-MODELS = ("lumped", "ladder", "pi")
+MODELS = ("lumped", "ladder", "pi", "rc")
 
 
 class SearchFailed(RuntimeError):
@@ -157,10 +157,12 @@ def targets_from_states(bench: Bench, cell: Cell, vector: dict[str, int], topo: 
 
 @dataclass(frozen=True)
 class Load:
-    """What the struck cell's output drives ahead of the receiver: a capacitor or a wire."""
+    """What the struck cell's output drives ahead of the receiver: a capacitor, or a wire as its
+    full ladder, its pi model, or a coarse ladder (rc) of a given number of pi sections."""
     model: str = "lumped"
     load_ff: float = 0.0
     wire: Wire | None = None
+    sections: int = 0
 
     def __post_init__(self):
         if self.model not in MODELS:
@@ -171,6 +173,24 @@ class Load:
             raise ValueError(f"a {self.model} load needs a wire")
         if self.wire is not None and self.load_ff:
             raise ValueError("a wire load has no lumped capacitor")
+        if self.model == "rc":
+            if isinstance(self.sections, bool) or not isinstance(self.sections, int) or self.sections < 1:
+                raise ValueError(f"a coarse ladder needs a whole number of sections of at least 1, "
+                                 f"got {self.sections!r}")
+        elif self.sections:
+            raise ValueError(f"a {self.model} load has no section count")
+
+    @property
+    def ladder(self) -> "Load":
+        """The full ladder of the same wire, whose critical amplitude sets the width runs."""
+        return replace(self, model="ladder", sections=0)
+
+    @property
+    def section_count(self) -> int | None:
+        """Pi sections of the ladder or coarse ladder; None for a capacitor or a pi model."""
+        if self.model == "ladder":
+            return self.wire.sections
+        return self.sections if self.model == "rc" else None
 
     @property
     def layer(self) -> str:
@@ -196,6 +216,9 @@ def net_block(load: Load) -> tuple[str, str]:
     name = f"wire_{load.wire.name.replace('.', 'p')}_{load.model}"
     if load.model == "ladder":
         text = ladder_subckt(name, load.wire)
+    elif load.model == "rc":
+        name += str(load.sections)
+        text = ladder_subckt(name, load.wire, load.sections)
     else:
         text = pi_subckt(name, pi_model(load.wire))
     return f"{text.rstrip()}\nxwire out far {name}", "far"
@@ -246,6 +269,8 @@ def strike_deck(bench: Bench, strike: Strike, topo: Topology, control: str,
 def describe(load: Load) -> str:
     if load.model == "lumped":
         return f"{number(load.load_ff)}fF"
+    if load.model == "rc":
+        return f"{load.wire.name} rc{load.sections}"
     return f"{load.wire.name} {load.model}"
 
 
@@ -459,6 +484,7 @@ class Record:
     width_hash: str = ""
     floating: bool = False
     selection: str = ""
+    sections: int | None = None
 
     def row(self) -> dict:
         return asdict(self)
@@ -477,7 +503,8 @@ def make_record(bench: Bench, strike: Strike, decision: Decision, key: str) -> R
                   decision.status, femto(decision.charge),
                   None if decision.amp is None else float(f"{decision.amp * 1e6:.7g}"),
                   femto(decision.lower_charge), femto(decision.upper_charge),
-                  decision.net_extreme, decision.runs, key, floating=target.floating)
+                  decision.net_extreme, decision.runs, key, floating=target.floating,
+                  sections=strike.load.section_count)
 
 
 def unstruck_record(bench: Bench, strike: Strike) -> Record:
@@ -546,7 +573,7 @@ def search(pool: Pool, bench: Bench, cells: list[str], loads: Callable[[Target],
     """Every vector and struck net of the cells at one corner, on the loads that loads(target) gives.
 
     A wire load is followed by its width runs at fixed multiples of the ladder's critical
-    amplitude, so a pi strike needs the ladder strike of the same target and wire."""
+    amplitude, so a pi or coarse-ladder strike needs the ladder strike of the same target and wire."""
     text = bench.text()
     failures: list[Failure] = []
     state_jobs, plans = [], []
@@ -576,7 +603,7 @@ def search(pool: Pool, bench: Bench, cells: list[str], loads: Callable[[Target],
                 strike_jobs.append(strike_job(bench, strike, topo, settings))
     planned = set(strikes)
     for strike in planned:
-        if strike.load.model == "pi" and Strike(strike.target, replace(strike.load, model="ladder")) not in planned:
+        if strike.load.model in ("pi", "rc") and Strike(strike.target, strike.load.ladder) not in planned:
             raise ValueError(f"{strike.target.cell} {strike.target.vector} {strike.target.net} "
                              f"{describe(strike.load)} is planned without its ladder")
 
@@ -605,7 +632,7 @@ def search(pool: Pool, bench: Bench, cells: list[str], loads: Callable[[Target],
     for strike in found:
         if strike.load.wire is None or strike not in amps:
             continue
-        ladder = Strike(strike.target, replace(strike.load, model="ladder"))
+        ladder = Strike(strike.target, strike.load.ladder)
         if ladder not in amps:
             continue
         width_strikes.append((strike, amps[ladder]))
@@ -651,7 +678,10 @@ def load_chains(records: list[Record]) -> list[list[Record]]:
         wires: dict[tuple, list[Record]] = {}
         for record in members:
             if record.model != "lumped":
-                wires.setdefault((record.layer, record.model), []).append(record)
+                # a coarse ladder's chain is that of one section count; the full ladder's
+                # count grows with the length, so its chain runs over every count
+                count = record.sections if record.model == "rc" else None
+                wires.setdefault((record.layer, record.model, count), []).append(record)
         for group in wires.values():
             chain = bare + sorted(group, key=lambda r: r.length_um)
             if len(chain) > 1:

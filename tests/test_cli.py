@@ -137,3 +137,61 @@ def test_the_tests_refuse_a_bad_job_count(monkeypatch, text):
     monkeypatch.setenv("ICSPARK_JOBS", text)
     with pytest.raises(pytest.UsageError, match="not a whole number of at least 1"):
         jobs_from_environment()
+
+
+# the wire bench and check-pending take the sample that the configuration names
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+@pytest.mark.parametrize("config, sample", [("icspark.toml", "ci"), ("icspark_full.toml", "full")])
+def test_the_wire_bench_runs_the_sample_of_its_configuration(monkeypatch, config, sample):
+    import shlex
+    import tomllib
+
+    seen = {}
+
+    def bench_wire(jobs, build, name):
+        seen["sample"] = name
+        return 0
+
+    monkeypatch.setattr(flow, "bench_wire", bench_wire)
+    with (ROOT / "signoff" / config).open("rb") as handle:
+        (wire,) = [b for b in tomllib.load(handle)["bench"] if b["name"] == "wire"]
+    words = shlex.split(wire["command"])
+    assert words[:3] == ["python", "-m", "icspark"]
+    assert cli.main(words[3:]) == 0
+    assert seen["sample"] == sample
+
+
+def test_the_wire_bench_needs_a_known_sample(capsys):
+    assert exit_code(["bench", "wire"]) == 2
+    assert "bench wire needs --sample" in capsys.readouterr().err
+    assert cli.main(["bench", "wire", "--sample", "nokit"]) == 2
+    assert "unknown sample 'nokit'" in capsys.readouterr().err
+    assert exit_code(["bench", "qcrit", "--sample", "full"]) == 2
+
+
+def check_files(tmp_path, sample, selection):
+    config = tmp_path / "icspark_full.toml"
+    config.write_text(f'[[bench]]\nname = "wire"\ncommand = "python -m icspark bench wire --sample {sample}"\n')
+    pending = tmp_path / "pending"
+    pending.write_text("wire:A_M3_300um  charge -5.6 %\nicspark_full:spec:pi_left_out  A_M3_300um\n")
+    nets = tmp_path / "nets"
+    nets.mkdir(exist_ok=True)
+    if selection is not None:
+        (nets / "pi_models.csv").write_text(f"net,pi_model,selection\nA_M3_300um,left out,{selection}\n"
+                                            f"B_M3_100um,written,{selection}\n")
+    return ["--build", str(tmp_path), "check-pending", "--config", str(config), "--pending", str(pending)]
+
+
+def test_check_pending_reads_the_table_of_the_named_sample(tmp_path, monkeypatch, capsys):
+    # the committed grid plan is read as well; it leaves no arc out
+    assert cli.main(check_files(tmp_path, "full", "whole sample full")) == 0
+    assert cli.main(check_files(tmp_path, "full", "whole sample ci")) == 2
+    assert "not of the whole sample full; run icspark run --sample full" in capsys.readouterr().err
+    (tmp_path / "nets" / "pi_models.csv").unlink()
+    assert cli.main(check_files(tmp_path, "full", None)) == 2
+    assert "pi model table missing" in capsys.readouterr().err
+    assert cli.main(check_files(tmp_path, "nokit", "whole sample nokit")) == 2
+    assert "unknown sample 'nokit'" in capsys.readouterr().err

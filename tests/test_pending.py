@@ -3,7 +3,8 @@ import json
 import pytest
 
 from icspark.nldm import CharacterisationError
-from icspark.pending import accuracy_problems, liberty_row_problems, pending_keys, wire_row_problems
+from icspark.pending import (accuracy_problems, config_name, liberty_row_problems, pending_keys, pending_rows,
+                             wire_row_problems, wire_sample)
 
 CONFIG = '''include = "signoff/icspark.limits.toml"
 [models]
@@ -128,3 +129,101 @@ def test_a_table_of_a_selected_run_is_not_judged(tmp_path):
                               whole.replace("0.1,whole sample ci", "0.1,\"sample ci, cells INVx1\""))
     with pytest.raises(ValueError, match="pi_models.csv:3: written by a run of sample ci, cells INVx1"):
         wire_row_problems(table, pending)
+
+
+# the sample that a configuration's wire bench runs, and its table
+
+def wire_config(tmp_path, command, name="icspark_full.toml", extra=""):
+    path = tmp_path / name
+    path.write_text(f'{extra}[[bench]]\nname = "qcrit"\ncommand = "python -m icspark bench qcrit"\n'
+                    f'[[bench]]\nname = "wire"\ncommand = "{command}"\n')
+    return path
+
+
+@pytest.mark.parametrize("command, sample", [
+    ("python -m icspark bench wire --sample full", "full"),
+    ("python -m icspark bench wire --sample=ci", "ci"),
+    ("python -m icspark --jobs 2 bench wire --sample nokit", "nokit"),
+])
+def test_the_wire_bench_names_its_sample(tmp_path, command, sample):
+    assert wire_sample(wire_config(tmp_path, command)) == sample
+
+
+@pytest.mark.parametrize("command", ["python -m icspark bench wire", "python -m icspark bench wire --sample",
+                                     "bench wire --sample ci --sample full", "bench wire --sample='ci"])
+def test_a_wire_bench_without_one_sample_fails(tmp_path, command):
+    with pytest.raises(ValueError, match="wire bench's command"):
+        wire_sample(wire_config(tmp_path, command))
+
+
+def test_a_configuration_without_a_wire_bench_or_garbled_fails(tmp_path):
+    path = tmp_path / "c.toml"
+    path.write_text('[[bench]]\nname = "qcrit"\ncommand = "x"\n')
+    with pytest.raises(ValueError, match="0 \\[\\[bench\\]\\] entries named wire"):
+        wire_sample(path)
+    path.write_text("[[bench]\n")
+    with pytest.raises(ValueError, match="c.toml"):
+        wire_sample(path)
+    with pytest.raises(FileNotFoundError, match="configuration missing"):
+        wire_sample(tmp_path / "none.toml")
+
+
+def test_the_name_of_a_configuration(tmp_path):
+    assert config_name(wire_config(tmp_path, "x --sample ci")) == "icspark_full"
+    assert config_name(wire_config(tmp_path, "x --sample ci", extra='name = "other"\n')) == "other"
+
+
+def sample_table(selection):
+    return (f"net,pi_model,charge_ratio,width_ratio,selection\n"
+            f"A_M3_300um,left out,1.051,0.231,{selection}\nB_M3_100um,written,0.2,0.1,{selection}\n")
+
+
+def test_the_table_must_be_the_named_samples(tmp_path):
+    rows = "wire:A_M3_300um  charge -5.25 %\nicspark_full:spec:pi_left_out  A_M3_300um\n"
+    _, pending, table = files(tmp_path, rows, sample_table("whole sample full"))
+    assert wire_row_problems(table, pending, "full", "icspark_full") == []
+    with pytest.raises(ValueError, match="written by a run of whole sample full, not of the whole sample ci"):
+        wire_row_problems(table, pending, "ci", "icspark")
+    _, pending, table = files(tmp_path, rows, TABLE)
+    with pytest.raises(ValueError, match="no stated sample"):
+        wire_row_problems(table, pending, "full", "icspark_full")
+    (tmp_path / "pi_models.csv").unlink()
+    with pytest.raises(FileNotFoundError, match="of the sample full; run icspark run --sample full"):
+        wire_row_problems(table, pending, "full", "icspark_full")
+
+
+def test_the_left_out_row_names_every_left_out_net(tmp_path):
+    table = sample_table("whole sample ci").replace("B_M3_100um,written", "C_M3_300um,left out") + \
+        "B_M3_100um,written,0.2,0.1,whole sample ci\n"
+    wires = "wire:A_M3_300um  -5 %\nwire:C_M3_300um  -6 %\n"
+    _, pending, path = files(tmp_path, wires + "icspark:spec:pi_left_out  2 nets: A_M3_300um, C_M3_300um\n", table)
+    assert wire_row_problems(path, pending, "ci", "icspark") == []
+    # the same row under another configuration's name is not this one's
+    (problem,) = wire_row_problems(path, pending, "ci", "icspark_full")
+    assert "no icspark_full:spec:pi_left_out row naming them" in problem
+    _, pending, path = files(tmp_path, wires + "icspark:spec:pi_left_out  A_M3_300um and C_M3_300um.\n", table)
+    assert wire_row_problems(path, pending, "ci", "icspark") == []
+    _, pending, path = files(tmp_path, wires + "icspark:spec:pi_left_out  A_M3_300um\n", table)
+    (problem,) = wire_row_problems(path, pending, "ci", "icspark")
+    assert "does not name the left-out C_M3_300um" in problem
+    # a longer name that holds the net's name is not the net
+    _, pending, path = files(tmp_path, wires + "icspark:spec:pi_left_out  A_M3_300um, C_M3_300um.x\n", table)
+    (problem,) = wire_row_problems(path, pending, "ci", "icspark")
+    assert "C_M3_300um" in problem
+    _, pending, path = files(tmp_path, wires + "icspark:spec:pi_left_out  A_M3_300um C_M3_300um B_M3_100um\n",
+                             table)
+    (problem,) = wire_row_problems(path, pending, "ci", "icspark")
+    assert "names B_M3_100um, whose pi models are written" in problem
+
+
+@pytest.mark.parametrize("row", ["rc_qcrit", "rc_width", "pi_width"])
+def test_coarse_ladder_rows_are_accuracy_rows(tmp_path, row):
+    config, pending, _ = files(tmp_path, f"icspark:spec:{row}  waiting\nicspark:spec:pi_left_out  A_M3_300um\n")
+    (problem,) = accuracy_problems(config, pending)
+    assert f"icspark:spec:{row}" in problem and "accuracy row" in problem
+
+
+def test_a_row_twice_fails(tmp_path):
+    (tmp_path / "pending").write_text("wire:A  one\nwire:A  two\n")
+    with pytest.raises(ValueError, match="stands twice"):
+        pending_rows(tmp_path / "pending")

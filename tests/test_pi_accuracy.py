@@ -3,24 +3,30 @@ import dataclasses
 
 import pytest
 
-from icspark.pi_accuracy import (charge_ratio, nets, points, width_ratio, worst, written_ratios)
+from icspark.pi_accuracy import (RC_SECTIONS, CoarseChoice, charge_ratio, choose_sections, model_of, nets,
+                                  points, width_ratio, worst, written_coarse_ratios, written_ratios)
 from icspark.report import write_histograms
 from icspark.strike import Record, load_inversions
 
 
 def record(model="lumped", charge=20.0, length=0.0, load=0.0, status="flip", width=None,
-           lower=None, upper=None, vector="A=0", corner="tt_nominal", width_12=None):
+           lower=None, upper=None, vector="A=0", corner="tt_nominal", width_12=None, sections=None):
     layer = "" if model == "lumped" else "M3"
     return Record("INVx1", "R", corner, "tt", 0.7, 25.0, False, vector, "Y", "high", 0.7, "NM0",
                   "N_M0_d", "n-hit", layer, length, model, load, status,
                   charge if status in ("flip", "unconfirmed") else None, None,
                   lower if lower is not None else charge, upper if upper is not None else charge,
-                  0.1, 13, "0" * 64, width, width_12)
+                  0.1, 13, "0" * 64, width, width_12, sections=sections)
 
 
 def pair(ladder_fc, pi_fc, ladder_ps=300.0, pi_ps=300.0, **keys):
     return [record("ladder", ladder_fc, 100.0, width=ladder_ps, **keys),
             record("pi", pi_fc, 100.0, width=pi_ps, **keys)]
+
+
+def coarse_pair(ladder_fc, rc_fc, sections, ladder_ps=300.0, rc_ps=300.0, **keys):
+    return [record("ladder", ladder_fc, 100.0, width=ladder_ps, sections=34, **keys),
+            record("rc", rc_fc, 100.0, width=rc_ps, sections=sections, **keys)]
 
 
 # bounds, each just past its limit on both sides of the max() rules
@@ -143,17 +149,22 @@ def test_wire_chain_with_a_real_inversion():
 def test_histograms_count_every_point(tmp_path):
     found = points(pair(20.0, 19.6) + pair(20.0, 20.4, vector="A=1", pi_ps=310.0)
                    + pair(20.0, 30.0, corner="ss_low"))
-    write_histograms(found, tmp_path)
+    coarse = points(coarse_pair(20.0, 20.3, 3) + coarse_pair(20.0, 19.0, 3, vector="A=1", rc_ps=305.0), "rc3")
+    write_histograms(found, coarse, tmp_path)
     for name in ("pi_charge_error", "pi_width_error"):
         assert (tmp_path / f"{name}.png").stat().st_size > 0
         with (tmp_path / f"{name}.csv").open() as handle:
             rows = list(csv.DictReader(handle))
-        assert sum(int(row["count"]) for row in rows) == 3
+        assert sum(int(row["pi_count"]) for row in rows) == 3
+        assert sum(int(row["rc_count"]) for row in rows) == 2
     with (tmp_path / "pi_charge_error.csv").open() as handle:
         rows = list(csv.DictReader(handle))
     # the ss_low point lies at +10, beyond the usual range, and gets a bin of its own
     assert float(rows[-1]["bin_high"]) == pytest.approx(10.0)
-    assert int(rows[-1]["count"]) == 1
+    assert (int(rows[-1]["pi_count"]), int(rows[-1]["rc_count"])) == (1, 0)
+    # the coarse ladder at -5 % of 20 fC lies at -1.0, in the bin that starts there
+    at = [row for row in rows if float(row["bin_low"]) == pytest.approx(-1.0)]
+    assert int(at[0]["rc_count"]) == 1
 
 
 def test_net_key_is_the_written_name(kit):
@@ -166,3 +177,102 @@ def test_net_key_is_the_written_name(kit):
         (ladder, _) = pair(20.0, 20.0)
         ladder = dataclasses.replace(ladder, length_um=length)
         assert net_key(ladder) == wire_net_name("INVx1", "R", "tt_nominal", wire)
+
+
+# coarse ladders
+
+def tried(**by_sections):
+    """NetResults of one net by section count, from (rc charge, rc width) against a 20 fC, 300 ps ladder."""
+    found = {}
+    for name, (charge, width) in by_sections.items():
+        sections = int(name[2:])
+        (result,) = nets(points(coarse_pair(20.0, charge, sections, rc_ps=width), f"rc{sections}")).values()
+        found[sections] = result
+    return found
+
+
+@pytest.mark.parametrize("charge, width, passes", [
+    (20.999, 300.0, True), (21.001, 300.0, False), (19.001, 300.0, True), (18.999, 300.0, False),
+    (20.0, 314.99, True), (20.0, 315.01, False), (20.0, 285.01, True), (20.0, 284.99, False),
+])
+def test_coarse_ladder_just_past_each_bound(charge, width, passes):
+    # 5 % of 20 fC is 1 fC, 5 % of 300 ps is 15 ps
+    choice = tried(rc2=(charge, width))
+    assert choose_sections(choice) == (2 if passes else None)
+
+
+def test_coarse_ladder_just_past_the_floors():
+    # 5 % of 0.2 fC is 0.01 fC, so the 0.02 fC floor rules; 5 % of 30 ps is 1.5 ps, so 2 ps rules
+    inside = nets(points([record("ladder", 0.2, 100.0, width=30.0, sections=34),
+                          record("rc", 0.2199, 100.0, width=31.99, sections=3)], "rc3"))
+    outside = nets(points([record("ladder", 0.2, 100.0, width=30.0, sections=34),
+                           record("rc", 0.2201, 100.0, width=31.99, sections=3)], "rc3"))
+    wide = nets(points([record("ladder", 0.2, 100.0, width=30.0, sections=34),
+                        record("rc", 0.2, 100.0, width=32.01, sections=3)], "rc3"))
+    assert choose_sections({3: next(iter(inside.values()))}) == 3
+    assert choose_sections({3: next(iter(outside.values()))}) is None
+    assert choose_sections({3: next(iter(wide.values()))}) is None
+
+
+def test_fewest_passing_sections_in_both_orders():
+    fail_then_pass = tried(rc2=(18.0, 300.0), rc3=(19.6, 302.0))
+    assert list(fail_then_pass) == [2, 3]
+    assert choose_sections(fail_then_pass) == 3
+    pass_then_fail = dict(reversed(list(fail_then_pass.items())))
+    assert list(pass_then_fail) == [3, 2]
+    assert choose_sections(pass_then_fail) == 3
+    # two passing counts: the fewer wins whichever comes first
+    both = tried(rc4=(19.8, 301.0), rc3=(19.6, 302.0))
+    assert choose_sections(both) == 3
+    assert choose_sections(dict(reversed(list(both.items())))) == 3
+
+
+def test_no_count_up_to_eight_passes():
+    every = tried(**{f"rc{n}": (18.5 + 0.01 * n, 300.0) for n in RC_SECTIONS})
+    choice = CoarseChoice("INVx1_R_tt_nominal_M3_100um", every)
+    assert choice.sections is None
+    assert choice.result is every[8]
+    assert choice.result.charge == pytest.approx((18.58 - 20.0) / -1.0 * 1.0, rel=1e-9)
+    assert "no coarse ladder of 2 to 8 sections passes; 8 sections" in choice.summary()
+    assert written_coarse_ratios({choice.name: choice}) == (None, None)
+
+
+def test_written_coarse_ratios_pick_the_worst_in_both_orders():
+    first = CoarseChoice("a", tried(rc3=(19.5, 306.0)))
+    second = CoarseChoice("b", tried(rc4=(20.8, 301.5)))
+    for order in ((first, second), (second, first)):
+        charge, width = written_coarse_ratios({c.name: c for c in order})
+        assert charge == pytest.approx(0.8)
+        assert width == pytest.approx(0.4)
+
+
+@pytest.mark.parametrize("bad", [1, 9, 2.0, "3", True, None])
+def test_garbled_section_count_fails(bad):
+    (result,) = nets(points(coarse_pair(20.0, 20.0, 3), "rc3")).values()
+    with pytest.raises(ValueError, match="sections"):
+        choose_sections({bad: result})
+
+
+@pytest.mark.parametrize("bad", [None, 0, "3", True])
+def test_coarse_record_without_a_section_count_fails(bad):
+    ladder, coarse = coarse_pair(20.0, 20.0, 3)
+    with pytest.raises(ValueError, match="section count"):
+        model_of(dataclasses.replace(coarse, sections=bad))
+
+
+def test_coarse_records_of_two_counts_are_kept_apart():
+    records = coarse_pair(20.0, 19.0, 2) + coarse_pair(20.0, 19.9, 3)[1:]
+    (two,) = nets(points(records, "rc2")).values()
+    (three,) = nets(points(records, "rc3")).values()
+    assert two.charge == pytest.approx(1.0)
+    assert three.charge == pytest.approx(0.1)
+    # the pi comparison does not see them, and finds no pi record
+    (pi,) = nets(points(records)).values()
+    assert pi.problems == ["INVx1_R_tt_nominal_M3_100um A=0 Y n-hit: no pi record"]
+
+
+def test_missing_coarse_record_fails_the_count():
+    (result,) = nets(points(coarse_pair(20.0, 20.0, 3)[:1], "rc3")).values()
+    assert not result.passes
+    assert result.problems == ["INVx1_R_tt_nominal_M3_100um A=0 Y n-hit: no rc3 record"]
+    assert choose_sections({3: result}) is None

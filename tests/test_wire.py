@@ -299,3 +299,34 @@ def test_layer_line_with_a_trailing_word(tmp_path):
     with pytest.raises(KitError, match=re.escape(f"{path}:5: options do not pair up")) as failure:
         read_layers(path)
     assert bad in str(failure.value)
+
+
+# coarse ladder: the same pi sections, fewer of them
+
+UNIFORM = Layer("M3", 0.01, 0.1)  # 300 um: R = 3000 ohm, C = 30 fF
+
+
+@pytest.mark.parametrize("sections", range(2, 9))
+def test_coarse_ladder_adds_up_to_the_wire(sections):
+    wire = Wire(UNIFORM, 300)
+    capacitors, resistors = ladder_elements(wire, sections)
+    assert len(resistors) == sections
+    assert sum(ohms for _, _, ohms in resistors) == pytest.approx(3000.0, rel=1e-12)
+    assert sum(farads for _, farads in capacitors) == pytest.approx(30e-15, rel=1e-12)
+    # C/2N at both ends, C/N inside
+    assert capacitors[0][1] == capacitors[-1][1] == pytest.approx(30e-15 / (2 * sections), rel=1e-12)
+    assert all(farads == pytest.approx(30e-15 / sections, rel=1e-12) for _, farads in capacitors[1:-1])
+    # far-end Elmore delay RC/2 = 3000 ohm * 30 fF / 2 = 45 ps for every N
+    assert elmore_s(capacitors, resistors) * 1e12 == pytest.approx(45.0, rel=1e-12)
+
+
+def test_coarse_ladder_of_three_by_hand():
+    # 1000 ohm sections; 5 fF at the ends and 10 fF inside.
+    # far end: 1000 (10 + 10 + 5) + 1000 (10 + 5) + 1000 * 5 ohm fF = 45 ps
+    # with 0.6 fF on the far node: 45 ps + 3000 ohm * 0.6 fF = 46.8 ps
+    text = ladder_subckt("net_rc3", Wire(UNIFORM, 300), 3).splitlines()
+    assert text == [".subckt net_rc3 near far",
+                    "r1 near n1 1000", "r2 n1 n2 1000", "r3 n2 far 1000",
+                    "c1 near 0 5e-15", "c2 n1 0 1e-14", "c3 n2 0 1e-14", "c4 far 0 5e-15",
+                    ".ends"]
+    assert net_elmore_ps(Wire(UNIFORM, 300), 0.6, 3) == pytest.approx(46.8, rel=1e-12)

@@ -101,6 +101,51 @@ def test_net_block_of_each_model(m3):
         Load("lumped", wire=wire)
     with pytest.raises(ValueError):
         Load("rc", wire=wire)
+    rc_text, node = net_block(Load("rc", wire=wire, sections=3))
+    assert node == "far" and rc_text.endswith("xwire out far wire_M3_100um_rc3")
+    assert rc_text.count("\nr") == 3 and rc_text.count("\nc") == 4
+    assert Load("rc", wire=wire, sections=3).ladder == Load("ladder", wire=wire)
+    assert Load("rc", wire=wire, sections=3).section_count == 3
+    assert Load("ladder", wire=wire).section_count == wire.sections == 34
+    assert Load("pi", wire=wire).section_count is None
+
+
+@pytest.mark.parametrize("model, sections", [("rc", 0), ("rc", -2), ("rc", 2.5), ("rc", True), ("rc", "3"),
+                                             ("ladder", 3), ("pi", 2)])
+def test_section_counts_of_a_load(m3, model, sections):
+    with pytest.raises(ValueError, match="section"):
+        Load(model, wire=Wire(m3, 100), sections=sections)
+
+
+def test_coarse_ladder_without_its_ladder_is_refused(pool, benches, m3):
+    wire = Wire(m3, 100)
+
+    def rc_only(target):
+        return [Load("rc", wire=wire, sections=3)] if (target.cell, target.vector, target.net) == INV_Y else []
+    with pytest.raises(ValueError, match="rc3 is planned without its ladder"):
+        search(pool, benches["tt_nominal"], ["INVx1"], rc_only)
+
+
+def test_coarse_ladder_of_the_ladders_own_count_gives_the_ladders_figures(pool, benches, m3):
+    # a second simulation of the same circuit under another name: the coarse ladder's charge and
+    # far-end width, taken at 2x the ladder's critical amplitude, equal the ladder's
+    wire = Wire(m3, 30)
+    assert wire.sections == 10
+
+    def loads(target):
+        if (target.cell, target.vector, target.net) != INV_Y:
+            return []
+        return [Load("ladder", wire=wire), Load("rc", wire=wire, sections=10), Load("rc", wire=wire, sections=2)]
+    records, failures = search(pool, benches["tt_nominal"], ["INVx1"], loads)
+    assert failures == []
+    found = {(r.model, r.sections): r for r in records}
+    ladder, same, coarse = found[("ladder", 10)], found[("rc", 10)], found[("rc", 2)]
+    assert same.deck_hash != ladder.deck_hash
+    assert same.charge_fc == ladder.charge_fc and same.width_ps == ladder.width_ps
+    assert same.width_12_ps == ladder.width_12_ps
+    # two sections of 30 um hold the charge within 1 % and the width within 1 ps
+    assert abs(coarse.charge_fc / ladder.charge_fc - 1) < 0.01
+    assert abs(coarse.width_ps - ladder.width_ps) < 1.0
 
 
 def test_ladder_and_pi_share_the_search_lattice(benches, m3):

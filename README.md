@@ -1,6 +1,6 @@
 # Icspark
 
-Icspark finds the critical charge of a particle strike on an ASAP7 standard cell whose output drives a wire. The strike is the double-exponential current of the Quasar paper, injected at the struck diffusion of an extracted cell netlist, and the charge is found by the paper's layer-1 search (electrical validation, bisection to 1 % and confirmation at 0.98x and 1.02x) in ngspice with the kit's BSIM-CMG cards. The wire between the struck cell and its receiver is either a full RC ladder or the three-moment pi model reduced from it, and the pi model of a net is written only where its critical charge and far-end pulse width match the ladder's. SPEF, ladder and pi subcircuits are written for every net. The cells are the kit's INVx1, NAND2xp5, AOI21xp5, XOR2xp5, MAJIxp5 and BUFx8 in the R, L and SL flavours. The R cells are also characterised in ngspice into an NLDM Liberty library per corner, with Verilog models, for OpenSTA and Yosys. What is not built yet stands in `signoff/pending`.
+Icspark finds the critical charge of a particle strike on an ASAP7 standard cell whose output drives a wire. The strike is the double-exponential current of the Quasar paper, injected at the struck diffusion of an extracted cell netlist, and the charge is found by the paper's layer-1 search (electrical validation, bisection to 1 % and confirmation at 0.98x and 1.02x) in ngspice with the kit's BSIM-CMG cards. The wire between the struck cell and its receiver is either a full RC ladder or the three-moment pi model reduced from it, and the pi model of a net is written only where its critical charge and far-end pulse width match the ladder's. Where the pi model misses, the net gets a coarse ladder instead: the fewest pi sections, from 2 to 8, whose critical charge and far-end width match the ladder's at every tested point of the net. SPEF and ladder subcircuits are written for every net, with the pi or the coarse ladder. The cells are the kit's INVx1, NAND2xp5, AOI21xp5, XOR2xp5, MAJIxp5 and BUFx8 in the R, L and SL flavours. The R cells are also characterised in ngspice into an NLDM Liberty library per corner, with Verilog models, for OpenSTA and Yosys. What is not built yet stands in `signoff/pending`.
 
 ## Set-up and use
 
@@ -15,7 +15,7 @@ The kit is found through two variables. `PDK_ROOT` must name the folder that hol
 
 Both commands run one ngspice process per core. `make run JOBS=N` and `make test JOBS=N` run N at once, as `icspark --jobs N` does, and N must be a whole number of at least 1. From a fresh clone of commit 7e4f4ca with an empty build folder, on eight cores and set-up included, `make test` took 2.2 minutes (4.3 CPU minutes) and `make run` 6.9 minutes (41 CPU minutes). On two cores `make run` therefore takes about 20 minutes. Both use the same `build/` folder and share its cache, so whichever runs second finds most of its runs there.
 
-`icspark run` and `icspark liberty` take `--cell`, `--flavour` and `--corner`, each repeatable, to run only that part of the sample, for example `icspark run --cell NAND2xp5 --corner ss_low`. A name that the sample does not hold fails with the names it does. The records, `run.json`, `pi_models.csv`, the Liberty's comment and `report.json` name the selection that made them. A selected run replaces the tables in its build folder and says so when they came from a whole sample, so give it another `--build` to keep both. `icspark check-pending` refuses a `pi_models.csv` written by a selected run.
+`icspark run` and `icspark liberty` take `--cell`, `--flavour` and `--corner`, each repeatable, to run only that part of the sample, for example `icspark run --cell NAND2xp5 --corner ss_low`. A name that the sample does not hold fails with the names it does. The records, `run.json`, `pi_models.csv`, the Liberty's comment and `report.json` name the selection that made them. A selected run replaces the tables in its build folder and says so when they came from a whole sample, so give it another `--build` to keep both. `icspark check-pending` refuses a `pi_models.csv` written by a selected run, or by a run of another sample than the one that its configuration names.
 
 One run at a time writes to a build folder. A run holds `build/lock` while it works, and a second `icspark run` or `icspark liberty` on the same folder is refused with the first one's command and process id. A lock left by a run that died is taken over. Every table is written to a temporary file and renamed into place. Ctrl-C stops a run within about a second: queued runs are cancelled, the running ngspice processes are ended, finished runs stay in the cache, and the command prints what it kept and exits with 130. On a terminal a bar shows progress, and in a log each step prints a line at every tenth of its runs.
 
@@ -25,9 +25,11 @@ Each cache entry in `build/cache/` starts with the SHA-256 of its own text. An e
 
 | sample | what runs |
 |---|---|
-| `ci` | the six cells in R on the receiver alone: Y at every vector and every labelled configuration at the nine corners, and every vector and net at tt_nominal, where Y also gets 1 and 3 fF; Y at every vector in L and SL at tt_nominal; Y at one high and one low vector of INVx1, NAND2xp5, XOR2xp5 and BUFx8 on 100 um of M3, and INVx1's Y and BUFx8's internal net on 300 um of M3, each through the ladder and the pi, at the nine corners |
+| `ci` | the six cells in R on the receiver alone: Y at every vector and every labelled configuration at the nine corners, and every vector and net at tt_nominal, where Y also gets 1 and 3 fF; Y at every vector in L and SL at tt_nominal; Y at one high and one low vector of INVx1, NAND2xp5, XOR2xp5 and BUFx8 on 100 um of M3, and INVx1's Y and BUFx8's internal net on 300 um of M3, each through the ladder and the pi, at the nine corners; XOR2xp5's net5 at A = B = 0 on 300 um of M3 at tt_nominal, whose pi model misses, so that CI writes a coarse ladder |
 | `wires` | the wire study: the six cells in R, every vector and net at tt_nominal, on M3 at 10, 30, 100 and 300 um and on 100 um of M2, M4, M5, M6 and M7, ladder and pi |
-| `full` | every cell, flavour, corner, vector and net with 0, 1 and 3 fF; the wire study; Y at every vector on 100 and 300 um of M3 in R at the nine corners and in L and SL at tt_nominal |
+| `full` | every cell, flavour, corner, vector and net with 0, 1 and 3 fF; the wire study; every vector and net of the R cells on 300 um of M3 at the nine corners; Y at every vector on 100 um of M3 in R at the nine corners, and on 100 and 300 um in L and SL at tt_nominal |
+
+In every sample, a net whose pi model misses at any tested point is struck again through coarse ladders of 2, 3 and more sections, up to 8, at every tested point of the net, and the first count that passes is written.
 
 The cells are INVx1, NAND2xp5, AOI21xp5, XOR2xp5, MAJIxp5 and BUFx8, and the receiver and its load are INVx1 of the struck cell's flavour. `icspark least` writes `doc/least_charges.rst` from the records of the last run.
 
@@ -40,9 +42,10 @@ The cells are INVx1, NAND2xp5, AOI21xp5, XOR2xp5, MAJIxp5 and BUFx8, and the rec
 | `build/qcrit/run.json` | the run's command, commit, date, selection, minutes and counts of records by status |
 | `build/nets/NET_ladder.sp` | ladder subcircuit of the net, ports `near` and `far` |
 | `build/nets/NET_pi.sp` | pi subcircuit of the net, with the net's Elmore delay in its comment lines; absent when the pi model missed |
+| `build/nets/NET_rcN.sp` | coarse ladder of N pi sections, R/N with C/2N at both ends, written only for a net whose pi model missed, with the fewest sections that pass |
 | `build/nets/NET.spef`, `NET.v` | SPEF of the ladder, and the netlist that OpenSTA reads it with |
-| `build/nets/pi_models.csv` | every net, whether its pi model is written or left out, its worst charge and width ratios, its errors and the run's selection |
-| `build/plots/pi_charge_error.png`, `pi_width_error.png` | histograms of the pi's error over its bound, with their counts in a CSV beside each |
+| `build/nets/pi_models.csv` | every net, whether its pi model is written or left out, its worst charge and width ratios and its errors; for a net whose pi missed, whether a coarse ladder is written (`rc_model`), its sections (or 8 when none passes), its ratios and errors (`rc_errors`, which also gives the counts that missed); and the run's selection |
+| `build/plots/pi_charge_error.png`, `pi_width_error.png` | histograms of the error over its bound of the pi models and, beside them, of the coarse ladders (the chosen count, or 8 sections where none passes), with their counts in a CSV beside each (`pi_count`, `rc_count`) |
 | `build/misses.txt` | the list of misses, also printed at the end of every run |
 | `build/lib/icspark_R_CORNER.lib` | the Liberty of the characterised cells at one corner |
 | `build/lib/report.json` | the Liberty run's command, commit, selection, minutes, each arc's grid, points and rounds, and C17's mapping and worst path per library |
@@ -51,7 +54,7 @@ The cells are INVx1, NAND2xp5, AOI21xp5, XOR2xp5, MAJIxp5 and BUFx8, and the rec
 
 NET names the cell, flavour, corner, layer and length, for example `BUFx8_R_ff_nominal_M3_300um`. The wire's R and C per micron are read from the platform's RC file named by `SET_RC_TCL`, for M2 to M7. The ladder has one pi section per 3 um and at least 10. The net's Elmore delay is R (C/2 + Crx), where Crx is the receiver's input capacitance measured by an ngspice run at each flavour and corner.
 
-A record holds the configuration (cell, flavour, corner, vector, struck net, polarity, load or wire), the struck net's state and operating-point voltage, its status, the critical charge in fC with the search's bracket, the run count, the deck hash and the selection of the run that made it (`whole sample ci`, or the cells, flavours and corners kept). A wire record also holds the receiver input's far-end pulse width at 2 times the ladder's critical amplitude (`width_ps`, which is compared) and at 1.2 times (`width_12_ps`, which is only reported). The table has a row for every cell, flavour, corner, vector and net of the sample.
+A record holds the configuration (cell, flavour, corner, vector, struck net, polarity, load or wire), the struck net's state and operating-point voltage, its status, the critical charge in fC with the search's bracket, the run count, the deck hash and the selection of the run that made it (`whole sample ci`, or the cells, flavours and corners kept). A wire record's `model` is `ladder`, `pi` or `rc` (a coarse ladder), and `sections` holds the pi sections of a ladder or coarse ladder. A wire record also holds the receiver input's far-end pulse width at 2 times the ladder's critical amplitude (`width_ps`, which is compared) and at 1.2 times (`width_12_ps`, which is only reported). The table has a row for every cell, flavour, corner, vector and net of the sample.
 
 | status | meaning |
 |---|---|
@@ -92,9 +95,11 @@ The full run grows the grid. Besides the 7 by 7 grid it simulates the point midw
 
 ## Sign-off
 
-The project needs the `signoff` command installed on the machine. `signoff run signoff/icspark.toml` is the sign-off, and it runs the `qcrit` and `wire` benches (`python -m icspark bench qcrit`, `python -m icspark bench wire`) at the nine corners of the locked `signoff/icspark.limits.toml`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
+The project needs the `signoff` command installed on the machine. `signoff run signoff/icspark.toml` is the sign-off, and it runs the `qcrit` and `wire` benches (`python -m icspark bench qcrit`, `python -m icspark bench wire --sample ci`) at the nine corners of the locked `signoff/icspark.limits.toml`. `signoff run signoff/icspark_full.toml` signs off the full run; its wire bench runs `--sample full`. The `qcrit` bench runs the CI sample in both. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
 
-The `wire` bench prints `pi_qcrit_ratio` and `pi_width_ratio`, the worst pi error over its bound among the nets whose pi models are written, and `pi_nets_left_out`. A net whose pi model misses stands in `signoff/pending` as `wire:NET` with its error.
+The `wire` bench runs the wire nets of the sample that its configuration names, ladder, pi and, where the pi misses, the coarse ladders. It prints `pi_qcrit_ratio` and `pi_width_ratio`, the worst pi error over its bound among the nets whose pi models are written, `pi_nets_left_out`, and, at a corner where a coarse ladder is written, `rc_qcrit_ratio` and `rc_width_ratio`, the worst error over the bound among the written coarse ladders. The coarse-ladder rows of `signoff/icspark.toml` are judged at tt_nominal, the only corner where the CI sample holds a net whose pi misses. A net whose pi model misses stands in `signoff/pending` as `wire:NET` with its error, and the configuration's `NAME:spec:pi_left_out` row names every such net. The pi and coarse-ladder ratios are accuracy rows and never stand there.
+
+`icspark check-pending --config signoff/NAME.toml` reads the sample that the configuration's wire bench names and the `build/nets/pi_models.csv` of that sample, which a whole run of the sample writes. It fails when the table is missing or came from another sample or a selected run, when an accuracy row stands in `signoff/pending`, when a left-out pi model has no `wire:` row or is not named in the `pi_left_out` row, and when a `wire:` row or the `pi_left_out` row names a net whose pi model is written. `.ci/run` runs it on the CI configuration.
 
 `.ci/run` installs what CI uses, runs `make test`, then `icspark run --sample ci`, then `icspark liberty --sample ci`, then `signoff run` whole, and prints the pending list and the wall and CPU minutes of each part.
 
