@@ -161,21 +161,6 @@ class NetResult:
                          f"{worst_width.ladder.width_ps:.1f} ps ({worst_width.label})")
         return ", ".join(parts + self.problems)
 
-    def errors(self) -> str:
-        """The worst charge and width errors alone, for a pending row."""
-        parts = []
-        worst_charge = max((p for p in self.points if p.charge is not None),
-                           key=lambda p: p.charge, default=None)
-        if worst_charge is not None:
-            parts.append(f"charge {worst_charge.charge_error_pct:+.2f} % (ratio {worst_charge.charge:.3f}) "
-                         f"at {worst_charge.label[len(self.name) + 1:]}, ladder {worst_charge.ladder.charge_fc:.2f} fC")
-        worst_width = max((p for p in self.points if p.width is not None),
-                          key=lambda p: p.width, default=None)
-        if worst_width is not None:
-            parts.append(f"width {worst_width.width_error_ps:+.2f} ps of {worst_width.ladder.width_ps:.1f} ps "
-                         f"(ratio {worst_width.width:.3f})")
-        return "; ".join(parts + self.problems) or "no point compared"
-
 
 def fmt(value: float | None) -> str:
     return "none" if value is None else f"{value:.3f}"
