@@ -358,8 +358,7 @@ def write_nets(records: list[Record], results: dict[str, pi_accuracy.NetResult],
             if choice is None or choice.result is None:
                 row += ["", "", "", "", ""]
             else:
-                shown = choice.sections if choice.sections is not None else max(choice.tried)
-                row += ["written" if choice.sections is not None else "left out", shown,
+                row += ["written" if choice.sections is not None else "left out", choice.shown,
                         pi_accuracy.fmt(choice.result.charge), pi_accuracy.fmt(choice.result.width),
                         choice.summary()]
             writer.writerow(row + [selection])

@@ -206,18 +206,22 @@ class CoarseChoice:
         return choose_sections(self.tried)
 
     @property
-    def result(self) -> NetResult | None:
-        """The chosen ladder's result, or, when none passes, that of the most sections tried."""
+    def shown(self) -> int | None:
+        """The chosen count, or, when none passes, the most sections tried."""
         if not self.tried:
             return None
         chosen = self.sections
-        return self.tried[chosen if chosen is not None else max(self.tried)]
+        return chosen if chosen is not None else max(self.tried)
+
+    @property
+    def result(self) -> NetResult | None:
+        """The result of the shown count."""
+        return None if self.shown is None else self.tried[self.shown]
 
     def summary(self) -> str:
         if not self.tried:
             return "no coarse ladder tried"
-        chosen = self.sections
-        shown = chosen if chosen is not None else max(self.tried)
+        chosen, shown = self.sections, self.shown
         head = (f"{chosen} sections pass" if chosen is not None
                 else f"no coarse ladder of {min(self.tried)} to {max(self.tried)} sections passes; "
                      f"{shown} sections")

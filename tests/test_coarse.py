@@ -5,6 +5,7 @@ import pytest
 
 from icspark import coarse
 from icspark.coarse import coarse_ladders
+from icspark.pi_accuracy import nets, points
 from icspark.strike import Record, Target
 from icspark.wire import Layer
 
@@ -115,3 +116,44 @@ def test_no_pi_miss_runs_nothing(answers):
     fake = answers(charges)
     assert coarse_ladders(None, None, first_records(charges), LAYERS) == ([], [], {})
     assert fake.calls == []
+
+
+# what is written for a net whose pi missed
+
+def test_written_files_and_table_of_a_net_whose_pi_missed(tmp_path):
+    import csv
+
+    from icspark.flow import write_nets
+    from icspark.nets import PinCapacitance
+    from icspark.pi_accuracy import CoarseChoice
+
+    charges = {("XOR2xp5", "A=0", "ladder"): 27.38, ("XOR2xp5", "A=0", "pi"): 25.94,
+               ("INVx1", "A=0", "ladder"): 20.0, ("INVx1", "A=0", "pi"): 18.0}
+    records = first_records(charges)
+    results = nets(points(records))
+    two = nets(points(records + [record("rc", 28.13, cell="XOR2xp5", sections=2)], "rc2"))
+    eight = nets(points(records + [record("rc", 18.5, sections=8)], "rc8"))
+    coarse = {"XOR2xp5_R_tt_nominal_M3_300um": CoarseChoice("XOR2xp5_R_tt_nominal_M3_300um",
+                                                            {2: two["XOR2xp5_R_tt_nominal_M3_300um"]}),
+              "INVx1_R_tt_nominal_M3_300um": CoarseChoice("INVx1_R_tt_nominal_M3_300um",
+                                                          {8: eight["INVx1_R_tt_nominal_M3_300um"]})}
+    folder = tmp_path / "nets"
+    folder.mkdir()
+    (folder / "XOR2xp5_R_tt_nominal_M3_300um_rc3.sp").write_text("* from an earlier run\n")
+    (folder / "INVx1_R_tt_nominal_M3_300um_rc4.sp").write_text("* from an earlier run\n")
+    write_nets(records, results, coarse, {("R", "tt_nominal"): PinCapacitance(0.6, 0.62)}, LAYERS, folder,
+               "whole sample ci")
+    written = sorted(path.name for path in folder.glob("*.sp"))
+    assert written == ["INVx1_R_tt_nominal_M3_300um_ladder.sp", "XOR2xp5_R_tt_nominal_M3_300um_ladder.sp",
+                       "XOR2xp5_R_tt_nominal_M3_300um_rc2.sp"]
+    text = (folder / "XOR2xp5_R_tt_nominal_M3_300um_rc2.sp").read_text()
+    assert ".subckt XOR2xp5_R_tt_nominal_M3_300um_rc2 near far" in text and text.count("\nr") == 2
+    with (folder / "pi_models.csv").open() as handle:
+        rows = {row["net"]: row for row in csv.DictReader(handle)}
+    xor, inv = rows["XOR2xp5_R_tt_nominal_M3_300um"], rows["INVx1_R_tt_nominal_M3_300um"]
+    assert (xor["pi_model"], xor["rc_model"], xor["rc_sections"], xor["rc_charge_ratio"]) == \
+        ("left out", "written", "2", "0.548")  # 0.75 fC over 5 % of 27.38 fC
+    assert (inv["pi_model"], inv["rc_model"], inv["rc_sections"], inv["rc_charge_ratio"]) == \
+        ("left out", "left out", "8", "1.500")
+    assert inv["rc_errors"].startswith("no coarse ladder of 8 to 8 sections passes; 8 sections")
+    assert xor["selection"] == inv["selection"] == "whole sample ci"
