@@ -120,10 +120,10 @@ Findings R1 to R8 came from a review of the plan before design work, each with i
    * - P1
      - the pi model misses on an internal strike through 300 um of M3, and the full run had tested internal nets on wires at tt_nominal only: XOR2xp5 R, A = B = 0, net5 n-hit, the pi's far node has an Elmore delay of 204.5 ps against the ladder's 258.4 ps, and the review's 0.2 % searches put its charge -5.59 % at tt_nominal, -5.92 % at ff_nominal and -5.10 % at ss_nominal
      - high
-     - the full sample strikes every vector and net of the R cells on 300 um of M3 at the nine corners, ladder and pi. A net whose pi misses at a tested point stays out of the written pi models and is listed with its errors, and coarse ladders of 2 to 8 sections are struck at every tested point of the net until one passes; the fewest that passes is written as ``NET_rcN.sp``. In the full run (FULLRUN) the pi missed on 6 of 174 nets, all XOR2xp5's net5 at A = B = 0 on 300 um at the nominal and -10 % supplies: -5.25 % at tt_nominal and tt_minus10, -6.10 % and -6.11 % at ff_nominal and ff_minus10, -5.26 % at ss_nominal and ss_minus10 (1 % search). The pi passed at the three 0.5 V corners (-3.5 % to -4.4 %) and on every other net, BUFx8's internal net included (worst written pi: charge ratio 0.880, width ratio 0.287). Two sections passed on all six nets at every tested point: charge within +1.81 % to +2.73 %, widths within 15.3 ps of 632.6 ps (worst coarse-ladder ratios 0.547 and 0.483)
+     - the full sample strikes every vector and net of the R cells on 300 um of M3 at the nine corners, ladder and pi. A net whose pi misses at a tested point stays out of the written pi models and is listed with its errors, and coarse ladders of 2 to 8 sections are struck at every tested point of the net until one passes; the fewest that passes is written as ``NET_rcN.sp``. In the full run (``icspark --jobs 7 run --sample full`` in a clean clone of commit d333b37) the pi missed on 6 of 174 nets, all XOR2xp5's net5 at A = B = 0 on 300 um at the nominal and -10 % supplies: -5.25 % at tt_nominal and tt_minus10, -6.10 % and -6.11 % at ff_nominal and ff_minus10, -5.26 % at ss_nominal and ss_minus10 (1 % search). The pi passed at the three 0.5 V corners (-3.5 % to -4.4 %) and on every other net, BUFx8's internal net included (worst written pi: charge ratio 0.880, width ratio 0.287). Two sections passed on all six nets at every tested point: charge within +1.81 % to +2.73 %, widths within 15.3 ps of 632.6 ps (worst coarse-ladder ratios 0.547 and 0.483)
      - ``test_coarse.py`` (rounds of the search); ``test_fewest_passing_sections_in_both_orders``; ``test_coarse_ladder_just_past_each_bound``; ``test_coarse_ladder_adds_up_to_the_wire``; ``test_coarse_ladder_of_the_ladders_own_count_gives_the_ladders_figures``; the full run's wire corners; the ``wire`` bench on XOR2xp5 net5 at tt_nominal in CI, with ``rc_qcrit`` and ``rc_width``
    * - T4
      - the full sign-off never judged the nets that build step 5 adds: the ``wire`` bench always ran the CI sample, so ``pi_nets_left_out`` read 0 under ``signoff/icspark_full.toml`` while ``signoff/pending`` held a left-out net, and ``check-pending`` read only the CI table
      - high
      - the ``wire`` bench runs the sample that its configuration's command names (``--sample ci``, ``--sample full``); ``check-pending --config`` reads that sample's ``pi_models.csv`` and fails when it is missing or came from another sample; each configuration's ``pi_left_out`` row names its left-out nets, each net keeps its ``wire:`` row, and ``rc_qcrit`` and ``rc_width`` are accuracy rows that never stand in pending
-     - ``test_the_wire_bench_runs_the_sample_of_its_configuration``; ``test_check_pending_reads_the_table_of_the_named_sample``; ``test_the_left_out_row_names_every_left_out_net``; ``test_coarse_ladder_rows_are_accuracy_rows``; ``check-pending`` in ``.ci/run``; SIGNOFF
+     - ``test_the_wire_bench_runs_the_sample_of_its_configuration``; ``test_check_pending_reads_the_table_of_the_named_sample``; ``test_the_left_out_row_names_every_left_out_net``; ``test_coarse_ladder_rows_are_accuracy_rows``; ``check-pending`` in ``.ci/run``; ``signoff run signoff/icspark_full.toml`` in the same clone, SIGNOFF OPEN with only ``path_delay`` and ``pi_left_out`` open (6 nets at 6 corners), ``rc_qcrit`` 0.547 and ``rc_width`` 0.483 at the six corners that hold a coarse ladder, and ``icspark check-pending --config signoff/icspark_full.toml`` passing there

@@ -89,7 +89,7 @@ Units and thresholds are those of the kit's Liberty header (ps, fF, V, mA, kohm,
 
 One transient gives both edges of a grid point: the input rises, the output settles, then the input falls. Every point of an arc runs in one ngspice deck. Two points of each arc (the smallest transition at the smallest and the largest load) are run first, and their output transitions set the settling time and the largest step of every point. A point whose output is more than 1 % of VDD from its rail at the end of either half runs again with 4 and then 16 times the settling time. A point that stops with "timestep too small" runs again in a deck of its own, first as it was and then, in turn, with half the largest step, with gear integration, with gear and a quarter of the step, with a 10 aF shunt capacitor on every node (`cshunt=1e-17`), and with gear, `reltol=1e-5` and a quarter of the step. The output's crossings are its last ones within each half, so that a dip before the edge (XOR2xp5's B at low supply) is not taken for the edge.
 
-The full run grows the grid. Besides the 7 by 7 grid it simulates the point midway between each pair of neighbouring grid values in both indices and at the centre of each grid cell. A point is added to the index where linear interpolation of the grid misses a delay or transition there by more than 5 % or 2 ps, whichever is larger, and the new points and their midpoints are simulated in the next round. An arc that still misses after the third round is left out of the written library and listed with its worst miss. The grid of each arc and corner is written to `build/lib/grids.json`, which is committed as `liberty/grids.json` for CI. The full run on the code of commit 9776315 added no point, so every committed grid is 7 by 7. Its figures and its sign-off are in `doc/liberty.rst`.
+The full run grows the grid. Besides the 7 by 7 grid it simulates the point midway between each pair of neighbouring grid values in both indices and at the centre of each grid cell. A point is added to the index where linear interpolation of the grid misses a delay or transition there by more than 5 % or 2 ps, whichever is larger, and the new points and their midpoints are simulated in the next round. An arc that still misses after the third round is left out of the written library and listed with its worst miss. The grid of each arc and corner is written to `build/lib/grids.json`, which is committed as `liberty/grids.json` for CI. The full run on the code of commit 9776315 added no point, so every committed grid is 7 by 7, and the full run at commit d333b37 wrote the same grid plan. Its figures and its sign-off are in `doc/liberty.rst`.
 
 `icspark verilog` writes the Verilog models `verilog/CELL.v` from the functions in `icspark/cells.py`. Each timing group becomes a `specify` path, conditioned by its `sdf_cond` where it has one, whose rise and fall delays are the `cell_rise` and `cell_fall` entries at 40 ps and the fourth load index of `samples/icspark_R_tt_nominal.lib`. That sample is a copy of the full run's library at tt_nominal.
 
