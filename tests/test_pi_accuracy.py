@@ -144,6 +144,19 @@ def test_wire_chain_with_a_real_inversion():
     assert load_inversions([bare, short, other_model]) == []
 
 
+def test_coarse_ladders_of_two_counts_are_two_chains():
+    # the same 300 um wire as 2 and as 3 sections: one is not a heavier load than the other
+    bare = record("lumped", 22.0, lower=21.8, upper=22.0)
+    two = record("rc", 28.1, 300.0, lower=27.8, upper=28.1, sections=2)
+    three = record("rc", 27.6, 300.0, lower=27.3, upper=27.6, sections=3)
+    for order in ([bare, two, three], [three, two, bare]):
+        assert load_inversions(order) == []
+    # each count still heads from the receiver alone
+    below_bare = dataclasses.replace(three, charge_fc=21.0, lower_fc=20.8, upper_fc=21.0)
+    ((lighter, heavier),) = load_inversions([bare, two, below_bare])
+    assert (lighter.model, heavier.model, heavier.sections) == ("lumped", "rc", 3)
+
+
 # histograms
 
 def test_histograms_count_every_point(tmp_path):
