@@ -100,14 +100,15 @@ def main(argv: list[str] | None = None) -> int:
             return flow.bench_qcrit(args.jobs, args.build)
         if args.command == "check-pending":
             from icspark.liberty import PLAN
-            from icspark.pending import (accuracy_problems, config_name, liberty_row_problems,
-                                         wire_row_problems, wire_sample)
+            from icspark.pending import (accuracy_problems, coarse_corner_problems, config_name,
+                                         liberty_row_problems, wire_row_problems, wire_sample)
 
             sample = wire_sample(args.config)
             flow.sample_named(sample)
             problems = accuracy_problems(args.config, args.pending)
-            problems += wire_row_problems(args.build / "nets" / "pi_models.csv", args.pending, sample,
-                                          config_name(args.config))
+            table = args.build / "nets" / "pi_models.csv"
+            problems += wire_row_problems(table, args.pending, sample, config_name(args.config))
+            problems += coarse_corner_problems(args.config, table)
             problems += liberty_row_problems(PLAN, args.pending)
             for problem in problems:
                 print(f"icspark: {problem}", file=sys.stderr)

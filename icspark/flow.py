@@ -326,7 +326,7 @@ def run_sample(sample: Sample, sample_name: str, selection: Selection, jobs: int
     return 1 if failures or spef_problems else 0
 
 
-PI_COLUMNS = ("net", "pi_model", "charge_ratio", "width_ratio", "errors", "rc_model", "rc_sections",
+PI_COLUMNS = ("net", "corner", "pi_model", "charge_ratio", "width_ratio", "errors", "rc_model", "rc_sections",
               "rc_charge_ratio", "rc_width_ratio", "rc_errors", "selection")
 
 
@@ -352,7 +352,7 @@ def write_nets(records: list[Record], results: dict[str, pi_accuracy.NetResult],
         writer = csv.writer(handle)
         writer.writerow(PI_COLUMNS)
         for name, result in results.items():
-            row = [name, "written" if result.passes else "left out",
+            row = [name, nets[name].corner, "written" if result.passes else "left out",
                    pi_accuracy.fmt(result.charge), pi_accuracy.fmt(result.width), result.summary()]
             choice = coarse.get(name)
             if choice is None or choice.result is None:

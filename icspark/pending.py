@@ -4,6 +4,7 @@ import shlex
 import tomllib
 from pathlib import Path
 
+from icspark.corners import CORNER_NAMES
 from icspark.nldm import GridPlan
 from icspark.runinfo import WHOLE
 
@@ -109,6 +110,36 @@ def pi_model_states(table: Path, sample: str | None = None) -> dict[str, str]:
     if not states:
         raise ValueError(f"{table}: no nets")
     return states
+
+
+def coarse_corner_problems(config_path: Path, table: Path) -> list[str]:
+    """Every corner where the table writes a coarse ladder is one that the configuration's
+    coarse-ladder rows judge; a row with no corners judges them all."""
+    config = read_config(config_path)
+    rows = [row for row in config.get("spec", []) if str(row.get("figure", "")).startswith("wire.rc_")]
+    if not table.is_file():
+        raise FileNotFoundError(f"pi model table missing: {table}")
+    written = set()
+    with table.open(newline="") as handle:
+        reader = csv.DictReader(handle)
+        if reader.fieldnames is None or not {"net", "corner", "rc_model"} <= set(reader.fieldnames):
+            raise ValueError(f"{table}: columns must include net, corner and rc_model")
+        for number, row in enumerate(reader, 2):
+            if row["corner"] not in CORNER_NAMES or row["rc_model"] not in ("", *PI_STATES):
+                raise ValueError(f"{table}:{number}: net {row['net']!r} at corner {row['corner']!r} "
+                                 f"with rc_model {row['rc_model']!r}")
+            if row["rc_model"] == "written":
+                written.add(row["corner"])
+    if written and not rows:
+        return [f"{table} writes coarse ladders, but {config_path} has no wire.rc_ row to judge them"]
+    problems = []
+    for row in rows:
+        judged = set(row.get("corners", CORNER_NAMES))
+        unjudged = [corner for corner in CORNER_NAMES if corner in written - judged]
+        if unjudged:
+            problems.append(f"{config_path}: row {row.get('name')} does not judge {', '.join(unjudged)}, "
+                            f"where {table} writes a coarse ladder")
+    return problems
 
 
 def names_net(reason: str, net: str) -> bool:

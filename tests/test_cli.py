@@ -174,14 +174,16 @@ def test_the_wire_bench_needs_a_known_sample(capsys):
 
 def check_files(tmp_path, sample, selection):
     config = tmp_path / "icspark_full.toml"
-    config.write_text(f'[[bench]]\nname = "wire"\ncommand = "python -m icspark bench wire --sample {sample}"\n')
+    config.write_text(f'[[bench]]\nname = "wire"\ncommand = "python -m icspark bench wire --sample {sample}"\n'
+                      f'[[spec]]\nname = "rc_qcrit"\nfigure = "wire.rc_qcrit_ratio"\ncorners = ["tt_nominal"]\n')
     pending = tmp_path / "pending"
     pending.write_text("wire:A_M3_300um  charge -5.6 %\nicspark_full:spec:pi_left_out  A_M3_300um\n")
     nets = tmp_path / "nets"
     nets.mkdir(exist_ok=True)
     if selection is not None:
-        (nets / "pi_models.csv").write_text(f"net,pi_model,selection\nA_M3_300um,left out,{selection}\n"
-                                            f"B_M3_100um,written,{selection}\n")
+        (nets / "pi_models.csv").write_text(f"net,corner,pi_model,rc_model,selection\n"
+                                            f"A_M3_300um,tt_nominal,left out,written,{selection}\n"
+                                            f"B_M3_100um,tt_nominal,written,,{selection}\n")
     return ["--build", str(tmp_path), "check-pending", "--config", str(config), "--pending", str(pending)]
 
 

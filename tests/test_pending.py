@@ -3,8 +3,8 @@ import json
 import pytest
 
 from icspark.nldm import CharacterisationError
-from icspark.pending import (accuracy_problems, config_name, liberty_row_problems, pending_keys, pending_rows,
-                             wire_row_problems, wire_sample)
+from icspark.pending import (accuracy_problems, coarse_corner_problems, config_name, liberty_row_problems,
+                             pending_keys, pending_rows, wire_row_problems, wire_sample)
 
 CONFIG = '''include = "signoff/icspark.limits.toml"
 [models]
@@ -227,3 +227,56 @@ def test_a_row_twice_fails(tmp_path):
     (tmp_path / "pending").write_text("wire:A  one\nwire:A  two\n")
     with pytest.raises(ValueError, match="stands twice"):
         pending_rows(tmp_path / "pending")
+
+
+# the corners that the coarse-ladder rows judge
+
+RC_ROWS = ('[[spec]]\nname = "rc_qcrit"\nfigure = "wire.rc_qcrit_ratio"\ncorners = {corners}\n'
+           '[[spec]]\nname = "pi_left_out"\nfigure = "wire.pi_nets_left_out"\n')
+
+
+def coarse_files(tmp_path, corners, written):
+    config = tmp_path / "c.toml"
+    config.write_text(RC_ROWS.format(corners=corners) if corners is not None else
+                      RC_ROWS.split("[[spec]]\nname = \"pi_left_out\"")[0].replace('corners = {corners}\n', ''))
+    table = tmp_path / "pi_models.csv"
+    table.write_text("net,corner,pi_model,rc_model\n" + "".join(
+        f"X_{corner}_M3_300um,{corner},left out,{state}\n" for corner, state in written))
+    return config, table
+
+
+def test_every_corner_with_a_coarse_ladder_is_judged(tmp_path):
+    config, table = coarse_files(tmp_path, '["tt_nominal", "ss_nominal"]',
+                                 [("tt_nominal", "written"), ("ss_nominal", "written")])
+    assert coarse_corner_problems(config, table) == []
+    # a corner just past the named ones, in either order of the table
+    for order in ([("ss_low", "written"), ("tt_nominal", "written")],
+                  [("tt_nominal", "written"), ("ss_low", "written")]):
+        config, table = coarse_files(tmp_path, '["tt_nominal"]', order)
+        (problem,) = coarse_corner_problems(config, table)
+        assert "row rc_qcrit does not judge ss_low" in problem
+    # a coarse ladder that no count passed is not written, so nothing judges it
+    config, table = coarse_files(tmp_path, '["tt_nominal"]', [("ss_low", "left out"), ("tt_nominal", "written")])
+    assert coarse_corner_problems(config, table) == []
+    # a row without corners judges them all
+    config, table = coarse_files(tmp_path, None, [("ss_low", "written")])
+    assert coarse_corner_problems(config, table) == []
+
+
+def test_coarse_ladders_with_no_row_to_judge_them(tmp_path):
+    config, table = coarse_files(tmp_path, '["tt_nominal"]', [("tt_nominal", "written")])
+    config.write_text('[[spec]]\nname = "pi_left_out"\nfigure = "wire.pi_nets_left_out"\n')
+    (problem,) = coarse_corner_problems(config, table)
+    assert "no wire.rc_ row" in problem
+
+
+@pytest.mark.parametrize("table", ["net,pi_model\nX,left out\n", "net,corner,pi_model,rc_model\nX,nokit_low,left out,written\n",
+                                   "net,corner,pi_model,rc_model\nX,tt_nominal,left out,maybe\n"])
+def test_a_garbled_table_fails_the_corner_check(tmp_path, table):
+    config, path = coarse_files(tmp_path, '["tt_nominal"]', [])
+    path.write_text(table)
+    with pytest.raises(ValueError):
+        coarse_corner_problems(config, path)
+    path.unlink()
+    with pytest.raises(FileNotFoundError):
+        coarse_corner_problems(config, path)

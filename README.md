@@ -44,7 +44,7 @@ The cells are INVx1, NAND2xp5, AOI21xp5, XOR2xp5, MAJIxp5 and BUFx8, and the rec
 | `build/nets/NET_pi.sp` | pi subcircuit of the net, with the net's Elmore delay in its comment lines; absent when the pi model missed |
 | `build/nets/NET_rcN.sp` | coarse ladder of N pi sections, R/N with C/2N at both ends, written only for a net whose pi model missed, with the fewest sections that pass |
 | `build/nets/NET.spef`, `NET.v` | SPEF of the ladder, and the netlist that OpenSTA reads it with |
-| `build/nets/pi_models.csv` | every net, whether its pi model is written or left out, its worst charge and width ratios and its errors; for a net whose pi missed, whether a coarse ladder is written (`rc_model`), its sections (or 8 when none passes), its ratios and errors (`rc_errors`, which also gives the counts that missed); and the run's selection |
+| `build/nets/pi_models.csv` | every net and its corner, whether its pi model is written or left out, its worst charge and width ratios and its errors; for a net whose pi missed, whether a coarse ladder is written (`rc_model`), its sections (or 8 when none passes), its ratios and errors (`rc_errors`, which also gives the counts that missed); and the run's selection |
 | `build/plots/pi_charge_error.png`, `pi_width_error.png` | histograms of the error over its bound of the pi models and, beside them, of the coarse ladders (the chosen count, or 8 sections where none passes), with their counts in a CSV beside each (`pi_count`, `rc_count`) |
 | `build/misses.txt` | the list of misses, also printed at the end of every run |
 | `build/lib/icspark_R_CORNER.lib` | the Liberty of the characterised cells at one corner |
@@ -99,7 +99,7 @@ The project needs the `signoff` command installed on the machine. `signoff run s
 
 The `wire` bench runs the wire nets of the sample that its configuration names, ladder, pi and, where the pi misses, the coarse ladders. It prints `pi_qcrit_ratio` and `pi_width_ratio`, the worst pi error over its bound among the nets whose pi models are written, `pi_nets_left_out`, and, at a corner where a coarse ladder is written, `rc_qcrit_ratio` and `rc_width_ratio`, the worst error over the bound among the written coarse ladders. The coarse-ladder rows of `signoff/icspark.toml` are judged at tt_nominal, the only corner where the CI sample holds a net whose pi misses. A net whose pi model misses stands in `signoff/pending` as `wire:NET` with its error, and the configuration's `NAME:spec:pi_left_out` row names every such net. The pi and coarse-ladder ratios are accuracy rows and never stand there.
 
-`icspark check-pending --config signoff/NAME.toml` reads the sample that the configuration's wire bench names and the `build/nets/pi_models.csv` of that sample, which a whole run of the sample writes. It fails when the table is missing or came from another sample or a selected run, when an accuracy row stands in `signoff/pending`, when a left-out pi model has no `wire:` row or is not named in the `pi_left_out` row, and when a `wire:` row or the `pi_left_out` row names a net whose pi model is written. `.ci/run` runs it on the CI configuration.
+`icspark check-pending --config signoff/NAME.toml` reads the sample that the configuration's wire bench names and the `build/nets/pi_models.csv` of that sample, which a whole run of the sample writes. It fails when the table is missing or came from another sample or a selected run, when an accuracy row stands in `signoff/pending`, when a left-out pi model has no `wire:` row or is not named in the `pi_left_out` row, when a `wire:` row or the `pi_left_out` row names a net whose pi model is written, and when the table writes a coarse ladder at a corner that the configuration's `rc_qcrit` or `rc_width` row does not judge. `.ci/run` runs it on the CI configuration.
 
 `.ci/run` installs what CI uses, runs `make test`, then `icspark run --sample ci`, then `icspark liberty --sample ci`, then `signoff run` whole, and prints the pending list and the wall and CPU minutes of each part.
 
