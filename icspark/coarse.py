@@ -9,11 +9,6 @@ from icspark.strike import SETTINGS, Failure, Load, Record, Settings, Target, se
 from icspark.wire import Layer, Wire
 
 
-def tested_points(records: list[Record], name: str) -> set[tuple[str, str, str]]:
-    """(vector, struck net, polarity) of every ladder record of the named net."""
-    return {(r.vector, r.net, r.polarity) for r in records if r.model == "ladder" and net_key(r) == name}
-
-
 def coarse_ladders(pool: Pool, bench: Bench, records: list[Record], layers: dict[str, Layer],
                    settings: Settings = SETTINGS, progress: str | None = None
                    ) -> tuple[list[Record], list[Failure], dict[str, CoarseChoice]]:
@@ -24,12 +19,14 @@ def coarse_ladders(pool: Pool, bench: Bench, records: list[Record], layers: dict
     full ladders again, whose critical amplitudes set the width runs; those come from the cache."""
     missed = {name: result for name, result in nets(points(records)).items() if not result.passes}
     choices = {name: CoarseChoice(name) for name in missed}
-    wires, tested, cells = {}, {}, {}
+    wires, tested, cells, ladders = {}, {}, {}, {}
     for name, result in missed.items():
         first = (result.points[0].ladder or result.points[0].reduced)
         wires[name] = Wire(layers[first.layer], first.length_um)
         cells[name] = first.cell
-        tested[name] = tested_points(records, name)
+        ladders[name] = [r for r in records if r.model == "ladder" and net_key(r) == name]
+        # (vector, struck net, polarity) of every tested point of the net
+        tested[name] = {(r.vector, r.net, r.polarity) for r in ladders[name]}
     found_all: list[Record] = []
     failures: list[Failure] = []
     for sections in RC_SECTIONS:
@@ -51,9 +48,8 @@ def coarse_ladders(pool: Pool, bench: Bench, records: list[Record], layers: dict
         coarse = [record for record in found if record.model == "rc"]
         found_all += coarse
         for name in still:
-            ladders = [r for r in records if r.model == "ladder" and net_key(r) == name]
             own = [r for r in coarse if net_key(r) == name]
-            result = nets(points(ladders + own, f"rc{sections}")).get(name)
+            result = nets(points(ladders[name] + own, f"rc{sections}")).get(name)
             if result is None:
                 raise ValueError(f"{name}: no ladder record to compare the coarse ladder with")
             choices[name].tried[sections] = result

@@ -2,7 +2,7 @@ import math
 from dataclasses import dataclass, field
 
 from icspark.strike import Record
-from icspark.wire import wire_name
+from icspark.wire import is_section_count, wire_name
 
 CHARGE_SHARE = 0.05
 CHARGE_FLOOR_FC = 0.02
@@ -40,7 +40,7 @@ def model_of(record: Record) -> str:
     """lumped, ladder, pi, or rcN for a coarse ladder of N sections."""
     if record.model != "rc":
         return record.model
-    if isinstance(record.sections, bool) or not isinstance(record.sections, int) or record.sections < 1:
+    if not is_section_count(record.sections):
         raise ValueError(f"coarse-ladder record {record.cell}_{record.flavour} {record.corner} {record.vector} "
                          f"{record.net} has section count {record.sections!r}")
     return f"rc{record.sections}"

@@ -8,7 +8,7 @@ from icspark.cells import RECEIVER, Cell, cell as cell_named, parse_vector, vect
 from icspark.decks import Bench, fill, number, struck_copy
 from icspark.pool import Job, Outcome, Pool, RunError, stopped_on_timestep
 from icspark.topology import Topology, candidate_nets, floating, topology
-from icspark.wire import Wire, ladder_subckt, pi_model, pi_subckt
+from icspark.wire import Wire, is_section_count, ladder_subckt, pi_model, pi_subckt
 
 STATE_EXPECTS = ("rx_level", "done")
 RUN_FIGURES = ("run", "phase", "amp", "charge", "rx_start", "rx_min", "rx_max",
@@ -174,7 +174,7 @@ class Load:
         if self.wire is not None and self.load_ff:
             raise ValueError("a wire load has no lumped capacitor")
         if self.model == "rc":
-            if isinstance(self.sections, bool) or not isinstance(self.sections, int) or self.sections < 1:
+            if not is_section_count(self.sections):
                 raise ValueError(f"a coarse ladder needs a whole number of sections of at least 1, "
                                  f"got {self.sections!r}")
         elif self.sections:

@@ -120,9 +120,14 @@ Capacitors = list[tuple[str, float]]
 Resistors = list[tuple[str, str, float]]
 
 
+def is_section_count(value) -> bool:
+    """A whole number of pi sections, at least 1 (a bool is not one)."""
+    return type(value) is int and value >= 1
+
+
 def ladder_elements(wire: Wire, sections: int | None = None) -> tuple[Capacitors, Resistors]:
     count = wire.sections if sections is None else sections
-    if isinstance(count, bool) or not isinstance(count, int) or count < 1:
+    if not is_section_count(count):
         raise ValueError(f"section count must be a whole number of at least 1, got {count!r}")
     nodes = ["near", *(f"n{k}" for k in range(1, count)), "far"]
     section_r = wire.resistance_ohm / count
