@@ -51,6 +51,9 @@ def main(argv: list[str] | None = None) -> int:
     library.add_argument("--sample", default="ci", choices=["ci", "full"],
                          help="ci: three cells on the committed grid; full: six cells, grid grown")
     add_selection(library)
+    montecarlo = commands.add_parser("montecarlo", help="critical charge over 100 samples of TFIN")
+    montecarlo.add_argument("--sample", default="ci", choices=["ci", "full"],
+                            help="ci: INVx1 and NAND2xp5; full: the six cells' least-charge configurations")
     verilog = commands.add_parser("verilog", help="write the Verilog models of the six cells")
     verilog.add_argument("--out", type=Path, default=Path("verilog"))
     verilog.add_argument("--liberty", type=Path, default=Path("samples/icspark_R_tt_nominal.lib"),
@@ -82,6 +85,14 @@ def main(argv: list[str] | None = None) -> int:
             try:
                 return run_library(args.sample, args.jobs, args.build, command, selection_of(args))
             except (CharacterisationError, SynthError) as error:
+                print(f"icspark: {error}", file=sys.stderr)
+                return 1
+        if args.command == "montecarlo":
+            from icspark.montecarlo import MonteCarloError, run_montecarlo
+
+            try:
+                return run_montecarlo(args.sample, args.jobs, args.build, command)
+            except MonteCarloError as error:
                 print(f"icspark: {error}", file=sys.stderr)
                 return 1
         if args.command == "verilog":

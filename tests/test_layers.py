@@ -12,7 +12,7 @@ LAYERS = (
     ("pool", {"pool"}),
     ("tools", {"sta", "nldm", "verilog", "synth"}),
     ("nets", {"nets"}),
-    ("search", {"strike", "least", "orderings", "pi_accuracy", "coarse"}),
+    ("search", {"strike", "least", "orderings", "pi_accuracy", "coarse", "montecarlo"}),
     ("library", {"liberty"}),
     ("report", {"report", "pending"}),
     ("command", {"flow", "cli", "__main__"}),

@@ -47,6 +47,10 @@ The cells are INVx1, NAND2xp5, AOI21xp5, XOR2xp5, MAJIxp5 and BUFx8, and the rec
 | `build/nets/pi_models.csv` | every net and its corner, whether its pi model is written or left out, its worst charge and width ratios and its errors; for a net whose pi missed, whether a coarse ladder is written (`rc_model`), its sections (or 8 when none passes), its ratios and errors (`rc_errors`, which also gives the counts that missed); and the run's selection |
 | `build/plots/pi_charge_error.png`, `pi_width_error.png` | histograms of the error over its bound of the pi models and, beside them, of the coarse ladders (the chosen count, or 8 sections where none passes), with their counts in a CSV beside each (`pi_count`, `rc_count`) |
 | `build/misses.txt` | the list of misses, also printed at the end of every run |
+| `build/models/montecarlo.csv` | one record per Monte Carlo deck: configuration, sample number (0 for the nominal card and the one-sigma points), both TFIN factors and values, status, charge, bracket, widenings, runs and deck hash |
+| `build/models/montecarlo_summary.csv` | per configuration: the 1 % search's charge, the nominal card's charge at 0.05 %, the samples that flip, mean, standard deviation, minimum, maximum and 5th percentile, the samples that were masked, beyond or unconfirmed, and each TFIN's sensitivity by least squares and by difference at one sigma |
+| `build/plots/montecarlo_CONFIGURATION.png` | histogram of the samples' critical charges |
+| `build/montecarlo/` | the model card with TFIN as a parameter, and each sample's header |
 | `build/lib/icspark_R_CORNER.lib` | the Liberty of the characterised cells at one corner |
 | `build/lib/report.json` | the Liberty run's command, commit, selection, minutes, each arc's grid, points and rounds, and C17's mapping and worst path per library |
 | `build/lib/grids.json` | the grid of every arc and corner after a full run, and the arcs left out with their worst miss |
@@ -69,6 +73,12 @@ A net is high when its operating-point voltage is above VDD/2, and it is struck 
 The labelled cases (`tests/cases/labelled.csv`) and the restoring-network orderings (`tests/cases/orderings.csv`) are checked on every run that holds their configurations. The labels and orderings of R also apply to L and SL wherever the flavour's netlist has the same devices and nets. A pair whose stronger restoring network does not need more charge is printed on the list of misses and does not fail the run.
 
 A deck that stops with "timestep too small" is run once more with `trtol=1`, and a width run whose input is still beyond VDD/2 at the stop is run again with 2 and then 4 times the span after t0. A run that still fails, or prints an unexpected line, makes no record. It is listed as a miss, and the run exits non-zero.
+
+## Monte Carlo
+
+`icspark montecarlo --sample ci` finds the critical charge of the least-charge configuration of INVx1 (Y at A = 0) and of NAND2xp5 (net6 at A = 0 B = 1), both n-hit in R at tt_nominal on 100 um of M3 through the ladder, over 100 samples of fin thickness. `--sample full` adds the least-charge configuration of AOI21xp5, XOR2xp5, MAJIxp5 and BUFx8 from `doc/least_charges.rst`. The corner's card is copied into `build/montecarlo/cards/` with the `tfin` of every `nmos_*` model written as `{tfin_n}` and of every `pmos_*` model as `{tfin_p}`, and nothing else changed. Each sample scales the two by factors drawn from a normal distribution of 5 % standard deviation (`numpy.random.default_rng(1)`, NMOS then PMOS), and a draw beyond 3 sigma is drawn again.
+
+Each sample is one deck whose `.control` loop searches as the critical-charge search does, with its own bracket. After the validation pulse it tries the two ends of a bracket of 1/1.02 and 1.02 times the nominal configuration's critical amplitude from the 1 % search, widens an end by 1.02 while it does not hold (or flip), at most ten times in all, bisects to 0.05 % and confirms at 0.98 and 1.02 times the result. The deck's runs are replayed in Python, and a run that the search would not have made fails it. The decks run with `abstol` at 1e-11 A, because with TFIN as a parameter a sample of BUFx8's net4 crawled at tiny time steps before the strike, where the same values written into the card as numbers ran in 3 s. The looser tolerance changed no charge of the CI run. A deck that stops with "timestep too small" runs once more with `trtol=1`, as a search does. A deck that fails, or a bracket widened past its limit, fails the stage. Beside the samples, the nominal card and each factor alone at plus and minus one sigma run through the same search, for the sensitivities by difference and to check that the nominal card's charge lies in the 1 % search's bracket. The figures of a run are in `doc/montecarlo.rst`.
 
 ## Liberty
 
@@ -101,7 +111,7 @@ The `wire` bench runs the wire nets of the sample that its configuration names, 
 
 `icspark check-pending --config signoff/NAME.toml` reads the sample that the configuration's wire bench names and the `build/nets/pi_models.csv` of that sample, which a whole run of the sample writes. It fails when the table is missing or came from another sample or a selected run, when an accuracy row stands in `signoff/pending`, when a left-out pi model has no `wire:` row or is not named in the `pi_left_out` row, when a `wire:` row or the `pi_left_out` row names a net whose pi model is written, and when the table writes a coarse ladder at a corner that the configuration's `rc_qcrit` or `rc_width` row does not judge. `.ci/run` runs it on the CI configuration.
 
-`.ci/run` installs what CI uses, runs `make test`, then `icspark run --sample ci`, then `icspark liberty --sample ci`, then `signoff run` whole, and prints the pending list and the wall and CPU minutes of each part.
+`.ci/run` installs what CI uses, runs `make test`, then `icspark run --sample ci`, `icspark montecarlo --sample ci` and `icspark liberty --sample ci`, then `signoff run` whole, and prints the pending list and the wall and CPU minutes of each part.
 
 ## Packages
 
