@@ -1,7 +1,7 @@
 Design review
 =============
 
-Findings R1 to R8 came from a review of the plan before design work, each with its failing case. R9 and R10 were found in ngspice runs of the strike decks while the search was built, R11 and R12 while the wire stage was built, R13 and R14 in the full run of the six cells, and R15 to R17 while the Liberty stage was built. S1 came from a second reading of the plan, and W1 to W3 from the review of the changed wire plan. P1 and T4 came from the third round of the review, after build step 4, and are covered by build step 5.
+Findings R1 to R8 came from a review of the plan before design work, each with its failing case. R9 and R10 were found in ngspice runs of the strike decks while the search was built, R11 and R12 while the wire stage was built, R13 and R14 in the full run of the six cells, and R15 to R17 while the Liberty stage was built. S1 came from a second reading of the plan, and W1 to W3 from the review of the changed wire plan. P1 and T4 came from the third round of the review, after build step 4, and are covered by build step 5. P4 came from the same round and is covered by build step 8, the Monte Carlo.
 
 .. list-table::
    :header-rows: 1
@@ -127,3 +127,8 @@ Findings R1 to R8 came from a review of the plan before design work, each with i
      - high
      - the ``wire`` bench runs the sample that its configuration's command names (``--sample ci``, ``--sample full``); ``check-pending --config`` reads that sample's ``pi_models.csv`` and fails when it is missing or came from another sample; each configuration's ``pi_left_out`` row names its left-out nets, each net keeps its ``wire:`` row, and ``rc_qcrit`` and ``rc_width`` are accuracy rows that never stand in pending
      - ``test_the_wire_bench_runs_the_sample_of_its_configuration``; ``test_check_pending_reads_the_table_of_the_named_sample``; ``test_the_left_out_row_names_every_left_out_net``; ``test_coarse_ladder_rows_are_accuracy_rows``; ``check-pending`` in ``.ci/run``; ``signoff run signoff/icspark_full.toml`` in the same clone, SIGNOFF OPEN with only ``path_delay`` and ``pi_left_out`` open (6 nets at 6 corners), ``rc_qcrit`` 0.547 and ``rc_width`` 0.483 at the six corners that hold a coarse ladder, and ``icspark check-pending --config signoff/icspark_full.toml`` passing there
+   * - P4
+     - the Monte Carlo of TFIN at the search's 1 % resolution would measure the lattice, not the process: on INVx1 R Y (A = 0, n-hit) and NAND2xp5 R net6 (A = 0 B = 1, n-hit) on 100 um of M3 at tt_nominal, the review's searches at 0.02 % moved the charge by 0.2 to 0.65 % for 5 % of NMOS or PMOS TFIN
+     - high
+     - each sample's search starts from a bracket of 1/1.02 and 1.02 times the nominal critical amplitude, widened by 1.02 while an end does not hold or flip (ten times at most), bisects to 0.05 % and keeps the confirmation at 0.98 and 1.02 times the result. In the run of commit 73d33fd the standard deviation of the six configurations was 0.45 to 0.61 % of the mean, nine to twelve times the resolution, and the sensitivities by least squares agreed with the differences at one sigma within 0.004
+     - ``test_bisection_ends_within_its_resolution_of_a_monotonic_threshold``; ``test_a_bracket_that_holds_no_flip_is_widened_up_to_its_limit``; ``test_both_factors_at_1_give_the_nominal_charge_within_the_search_bracket``; the fault ``tfin_not_substituted``; ``icspark montecarlo --sample ci`` in ``.ci/run``
