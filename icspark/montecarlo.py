@@ -25,8 +25,8 @@ SEED = 1
 SIGMA = 0.05
 CUT_SIGMAS = 3.0
 
-# the search of each sample: a bracket around the nominal charge, widened by steps until it
-# holds a hold and a flip, then bisected far below the spread it measures
+# the search of each sample: a bracket around the nominal charge, widened by steps until its
+# lower end holds and its upper end flips, then bisected far below the spread it measures
 BRACKET = 1.02
 WIDEN = 1.02
 MAX_WIDENINGS = 10
@@ -34,9 +34,9 @@ RATIO = 1.0005
 MAX_BISECTIONS = 14
 PHASE_DONE, PHASE_WIDENED_OUT = 6, 7
 
-# with TFIN a parameter, some samples of BUFx8's net4 crawled at tiny time steps while the
-# circuit sat quiet before the strike, in a run that the same values written as numbers passed
-# in 3 s; a looser absolute current tolerance lets them through
+# with TFIN a parameter, a sample of BUFx8's net4 crawled at tiny time steps while the circuit
+# sat quiet before the strike, where the same values written as numbers ran in 3 s; a looser
+# absolute current tolerance lets it through and moved no CI charge
 OPTIONS = ".options abstol=1e-11"
 
 CORNER = "tt_nominal"
@@ -313,7 +313,11 @@ def prepare(pool: Pool, bench: Bench, wire: Wire, configurations) -> list[Prepar
             raise MonteCarloError(f"{configuration.name}: no {configuration.polarity} target on {configuration.net} "
                                   f"(nets {sorted(targets)})")
         prepared.append(Prepared(configuration, target, topo, Strike(target, Load("ladder", wire=wire))))
-    outcomes = pool.run([strike_job(bench, item.strike, item.topo) for item in prepared], "nominal searches")
+    def remake(index: int, solver: str, stop: int) -> Job:
+        return strike_job(bench, prepared[index].strike, prepared[index].topo, solver=solver)
+
+    outcomes = run_with_reruns(pool, [remake(index, "", 1) for index in range(len(prepared))], remake,
+                               progress="nominal searches")
     for item, outcome in zip(prepared, outcomes):
         if not outcome.ok:
             raise MonteCarloError(f"{item.configuration.name}: nominal search failed: {outcome.error} (log {outcome.log})")
