@@ -15,7 +15,7 @@ from icspark.kit import Kit, KitError
 from icspark.pool import Job, Pool, RunError
 from icspark.runinfo import cpu_seconds
 from icspark.strike import (RUN_FIGURES, SETTINGS, Load, Run, SearchFailed, Settings, Strike, Target, decide,
-                            flips, output_move, parse_runs, run_with_reruns, same, state_job, strike_deck,
+                            femto, flips, output_move, parse_runs, run_with_reruns, same, state_job, strike_deck,
                             strike_job, struck_pins, targets_from_states)
 from icspark.topology import topology
 from icspark.wire import Wire, layer_table
@@ -143,6 +143,8 @@ class BracketSearch:
     top: float
     low: float
     high: float
+    confirm_low: float = SETTINGS.confirm_low
+    confirm_high: float = SETTINGS.confirm_high
     phase: int = 0
     bisections: int = 0
     widenings: int = 0
@@ -151,7 +153,7 @@ class BracketSearch:
 
     def next_amp(self) -> float:
         amps = {0: self.top, 1: self.low, 2: self.high, 3: math.sqrt(self.low * self.high),
-                4: SETTINGS.confirm_low * self.high, 5: SETTINGS.confirm_high * self.high}
+                4: self.confirm_low * self.high, 5: self.confirm_high * self.high}
         self.amp = amps[self.phase]
         return self.amp
 
@@ -212,7 +214,8 @@ def decide_sample(runs: list[Run], vdd: float, nominal_amp: float, settings: Set
     if not runs:
         raise SearchFailed("no runs printed")
     low, high = bracket_of(nominal_amp)
-    search = BracketSearch(settings.amplitude(settings.top_charge), low, high)
+    search = BracketSearch(settings.amplitude(settings.top_charge), low, high, settings.confirm_low,
+                           settings.confirm_high)
     for run in runs:
         if search.done:
             raise SearchFailed(f"run {run.run} follows the end of the search")
@@ -346,10 +349,6 @@ class SampleRecord:
     runs: int
     deck_hash: str
     kind: str = "sample"
-
-
-def femto(value):
-    return None if value is None else float(f"{value * 1e15:.7g}")
 
 
 def write_card(kit: Kit, corner: Corner, folder: Path) -> tuple[Path, TfinCard]:

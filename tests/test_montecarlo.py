@@ -228,7 +228,7 @@ def test_summary_needs_every_point_and_a_nominal_inside_the_search_bracket():
         summarise(samples + points(nominal=19.9), "cfg", 20.02, (19.9, 20.02))
 
 
-def test_a_deck_that_fails_fails_the_stage(tmp_path, kit, benches, m3):
+def test_a_deck_that_fails_fails_the_stage(tmp_path, kit, benches, m3, pool):
     from icspark.montecarlo import prepare, run_samples
     from icspark.pool import Outcome
     from icspark.wire import Wire
@@ -243,12 +243,11 @@ def test_a_deck_that_fails_fails_the_stage(tmp_path, kit, benches, m3):
             return self.real.run(jobs, progress)
 
     from icspark.montecarlo import CONFIGURATIONS
-    from icspark.pool import Pool
 
-    real = Pool(tmp_path, kit.osdi(), 2)
-    prepared = prepare(Failing(real), benches["tt_nominal"], Wire(m3, 100.0), CONFIGURATIONS["ci"][:1])
+    # the states and nominal search come from the shared cache; only the sample decks fail
+    prepared = prepare(Failing(pool), benches["tt_nominal"], Wire(m3, 100.0), CONFIGURATIONS["ci"][:1])
     with pytest.raises(MonteCarloError, match="6 Monte Carlo decks failed"):
-        run_samples(Failing(real), kit, benches["tt_nominal"], prepared, [(1.01, 0.99)], tmp_path / "mc")
+        run_samples(Failing(pool), kit, benches["tt_nominal"], prepared, [(1.01, 0.99)], tmp_path / "mc")
 
 
 @pytest.fixture(scope="module")
