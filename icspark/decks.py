@@ -1,4 +1,5 @@
 import hashlib
+import math
 import re
 import string
 import subprocess
@@ -35,6 +36,18 @@ def fill(name: str, **values) -> str:
 
 def number(value: float) -> str:
     return f"{value:.10g}"
+
+
+# a transient that needs more than this many times the points of its largest step is stopped by
+# ngspice's `stop after`, so that no run is bounded by seconds
+POINT_MARGIN = 20
+
+
+def point_bound(stop: float, largest_step: float) -> int:
+    """Time points after which a transient to stop at its largest step is interrupted."""
+    if not (stop > 0 and largest_step > 0):
+        raise DeckError(f"a transient to {stop:g} s at a largest step of {largest_step:g} s has no point bound")
+    return math.ceil(POINT_MARGIN * stop / largest_step)
 
 
 def header_text(corner: Corner, kit: Kit) -> str:

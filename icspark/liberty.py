@@ -9,7 +9,7 @@ from pathlib import Path
 from icspark.buildfolder import build_lock, write_text
 from icspark.cells import Cell, cell as cell_named, vector_text
 from icspark.corners import CORNER_NAMES, Corner, build_corners
-from icspark.decks import Bench, DeckError, fill, number, subckt_ports, write_kit_stage
+from icspark.decks import Bench, DeckError, fill, number, point_bound, subckt_ports, write_kit_stage
 from icspark.kit import (Kit, KitError, lef_area, liberty_text, load_index, read_liberty_conventions,
                          read_liberty_header)
 from icspark.nets import Ramp, crx_job, pin_capacitance
@@ -172,6 +172,7 @@ def point_block(index: int, point: Point, pace: Pace, spec: ArcSpec, vdd: float)
         f"alterparam t3={number(times.t3 * ps)}",
         f"alterparam cl={number(point.load * 1e-15)}",
         "reset",
+        f"stop after {point_bound(times.stop, times.step)}",
         f"tran {number(times.step * ps)} {number(times.stop * ps)} 0 {number(times.step * ps)}",
     ]
     for half_number, (begin, finish, input_edge, edge) in enumerate(windows, 1):

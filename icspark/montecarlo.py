@@ -10,7 +10,7 @@ import numpy as np
 from icspark.buildfolder import build_lock, replaced, write_text
 from icspark.cells import CELLS, cell as cell_named, parse_vector
 from icspark.corners import Corner, build_corners, corner_by_name
-from icspark.decks import Bench, fill, header_text, number, write_kit_stage
+from icspark.decks import Bench, fill, header_text, number, point_bound, write_kit_stage
 from icspark.kit import Kit, KitError
 from icspark.pool import Job, Pool, RunError
 from icspark.runinfo import cpu_seconds
@@ -255,7 +255,8 @@ def sample_control(strike: Strike, topo, corner: Corner, nominal_amp: float, set
     low, high = bracket_of(nominal_amp)
     return fill("control/montecarlo.sp",
                 step=number(settings.step), max_step=number(settings.max_step),
-                tstop=number(settings.tstop), vdd=number(corner.vdd), t0=number(settings.t0),
+                tstop=number(settings.tstop), max_points=point_bound(settings.tstop, settings.max_step),
+                vdd=number(corner.vdd), t0=number(settings.t0),
                 struck_node=struck_pins(strike.target, topo)[1],
                 move_fraction=number(settings.move_fraction),
                 top_amp=number(settings.amplitude(settings.top_charge)),

@@ -3,7 +3,7 @@ from pathlib import Path
 
 from icspark.buildfolder import write_text
 from icspark.cells import RECEIVER, cell as cell_named
-from icspark.decks import Bench, fill, number
+from icspark.decks import Bench, fill, number, point_bound
 from icspark.pool import Job, Outcome, RunError
 from icspark.spef import Pin, write_spef
 from icspark.sta import net_verilog
@@ -44,7 +44,8 @@ def crx_job(bench: Bench, pin_load: str | None = None, ramp: Ramp = RAMP) -> Job
                 header=bench.header.resolve(), netlist=bench.netlist.resolve(), pin_load=load,
                 rise_start=number(ramp.start), rise_end=number(ramp.start + ramp.edge),
                 fall_start=number(ramp.fall_start), fall_end=number(ramp.fall_start + ramp.edge),
-                step=number(ramp.step), tstop=number(ramp.stop))
+                step=number(ramp.step), tstop=number(ramp.stop),
+                max_points=point_bound(ramp.stop, min(ramp.step, ramp.stop / 50)))
     return Job(deck, CRX_EXPECTS, f"crx {bench.flavour} {bench.corner.name}")
 
 

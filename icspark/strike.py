@@ -5,7 +5,7 @@ from dataclasses import asdict, dataclass, field, replace
 from pathlib import Path
 
 from icspark.cells import RECEIVER, Cell, cell as cell_named, parse_vector, vector_text
-from icspark.decks import Bench, fill, number, struck_copy
+from icspark.decks import Bench, fill, number, point_bound, struck_copy
 from icspark.pool import Job, Outcome, Pool, RunError, stopped_on_timestep
 from icspark.topology import Topology, candidate_nets, floating, topology
 from icspark.wire import Wire, is_section_count, ladder_subckt, pi_model, pi_subckt
@@ -279,7 +279,8 @@ def strike_job(bench: Bench, strike: Strike, topo: Topology, settings: Settings 
     corner = bench.corner
     control = fill("control/search.sp",
                    step=number(settings.step), max_step=number(settings.max_step),
-                   tstop=number(settings.tstop), vdd=number(corner.vdd), t0=number(settings.t0),
+                   tstop=number(settings.tstop), max_points=point_bound(settings.tstop, settings.max_step),
+                   vdd=number(corner.vdd), t0=number(settings.t0),
                    struck_node=struck_pins(strike.target, topo)[1],
                    move_fraction=number(settings.move_fraction),
                    floor_amp=number(settings.amplitude(settings.floor_charge)),
@@ -301,7 +302,8 @@ def width_control(amps: list[tuple[str, float]], node: str, vdd: float,
     tstop = settings.t0 + stop * (settings.tstop - settings.t0)
     runs = [fill("control/width_run.sp", tag=tag, amp=number(amp), node=node,
                  half=number(vdd / 2), t0=number(settings.t0), step=number(settings.step),
-                 max_step=number(settings.max_step), tstop=number(tstop)).rstrip()
+                 max_step=number(settings.max_step), tstop=number(tstop),
+                 max_points=point_bound(tstop, settings.max_step)).rstrip()
             for tag, amp in amps]
     return fill("control/width.sp", runs="\n".join(runs))
 

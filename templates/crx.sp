@@ -12,6 +12,7 @@ ${pin_load}
 .control
 set num_threads=1
 set numdgt=9
+stop after ${max_points}
 tran ${step} ${tstop}
 meas tran rise_charge integ i(vpin) from=0 to=${fall_start}
 meas tran fall_charge integ i(vpin) from=${fall_start} to=${tstop}

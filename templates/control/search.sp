@@ -29,6 +29,7 @@ while phase lt 4
   end
   alterparam amp = $$&amp
   reset
+  stop after ${max_points}
   tran ${step} ${tstop} 0 ${max_step}
   meas tran rx_min min v(rx_out) from=${t0}
   meas tran rx_max max v(rx_out) from=${t0}

@@ -1,5 +1,6 @@
 alterparam amp = ${amp}
 reset
+stop after ${max_points}
 tran ${step} ${tstop} 0 ${max_step}
 let ${tag}_amp = ${amp}
 let ${tag}_start = v(${node})[0]
