@@ -116,13 +116,19 @@ def test_the_selection_reaches_the_run(monkeypatch):
 
 
 def test_make_passes_jobs_to_the_run_and_the_tests():
+    import os
+
     root = Path(__file__).resolve().parent.parent
+    # under make test JOBS=N the outer make passes JOBS=N down in MAKEFLAGS, which would
+    # override the plain run below, so the nested make starts without the outer one's flags
+    environment = {name: value for name, value in os.environ.items()
+                   if name not in ("MAKEFLAGS", "MAKELEVEL", "MFLAGS")}
     said = subprocess.run(["make", "-n", "-W", "pyproject.toml", "run", "test", "JOBS=3"], cwd=root,
-                          capture_output=True, text=True, check=True).stdout
+                          env=environment, capture_output=True, text=True, check=True).stdout
     assert ".venv/bin/icspark --jobs 3 run --sample ci" in said
     assert "ICSPARK_JOBS=3 .venv/bin/python -m pytest -q" in said
     plain = subprocess.run(["make", "-n", "-W", "pyproject.toml", "run"], cwd=root,
-                           capture_output=True, text=True, check=True).stdout
+                           env=environment, capture_output=True, text=True, check=True).stdout
     assert ".venv/bin/icspark  run --sample ci" in plain
 
 
