@@ -119,10 +119,11 @@ def test_make_passes_jobs_to_the_run_and_the_tests():
     import os
 
     root = Path(__file__).resolve().parent.parent
-    # under make test JOBS=N the outer make passes JOBS=N down in MAKEFLAGS, which would
-    # override the plain run below, so the nested make starts without the outer one's flags
+    # under make test JOBS=N the outer make hands JOBS=N down both in MAKEFLAGS and as an
+    # environment variable, and either would set the plain run's JOBS below, so the nested
+    # make starts without them
     environment = {name: value for name, value in os.environ.items()
-                   if name not in ("MAKEFLAGS", "MAKELEVEL", "MFLAGS")}
+                   if name not in ("MAKEFLAGS", "MAKELEVEL", "MFLAGS", "JOBS")}
     said = subprocess.run(["make", "-n", "-W", "pyproject.toml", "run", "test", "JOBS=3"], cwd=root,
                           env=environment, capture_output=True, text=True, check=True).stdout
     assert ".venv/bin/icspark --jobs 3 run --sample ci" in said
