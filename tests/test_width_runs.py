@@ -30,7 +30,7 @@ def wire(kit):
 
 def width_runs(deck):
     """Each width run of a deck as (tag, amplitude written to alterparam, amplitude written to let)."""
-    runs = re.findall(r"^alterparam amp = (\S+)\nreset\n(?:.*\n){1}let (\w+)_amp = (\S+)$", deck, re.M)
+    runs = re.findall(r"^alterparam amp = (\S+)\nreset\nstop after \d+\ntran .*\nlet (\w+)_amp = (\S+)$", deck, re.M)
     return [(tag, set_amp, let_amp) for set_amp, tag, let_amp in runs]
 
 
