@@ -24,9 +24,12 @@ def replaced(path: Path, newline: str | None = None, mode: str = "w"):
     except OSError as error:
         raise BuildError(f"cannot write the folder {path.parent}: {error.strerror or error}") from None
     try:
-        with os.fdopen(descriptor, mode, newline=newline) as handle:
-            yield handle
-        os.replace(temporary, path)
+        try:
+            with os.fdopen(descriptor, mode, newline=newline) as handle:
+                yield handle
+            os.replace(temporary, path)
+        except OSError as error:
+            raise BuildError(f"cannot write {path}: {error.strerror or error}") from None
     except BaseException:
         Path(temporary).unlink(missing_ok=True)
         raise

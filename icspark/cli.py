@@ -1,4 +1,5 @@
 import argparse
+import signal
 import sys
 from pathlib import Path
 
@@ -7,8 +8,13 @@ from icspark.cells import CELLS, FLAVOURS
 from icspark.corners import CORNER_NAMES
 from icspark.decks import DeckError
 from icspark.kit import KitError
-from icspark.pool import DECK_HASH, Interrupted, RunError, cached_deck
+from icspark.pool import DECK_HASH, Interrupted, RunError, Terminated, cached_deck
 from icspark.runinfo import Selection, SelectionError, job_count
+
+
+def terminate(number, frame):
+    raise Terminated
+
 
 def whole_number(text: str) -> int:
     try:
@@ -78,6 +84,8 @@ def main(argv: list[str] | None = None) -> int:
     from icspark.nldm import CharacterisationError
     from icspark.synth import SynthError
 
+    # SIGTERM (CI's timeout) stops a run as Ctrl-C does
+    previous = signal.signal(signal.SIGTERM, terminate)
     try:
         if args.command == "run":
             return flow.run(args.sample, args.jobs, args.build, command, selection_of(args))
@@ -136,13 +144,16 @@ def main(argv: list[str] | None = None) -> int:
             return 0
     except Interrupted as interrupt:
         print(f"icspark: {interrupt}", file=sys.stderr)
-        return 130
-    except KeyboardInterrupt:
-        print(f"icspark: interrupted; finished runs stay in {args.build / 'cache'}, and no file is left "
-              f"half-written", file=sys.stderr)
-        return 130
-    except (KitError, DeckError, RunError, BuildError, SelectionError, FileNotFoundError, ValueError,
+        return 143 if interrupt.terminated else 130
+    except KeyboardInterrupt as interrupt:
+        terminated = isinstance(interrupt, Terminated)
+        print(f"icspark: {'terminated' if terminated else 'interrupted'}; finished runs stay in "
+              f"{args.build / 'cache'}, and no file is left half-written", file=sys.stderr)
+        return 143 if terminated else 130
+    except (KitError, DeckError, RunError, BuildError, SelectionError, OSError, ValueError,
             CharacterisationError) as error:
         print(f"icspark: {error}", file=sys.stderr)
         return 2
+    finally:
+        signal.signal(signal.SIGTERM, previous)
     return 2

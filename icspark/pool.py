@@ -2,6 +2,7 @@ import fcntl
 import hashlib
 import os
 import re
+import signal
 import subprocess
 import sys
 import threading
@@ -12,13 +13,17 @@ from pathlib import Path
 
 from tqdm import tqdm
 
-from icspark.buildfolder import write_bytes
+from icspark.buildfolder import BuildError, write_bytes, write_text
 from icspark.decks import deck_hash
 
 FIGURE = re.compile(r"^(?:[A-Za-z_]\w*\.)?([A-Za-z_]\w*) = (\S+)$")
 TROUBLE = re.compile(r"^\s*(error\b|fatal\b)|timestep too small|singular matrix", re.I)
 CHECKSUM = re.compile(rb"# sha256 ([0-9a-f]{64})")
 DECK_HASH = re.compile(r"[0-9a-f]{64}")
+POINT_BOUND = re.compile(r"\bsimulation interrupted\b")
+BOUND_REASON = "interrupted by the point bound: "
+FAILED = "# failed: "
+LOG = "# log"
 
 # seconds from SIGTERM to SIGKILL
 KILL_AFTER = 1.0
@@ -28,16 +33,26 @@ class RunError(RuntimeError):
     pass
 
 
+class Terminated(KeyboardInterrupt):
+    """SIGTERM, raised by the handler that icspark.cli installs."""
+
+
+class Damaged(Exception):
+    pass
+
+
 class Interrupted(KeyboardInterrupt):
-    def __init__(self, kept: int, cancelled: int, ended: int, cache: Path):
-        super().__init__(kept, cancelled, ended, cache)
+    def __init__(self, kept: int, cancelled: int, ended: int, cache: Path, terminated: bool = False):
+        super().__init__(kept, cancelled, ended, cache, terminated)
         self.kept = kept
         self.cancelled = cancelled
         self.ended = ended
         self.cache = cache
+        self.terminated = terminated
 
     def __str__(self) -> str:
-        return (f"interrupted: {plural(self.kept, 'finished run')} kept in {self.cache}, "
+        return (f"{'terminated' if self.terminated else 'interrupted'}: "
+                f"{plural(self.kept, 'finished run')} kept in {self.cache}, "
                 f"{plural(self.cancelled, 'queued run')} cancelled, "
                 f"{plural(self.ended, 'running ngspice process', 'running ngspice processes')} ended")
 
@@ -86,52 +101,93 @@ def parse_figures(lines: list[str]) -> list[tuple[str, float]]:
     return figures
 
 
-def check_output(stdout: str, returncode: int, expects: tuple[str, ...]) -> tuple[list[str], str | None]:
-    """The printed figure lines of a run, and what is wrong with the run if anything."""
-    lines = [line.strip() for line in stdout.splitlines() if " = " in line and FIGURE.match(line.strip())]
-    if returncode != 0:
-        return lines, f"ngspice ended with code {returncode}"
-    for line in stdout.splitlines():
-        if TROUBLE.search(line):
-            return lines, f"ngspice said: {line.strip()}"
+def figure_problem(lines: list[str], expects: tuple[str, ...]) -> str | None:
     try:
         names = {name for name, _ in parse_figures(lines)}
     except RunError as error:
-        return lines, str(error)
+        return str(error)
     missing = [name for name in expects if name not in names]
     if missing:
-        return lines, f"expected figures not printed: {', '.join(missing)}"
-    return lines, None
+        return f"expected figures not printed: {', '.join(missing)}"
+    return None
 
 
-def entry_text(lines: list[str]) -> bytes:
-    body = "".join(f"{line}\n" for line in lines).encode()
-    return b"# sha256 " + hashlib.sha256(body).hexdigest().encode() + b"\n" + body
+def check_output(stdout: str, returncode: int, expects: tuple[str, ...],
+                 stderr: str = "") -> tuple[list[str], str | None]:
+    """The printed figure lines of a run, and what is wrong with the run if anything."""
+    lines = [line.strip() for line in stdout.splitlines() if " = " in line and FIGURE.match(line.strip())]
+    if returncode < 0:
+        try:
+            name = signal.Signals(-returncode).name
+        except ValueError:
+            name = f"signal {-returncode}"
+        return lines, f"ngspice ended by {name} (code {returncode})"
+
+    # stop after N pauses the transient, and the .control block goes on to print its figures
+    # from the partial waveform
+    for line in (stdout + "\n" + stderr).splitlines():
+        if POINT_BOUND.search(line):
+            return lines, BOUND_REASON + line.strip()
+    if returncode != 0:
+        return lines, f"ngspice ended with code {returncode}"
+
+    # stderr also carries warnings that ngspice recovers from (singular matrix before gmin
+    # stepping), so only stdout is searched for trouble
+    for line in stdout.splitlines():
+        if TROUBLE.search(line):
+            return lines, f"ngspice said: {line.strip()}"
+    if "done" in expects and "done" not in {FIGURE.match(line).group(1) for line in lines}:
+        return lines, "ngspice exited without its last line (done)"
+    return lines, figure_problem(lines, expects)
 
 
-def read_entry(data: bytes, expects: tuple[str, ...]) -> tuple[list[str], str | None]:
-    """The figure lines of a cache entry, and what is wrong with the entry if anything."""
+def entry_text(lines: list[str], failure: str | None = None, log: str = "") -> bytes:
+    body = "".join(f"{line}\n" for line in lines)
+    if failure is not None:
+        body = f"{FAILED}{' '.join(failure.splitlines())}\n{body}{LOG}\n{log}"
+    data = body.encode()
+    return b"# sha256 " + hashlib.sha256(data).hexdigest().encode() + b"\n" + data
+
+
+def read_entry(data: bytes, expects: tuple[str, ...]) -> tuple[list[str], str | None, str | None]:
+    """The figure lines of a cache entry, and the reason and log of a run that failed.
+
+    A failed run's entry starts its checked text with FAILED, which no figure line can, so
+    neither kind reads as the other. A damaged entry raises Damaged with what is wrong."""
     if not data:
-        return [], "empty file"
+        raise Damaged("empty file")
     try:
         data.decode()
     except UnicodeDecodeError:
-        return [], "not UTF-8 text"
+        raise Damaged("not UTF-8 text") from None
 
     header, newline, body = data.partition(b"\n")
     if not header.startswith(b"# sha256"):
-        return [], "no checksum line"
+        raise Damaged("no checksum line")
     match = CHECKSUM.fullmatch(header)
     if not match or not newline:
-        return [], "garbled checksum line"
+        raise Damaged("garbled checksum line")
     if hashlib.sha256(body).hexdigest() != match.group(1).decode():
-        return [], "checksum does not match its text"
+        raise Damaged("checksum does not match its text")
 
     text = body.decode()
+    failure, log = None, None
+    if text.startswith(FAILED):
+        first, _, rest = text.partition("\n")
+        failure = first[len(FAILED):]
+        text, marker, log = f"\n{rest}".partition(f"\n{LOG}\n")
+        text = text[1:]
+        if not failure or not marker:
+            raise Damaged("garbled failure entry")
     stray = [line for line in text.splitlines() if not FIGURE.match(line)]
     if stray:
-        return [], f"unparsed line {stray[0]!r}"
-    return check_output(text, 0, expects)
+        raise Damaged(f"unparsed line {stray[0]!r}")
+    lines = text.splitlines()
+    if failure is None:
+        problem = figure_problem(lines, expects)
+        if problem:
+            raise Damaged(problem)
+    return lines, failure, log
 
 
 class Processes:
@@ -147,7 +203,10 @@ class Processes:
         with self.lock:
             if self.stopping:
                 raise RunError("interrupted before the run started")
-            process = subprocess.Popen(arguments, **options)
+            try:
+                process = subprocess.Popen(arguments, **options)
+            except OSError as error:
+                raise RunError(f"cannot start {arguments[0]}: {error.strerror or error}") from None
             self.running.add(process)
             return process
 
@@ -180,7 +239,10 @@ def _lock_folder(run_root: Path, count: int, live: Processes):
     while True:
         for index in range(count):
             folder = run_root / f"worker{index}"
-            handle = open(folder / ".lock", "w")
+            try:
+                handle = open(folder / ".lock", "w")
+            except OSError as error:
+                raise BuildError(f"cannot write {folder / '.lock'}: {error.strerror or error}") from None
             try:
                 fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
             except BlockingIOError:
@@ -193,25 +255,44 @@ def _lock_folder(run_root: Path, count: int, live: Processes):
 
 
 def simulate(deck: str, key: str, run_root: str, count: int, command: str,
-             live: Processes | None = None) -> tuple[str, int, str]:
+             live: Processes | None = None) -> tuple[str, str, int, str]:
     if live is None:
         live = Processes()
     folder, handle = _lock_folder(Path(run_root), count, live)
     try:
         deck_file = folder / f"{key[:16]}.sp"
-        deck_file.write_text(deck)
+        write_text(deck_file, deck)
         environment = dict(os.environ, OMP_NUM_THREADS="1")
         process = live.start([command, "-b", deck_file.name], cwd=folder, env=environment,
-                             stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
+                             stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True, errors="replace")
         try:
             stdout, stderr = process.communicate()
         finally:
             live.forget(process)
         log = folder / f"{key[:16]}.log"
-        log.write_text(stdout + stderr)
-        return stdout, process.returncode, str(log)
+        write_text(log, stdout + stderr)
+        return stdout, stderr, process.returncode, str(log)
     finally:
         handle.close()
+
+
+def verdict(outcome: Outcome, returncode: int, output: str) -> bool:
+    """Whether a failed run is ngspice's own verdict on its deck, which a rerun would repeat.
+
+    A run that was ended by a signal, or cut short by its point bound, may well pass when run
+    again. ngspice exits with 1 after a transient stops on a time step too small, so an exit
+    code counts where ngspice also printed why."""
+    if returncode < 0 or stopped_on_points(outcome):
+        return False
+    return returncode == 0 or any(TROUBLE.search(line) for line in output.splitlines())
+
+
+def made(folder: Path) -> Path:
+    try:
+        folder.mkdir(parents=True, exist_ok=True)
+    except OSError as error:
+        raise BuildError(f"cannot write the folder {folder}: {error.strerror or error}") from None
+    return folder
 
 
 def cached_deck(cache: Path, key: str) -> str:
@@ -243,11 +324,16 @@ class Pool:
         self.stored = 0
 
     def prepare(self):
-        self.cache.mkdir(parents=True, exist_ok=True)
+        made(self.cache)
+        settings = f"osdi {self.osdi}\nset num_threads=1\n"
         for index in range(self.jobs):
-            folder = self.run_root / f"worker{index}"
-            folder.mkdir(parents=True, exist_ok=True)
-            (folder / ".spiceinit").write_text(f"osdi {self.osdi}\nset num_threads=1\n")
+            path = made(self.run_root / f"worker{index}") / ".spiceinit"
+            try:
+                same = path.read_bytes() == settings.encode()
+            except OSError:
+                same = False
+            if not same:
+                write_text(path, settings)
 
     def key(self, job: Job) -> str:
         return deck_hash(job.deck, Path.cwd(), self.osdi, self.command)
@@ -263,12 +349,17 @@ class Pool:
                 identity = os.fstat(handle.fileno())
         except FileNotFoundError:
             return None
+        except OSError as error:
+            raise BuildError(f"cannot read {path}: {error.strerror or error}") from None
 
-        lines, reason = read_entry(data, job.expects)
-        if reason is None:
+        try:
+            lines, failure, log = read_entry(data, job.expects)
+        except Damaged as damage:
+            self.set_aside(path, key, str(damage), identity)
+            return None
+        if failure is None:
             return Outcome(job, key, lines, cached=True)
-        self.set_aside(path, key, reason, identity)
-        return None
+        return Outcome(job, key, lines, failure, self.keep_log(key, log), cached=True)
 
     def set_aside(self, path: Path, key: str, reason: str, identity: os.stat_result):
         # another process may have moved this entry, or stored a fresh one, since it was read
@@ -279,20 +370,33 @@ class Pool:
         if (now.st_dev, now.st_ino) != (identity.st_dev, identity.st_ino):
             return
 
-        self.failed.mkdir(parents=True, exist_ok=True)
+        made(self.failed)
         target = self.failed / f"{key}.out"
         try:
             os.replace(path, target)
         except FileNotFoundError:
             return
-        (self.failed / f"{key}.reason").write_text(reason + "\n")
+        except OSError as error:
+            raise BuildError(f"cannot move the damaged cache entry {path} to {target}: "
+                             f"{error.strerror or error}") from None
+        write_text(self.failed / f"{key}.reason", reason + "\n")
         print(f"icspark: cache entry {path} is damaged ({reason}); moved to {target} and run again",
               file=sys.stderr, flush=True)
 
-    def store(self, outcome: Outcome):
+    def keep_log(self, key: str, text: str) -> Path:
+        kept = self.failed / f"{key}.log"
+        try:
+            same = kept.read_bytes() == text.encode()
+        except OSError:
+            same = False
+        if not same:
+            write_text(kept, text)
+        return kept
+
+    def store(self, outcome: Outcome, log: str = ""):
         path = self.entry(outcome.key)
         write_bytes(path.with_suffix(".sp"), outcome.job.deck.encode())
-        write_bytes(path, entry_text(outcome.lines))
+        write_bytes(path, entry_text(outcome.lines, outcome.error, log))
         self.stored += 1
 
     def deck(self, key: str) -> str:
@@ -305,7 +409,7 @@ class Pool:
         futures: dict[Future, str] = {}
         live = Processes() if self.executor is None else None
         executor = self.executor or ThreadPoolExecutor(max_workers=self.jobs)
-        interrupted = False
+        stopping = False
         try:
             for index, job in enumerate(jobs):
                 key = self.key(job)
@@ -314,7 +418,8 @@ class Pool:
                     outcomes[index] = hit
                 else:
                     pending.setdefault(key, []).append(index)
-            report = ProgressLines(progress, len(jobs), len(jobs) - sum(map(len, pending.values())))
+            hits = [outcome for outcome in outcomes if outcome is not None]
+            report = ProgressLines(progress, len(jobs), len(hits), sum(not hit.ok for hit in hits))
 
             for key, indices in pending.items():
                 future = executor.submit(simulate, jobs[indices[0]].deck, key, str(self.run_root),
@@ -326,41 +431,43 @@ class Pool:
 
             for future in done:
                 key = futures[future]
-                stdout, returncode, log = future.result()
+                stdout, stderr, returncode, log = future.result()
                 first = jobs[pending[key][0]]
-                lines, error = check_output(stdout, returncode, first.expects)
+                lines, error = check_output(stdout, returncode, first.expects, stderr)
                 outcome = Outcome(first, key, lines, error, Path(log))
-                if error is None:
-                    self.store(outcome)
-                else:
-                    self.failed.mkdir(parents=True, exist_ok=True)
-                    kept = self.failed / f"{key}.log"
-                    kept.write_text(Path(log).read_text())
-                    outcome.log = kept
+                if error is not None:
+                    outcome.log = self.keep_log(key, stdout + stderr)
+
+                if error is None or verdict(outcome, returncode, stdout + stderr):
+                    self.store(outcome, stdout + stderr)
                 for index in pending[key]:
                     outcomes[index] = Outcome(jobs[index], key, lines, error, outcome.log)
                 report.add(len(pending[key]), error is not None)
-        except KeyboardInterrupt:
-            interrupted = True
+        except BaseException as stop:
+            # an interrupt or a write error alike ends the running simulators and the queue
+            stopping = True
             cancelled = sum(future.cancel() for future in futures)
             ended = live.end() if live is not None else 0
-            raise Interrupted(self.stored, cancelled, ended, self.cache) from None
+            if isinstance(stop, KeyboardInterrupt):
+                raise Interrupted(self.stored, cancelled, ended, self.cache,
+                                  isinstance(stop, Terminated)) from None
+            raise
         finally:
             if self.executor is None:
-                executor.shutdown(wait=not interrupted, cancel_futures=True)
+                executor.shutdown(wait=not stopping, cancel_futures=True)
         return outcomes
 
 
 class ProgressLines:
     """Progress for logs, one stderr line per tenth of the runs, where tqdm draws no bar."""
 
-    def __init__(self, label: str | None, total: int, cached: int):
+    def __init__(self, label: str | None, total: int, cached: int, failed: int = 0):
         self.label = label
         self.shown = bool(label) and total > 0 and not sys.stderr.isatty()
         self.total = total
         self.done = cached
         self.cached = cached
-        self.failed = 0
+        self.failed = failed
         self.tenth = -1
         self.show()
 
@@ -385,3 +492,7 @@ def stopped_on_timestep(outcome: Outcome) -> bool:
         return "timestep too small" in Path(outcome.log).read_text(errors="replace").lower()
     except OSError:
         return False
+
+
+def stopped_on_points(outcome: Outcome) -> bool:
+    return not outcome.ok and outcome.error.startswith(BOUND_REASON)

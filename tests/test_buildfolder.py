@@ -1,3 +1,4 @@
+import errno
 import os
 import subprocess
 import sys
@@ -6,6 +7,7 @@ from pathlib import Path
 
 import pytest
 
+import icspark.buildfolder
 from icspark.buildfolder import BuildError, build_lock, replaced, writable, write_text
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -41,6 +43,49 @@ def test_an_interrupt_while_writing_leaves_the_old_table(tmp_path):
             handle.write('{"half"')
             raise KeyboardInterrupt
     assert path.read_text() == "{}\n" and len(list(tmp_path.iterdir())) == 1
+
+
+class FillingDisk:
+    """A file that takes half of a write and then finds the disk full."""
+
+    def __init__(self, handle):
+        self.handle = handle
+
+    def write(self, data):
+        self.handle.write(data[:len(data) // 2])
+        self.handle.flush()
+        raise OSError(errno.ENOSPC, os.strerror(errno.ENOSPC))
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *stop):
+        self.handle.close()
+
+
+def filling_disk(monkeypatch, name):
+    """Files written through buildfolder.replaced under a temporary name that holds name take
+    half of their first write and then find the disk full."""
+    fdopen = os.fdopen
+
+    def opened(descriptor, *arguments, **options):
+        handle = fdopen(descriptor, *arguments, **options)
+        if name in os.readlink(f"/proc/self/fd/{descriptor}"):
+            return FillingDisk(handle)
+        return handle
+
+    monkeypatch.setattr(icspark.buildfolder.os, "fdopen", opened)
+
+
+def test_a_disk_that_fills_during_a_write_leaves_the_old_table(tmp_path, monkeypatch):
+    path = tmp_path / "qcrit" / "qcrit.csv"
+    write_text(path, "old\n")
+    filling_disk(monkeypatch, "qcrit.csv")
+    with pytest.raises(BuildError) as caught:
+        write_text(path, "a new table\n" * 100)
+    assert str(caught.value) == f"cannot write {path}: No space left on device"
+    assert path.read_text() == "old\n"
+    assert [p.name for p in path.parent.iterdir()] == ["qcrit.csv"]
 
 
 def test_a_build_folder_under_a_file_is_named(tmp_path):

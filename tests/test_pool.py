@@ -14,7 +14,8 @@ from pathlib import Path
 import pytest
 
 import icspark.pool
-from icspark.pool import Interrupted, Job, Pool, Processes, RunError, check_output, parse_figures
+from icspark.pool import (Interrupted, Job, Outcome, Pool, Processes, RunError, check_output, parse_figures, read_entry,
+                          stopped_on_points, stopped_on_timestep)
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -57,15 +58,27 @@ def test_killed_run_leaves_no_cache_entry(tmp_path, osdi):
     (outcome,) = pool.run([Job(DECK, ("x", "done"))])
     assert not outcome.ok
     assert "code" in outcome.error
+    assert outcome.error == "ngspice ended by SIGKILL (code -9)"
     assert not pool.entry(outcome.key).exists()
     assert outcome.log.is_file()
+
+
+def kept_failure(pool, outcome):
+    """The failure read back from the cache, after checking that it is stored as one."""
+    lines, failure, log = read_entry(pool.entry(outcome.key).read_bytes(), outcome.job.expects)
+    assert (lines, failure) == (outcome.lines, outcome.error)
+    assert log == outcome.log.read_text()
+    (again,) = pool.run([outcome.job])
+    assert again.cached and not again.ok
+    return again
 
 
 def test_missing_printed_line_fails(tmp_path, osdi):
     pool = make_pool(tmp_path, osdi, "echo 'const.x = 1.5'\n")
     (outcome,) = pool.run([Job(DECK, ("x", "done"))])
     assert not outcome.ok and "done" in outcome.error
-    assert not pool.entry(outcome.key).exists()
+    assert outcome.error == "ngspice exited without its last line (done)"
+    assert kept_failure(pool, outcome).error == outcome.error
 
 
 @pytest.mark.parametrize("line", ["x = 1.5e", "x = nan", "x = inf", "x = --1"])
@@ -73,7 +86,7 @@ def test_garbled_printed_line_fails(tmp_path, osdi, line):
     pool = make_pool(tmp_path, osdi, f"echo '{line}'\necho 'done = 1'\n")
     (outcome,) = pool.run([Job(DECK, ("x", "done"))])
     assert not outcome.ok
-    assert not pool.entry(outcome.key).exists()
+    assert kept_failure(pool, outcome).error == outcome.error
 
 
 def test_ngspice_error_line_fails_despite_exit_zero(tmp_path, osdi):
@@ -115,6 +128,8 @@ def body_of(entry):
 DAMAGE = {
     "changed value": (lambda entry: entry.replace(b"x = 1.5", b"x = 1.6"),
                       "checksum does not match its text"),
+    "flipped byte": (lambda entry: entry[:-3] + bytes([entry[-3] ^ 1]) + entry[-2:],
+                     "checksum does not match its text"),
     "cut short": (lambda entry: entry[:-4], "checksum does not match its text"),
     "emptied": (lambda entry: b"", "empty file"),
     "random bytes": (lambda entry: b"\xff" + random.Random(5).randbytes(300), "not UTF-8 text"),
@@ -122,6 +137,7 @@ DAMAGE = {
     "garbled checksum line": (lambda entry: b"# sha256 0bad\n" + body_of(entry), "garbled checksum line"),
     "missing figure": (lambda entry: with_checksum(b"x = 1.5\n"), "expected figures not printed: done"),
     "unparsed line": (lambda entry: with_checksum(body_of(entry) + b"hello\n"), "unparsed line 'hello'"),
+    "dressed as a failure": (lambda entry: with_checksum(b"# failed: x\n" + body_of(entry)), "garbled failure entry"),
 }
 
 
@@ -173,6 +189,154 @@ def test_damaged_entry_is_set_aside_and_run_again(tmp_path, osdi, capsys, damage
     assert third.cached and third.figures() == second.figures()
     assert runs(counter) == 2
     assert capsys.readouterr().err == ""
+
+
+def counting_fake(folder, body):
+    counter = folder / "runs.count"
+    return fake_ngspice(folder, f"echo run >> '{counter}'\n" + body), counter
+
+
+TIMESTEP = "doAnalyses: TRAN:  Timestep too small; time = 6.2408e-11, timestep = 6.25e-24"
+
+VERDICTS = {
+    "timestep too small": (f"echo 'done = 1'\necho '{TIMESTEP}' >&2\n", "expected figures not printed: x"),
+    "error line": ("echo 'x = 1.5'\necho 'Error: singular matrix'\necho 'done = 1'\n",
+                   "ngspice said: Error: singular matrix"),
+    "no last line": ("echo 'x = 1.5'\n", "ngspice exited without its last line (done)"),
+    "unparsed value": ("echo 'x = one'\necho 'done = 1'\n", "unparsed value in 'x = one'"),
+    "timestep too small, code 1": (f"echo 'x = 1.5'\necho '{TIMESTEP}' >&2\n"
+                                   "echo 'Error: incomplete or empty netlist' >&2\nexit 1\n",
+                                   "ngspice ended with code 1"),
+}
+
+
+@pytest.mark.parametrize("body, reason", VERDICTS.values(), ids=VERDICTS.keys())
+def test_a_verdict_of_ngspice_is_kept_and_read_back_without_a_run(tmp_path, osdi, body, reason):
+    command, counter = counting_fake(tmp_path, body)
+    pool = Pool(tmp_path / "build", osdi, jobs=1, command=command)
+    job = Job(DECK, ("x", "done"))
+    (first,) = pool.run([job])
+    assert first.error == reason and not first.cached and runs(counter) == 1
+    log = first.log.read_text()
+    assert log == (pool.run_root / "worker0" / f"{first.key[:16]}.log").read_text()
+
+    header, body_text = pool.entry(first.key).read_bytes().split(b"\n", 1)
+    assert header.split()[2].decode() == hashlib.sha256(body_text).hexdigest()
+    figures = "".join(f"{line}\n" for line in first.lines)
+    assert body_text.decode() == f"# failed: {reason}\n{figures}# log\n{log}"
+
+    (second,) = pool.run([job])
+    assert runs(counter) == 1
+    assert second.cached and second.error == reason and second.lines == first.lines
+    assert second.log.read_text() == log
+    assert stopped_on_timestep(second) == stopped_on_timestep(first) == (TIMESTEP in body)
+    assert pool.stored == 1
+
+    # the log is written out again from the entry
+    second.log.unlink()
+    (third,) = pool.run([job])
+    assert third.cached and third.log.read_text() == log and runs(counter) == 1
+    assert pool.deck(first.key) == DECK
+
+
+def test_the_deck_of_a_failed_entry_is_written_out(tmp_path, osdi, capsys):
+    from icspark import cli
+
+    pool = make_pool(tmp_path, osdi, "echo 'x = 1.5'\n")
+    (outcome,) = pool.run([Job(DECK, ("x", "done"))])
+    assert not outcome.ok and pool.entry(outcome.key).is_file()
+    assert cli.main(["--build", str(tmp_path / "build"), "deck", outcome.key]) == 0
+    assert capsys.readouterr().out == DECK
+
+
+BOUND_LINES = ("echo '1 : condition met: stop  after 300' >&2\n"
+               "echo 'doAnalyses: pause requested' >&2\n"
+               "echo 'tran simulation interrupted' >&2\n")
+
+NOT_KEPT = {
+    "killed": ("echo 'x = 1.5'\necho 'done = 1'\nkill -9 $$\n", "ngspice ended by SIGKILL (code -9)"),
+    "terminated": ("echo 'x = 1.5'\nkill -TERM $$\n", "ngspice ended by SIGTERM (code -15)"),
+    "exit code, nothing said": ("echo 'x = 1.5'\necho 'done = 1'\nexit 1\n", "ngspice ended with code 1"),
+    "point bound": (BOUND_LINES + "echo 'x = 1.5'\necho 'done = 1'\n",
+                    "interrupted by the point bound: tran simulation interrupted"),
+    "point bound, no figures": (BOUND_LINES, "interrupted by the point bound: tran simulation interrupted"),
+    "point bound, error line and code 1": (BOUND_LINES + "echo 'Error: no simulations run' >&2\nexit 1\n",
+                                           "interrupted by the point bound: tran simulation interrupted"),
+}
+
+
+@pytest.mark.parametrize("body, reason", NOT_KEPT.values(), ids=NOT_KEPT.keys())
+def test_a_run_that_was_stopped_is_not_kept(tmp_path, osdi, body, reason):
+    command, counter = counting_fake(tmp_path, body)
+    pool = Pool(tmp_path / "build", osdi, jobs=1, command=command)
+    job = Job(DECK, ("x", "done"))
+    for count in (1, 2):
+        (outcome,) = pool.run([job])
+        assert outcome.error == reason and not outcome.cached
+        assert runs(counter) == count
+        assert not pool.entry(outcome.key).exists()
+        assert outcome.log.is_file()
+    assert stopped_on_points(outcome) == reason.startswith("interrupted by the point bound:")
+    assert pool.stored == 0
+
+
+def test_the_point_bound_is_told_from_other_failures(tmp_path):
+    job = Job(DECK, ("x",))
+    assert stopped_on_points(Outcome(job, "k", [], "interrupted by the point bound: tran simulation interrupted"))
+    assert not stopped_on_points(Outcome(job, "k", ["x = 1"]))
+    assert not stopped_on_points(Outcome(job, "k", [], "ngspice ended with code 1"))
+    assert not stopped_on_points(Outcome(job, "k", [], f"ngspice said: {TIMESTEP}"))
+    lines, error = check_output("x = 1\n", 0, ("x",), "1 : condition met: stop  after 300\n")
+    assert error is None and lines == ["x = 1"]
+
+
+def test_a_run_that_cannot_start_is_not_kept(tmp_path, osdi):
+    pool = make_pool(tmp_path, osdi, "echo 'x = 1.5'\n")
+    job = Job(DECK, ("x",))
+    key = pool.key(job)
+    Path(pool.command).chmod(0o644)
+    with pytest.raises(RunError, match=f"cannot start {pool.command}: Permission denied"):
+        pool.run([job])
+    assert not pool.entry(key).exists()
+    assert not (tmp_path / "build" / "failed").exists()
+
+
+FAILURE_DAMAGE = {
+    "flipped byte in the log": (lambda entry: entry[:-3] + bytes([entry[-3] ^ 1]) + entry[-2:],
+                                "checksum does not match its text"),
+    "cut short": (lambda entry: entry[:-4], "checksum does not match its text"),
+    "no log line": (lambda entry: with_checksum(body_of(entry).replace(b"# log\n", b"")),
+                    "garbled failure entry"),
+    "no reason": (lambda entry: with_checksum(b"# failed: \n" + body_of(body_of(entry))), "garbled failure entry"),
+    "reason line dropped": (lambda entry: with_checksum(body_of(body_of(entry))), "unparsed line '# log'"),
+    "unparsed figure line": (lambda entry: with_checksum(body_of(entry).replace(b"x = 1.5\n# log", b"x 1.5\n# log")),
+                             "unparsed line 'x 1.5'"),
+}
+
+
+@pytest.mark.parametrize("damage, reason", FAILURE_DAMAGE.values(), ids=FAILURE_DAMAGE.keys())
+def test_a_damaged_failure_entry_is_set_aside_and_run_again(tmp_path, osdi, capsys, damage, reason):
+    command, counter = counting_fake(tmp_path, "echo 'x = 1.5'\n")
+    pool = Pool(tmp_path / "build", osdi, jobs=1, command=command)
+    job = Job(DECK, ("x", "done"))
+    (first,) = pool.run([job])
+    entry = pool.entry(first.key)
+    assert entry.read_bytes().split(b"\n")[1:4] == [b"# failed: ngspice exited without its last line (done)",
+                                                     b"x = 1.5", b"# log"]
+    damaged = damage(entry.read_bytes())
+    entry.write_bytes(damaged)
+    capsys.readouterr()
+
+    (second,) = pool.run([job])
+    assert runs(counter) == 2 and not second.cached and second.error == first.error
+    kept = tmp_path / "build" / "failed" / f"{first.key}.out"
+    assert kept.read_bytes() == damaged
+    assert kept.with_suffix(".reason").read_text() == f"{reason}\n"
+    assert capsys.readouterr().err.splitlines() == [
+        f"icspark: cache entry {entry} is damaged ({reason}); moved to {kept} and run again"]
+
+    (third,) = pool.run([job])
+    assert third.cached and third.error == first.error and runs(counter) == 2
 
 
 def test_entry_moved_by_another_process_is_a_plain_miss(tmp_path, osdi, capsys, monkeypatch):
@@ -235,6 +399,20 @@ def test_progress_lines_in_logs(tmp_path, osdi, capsys):
         done.append(int(match.group(1)))
     tenths = [count * 10 // 20 for count in done]
     assert tenths == sorted(set(tenths))
+
+
+def test_progress_lines_count_cached_failures(tmp_path, osdi, capsys):
+    pool = make_pool(tmp_path, osdi, 'if grep -q broken "$2"; then echo "y = 1"; exit 0; fi\necho "x = 1"\n')
+    jobs = [Job(numbered_deck(n + 1, "broken run" if n % 5 == 0 else "pool test"), ("x",)) for n in range(10)]
+    assert [outcome.ok for outcome in pool.run(jobs[:5])] == [False, True, True, True, True]
+    assert capsys.readouterr().err == ""
+
+    outcomes = pool.run(jobs, "tt_nominal R")
+    assert [outcome.cached for outcome in outcomes] == [True] * 5 + [False] * 5
+    assert [outcome.ok for outcome in outcomes] == [False, True, True, True, True] * 2
+    lines = capsys.readouterr().err.splitlines()
+    assert lines[0] == "tt_nominal R: 5/10 runs, 5 cached, 1 failed"
+    assert lines[-1] == "tt_nominal R: 10/10 runs, 5 cached, 2 failed"
 
 
 def test_ended_processes_start_no_more(tmp_path):
@@ -395,3 +573,32 @@ def test_interrupt_ends_running_simulators_and_keeps_finished_runs(tmp_path, osd
             for pid in slow_pids:
                 if alive(pid):
                     os.kill(pid, signal.SIGKILL)
+
+
+def test_the_point_bound_of_the_real_ngspice(tmp_path, kit):
+    deck = (ROOT / "tests" / "cases" / "stop_after.sp").read_text()
+    assert "\nstop after 300\ntran " in deck
+    pool = Pool(tmp_path / "build", kit.osdi(), jobs=1)
+    expects = ("points", "settle", "done")
+    (free,) = pool.run([Job(deck.replace("stop after 300\n", ""), expects)])
+    assert free.ok, free.error
+    points = int(dict(free.figures())["points"])
+    assert points > 300
+
+    # ngspice says the condition is met at exactly the points the run needs, but it is not interrupted
+    short, exact, loose = pool.run([Job(deck.replace("after 300", f"after {bound}"), expects)
+                                    for bound in (points - 1, points, points + 1)])
+    assert short.error == "interrupted by the point bound: tran simulation interrupted"
+    assert stopped_on_points(short)
+    assert dict(short.figures())["points"] == points - 1
+    assert f"condition met: stop  after {points - 1}" in short.log.read_text()
+    assert not pool.entry(short.key).exists()
+    for outcome in (exact, loose):
+        assert outcome.ok, outcome.error
+        assert dict(outcome.figures())["points"] == points
+        assert pool.entry(outcome.key).is_file()
+    log = (pool.run_root / "worker0" / f"{exact.key[:16]}.log").read_text()
+    assert f"condition met: stop  after {points}" in log and "interrupted" not in log
+
+    (again,) = pool.run([short.job])
+    assert not again.cached and again.error == short.error

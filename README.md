@@ -17,11 +17,13 @@ Both commands run one ngspice process per core. `make run JOBS=N` and `make test
 
 `icspark run` and `icspark liberty` take `--cell`, `--flavour` and `--corner`, each repeatable, to run only that part of the sample, for example `icspark run --cell NAND2xp5 --corner ss_low`. A name that the sample does not hold fails with the names it does. The records, `run.json`, `pi_models.csv`, the Liberty's comment and `report.json` name the selection that made them. A selected run replaces the tables in its build folder and says so when they came from a whole sample, so give it another `--build` to keep both. `icspark check-pending` refuses a `pi_models.csv` written by a selected run, or by a run of another sample than the one that its configuration names.
 
-One run at a time writes to a build folder. A run holds `build/lock` while it works, and a second `icspark run` or `icspark liberty` on the same folder is refused with the first one's command and process id. A lock left by a run that died is taken over. Every table is written to a temporary file and renamed into place. Ctrl-C stops a run within about a second: queued runs are cancelled, the running ngspice processes are ended, finished runs stay in the cache, and the command prints what it kept and exits with 130. On a terminal a bar shows progress, and in a log each step prints a line at every tenth of its runs.
+One run at a time writes to a build folder. A run holds `build/lock` while it works, and a second `icspark run` or `icspark liberty` on the same folder is refused with the first one's command and process id. A lock left by a run that died is taken over. Every table and cache entry is written to a temporary file and renamed into place. A full disk, or a folder that takes no file, stops the command with one line that names the file and the error, and exit code 2. The temporary file is removed and the file it was to replace is left as it was, so running again once there is room gives the same results. Ctrl-C stops a run within about a second: queued runs are cancelled, the running ngspice processes are ended, finished runs stay in the cache, and the command prints what it kept and exits with 130. SIGTERM, which `timeout` sends, stops a run in the same way and exits with 143. On a terminal a bar shows progress, and in a log each step prints a line at every tenth of its runs.
 
 `icspark deck HASH` writes out the deck of a record's `deck_hash` or `width_hash` from the cache, and needs neither kit variable.
 
-Each cache entry in `build/cache/` starts with the SHA-256 of its own text. An entry whose checksum does not match, that is not text, or that lacks a figure its run must print, is reported as damaged in one line naming it, moved to `build/failed/` with a `.reason` file beside it, and run again. Nothing more needs to be done. If the same entries are reported again and again, something other than icspark is writing into `build/cache/`. Entries written before the checksum was added are all reported once and run again.
+A deck that ngspice runs to its end and fails is cached as a failure, with its reason and its log, so the next run reports the same failure without running the deck again and writes its log back to `build/failed/`. This covers a time step too small, a singular matrix or another error line, also when ngspice then exits with code 1 as it does after a time step too small, and a missing or unparsed figure. A run that was ended by a signal, one that exited with another code than 0 and printed no error line, one that stopped on its deck's point bound (`stop after`, reported as "interrupted by the point bound"), and one that could not be started or written are never cached, and run again next time.
+
+Each cache entry in `build/cache/` starts with the SHA-256 of its own text, and a failure's text starts with its reason line (`# failed: ...`), which no figure line can. An entry whose checksum does not match, that is not text, or that lacks a figure its run must print, is reported as damaged in one line naming it, moved to `build/failed/` with a `.reason` file beside it, and run again. Nothing more needs to be done. If the same entries are reported again and again, something other than icspark is writing into `build/cache/`. Entries written before the checksum was added are all reported once and run again.
 
 | sample | what runs |
 |---|---|
