@@ -280,11 +280,13 @@ def verdict(outcome: Outcome, returncode: int, output: str) -> bool:
     """Whether a failed run is ngspice's own verdict on its deck, which a rerun would repeat.
 
     A run that was ended by a signal, or cut short by its point bound, may well pass when run
-    again. ngspice exits with 1 after a transient stops on a time step too small, so an exit
-    code counts where ngspice also printed why."""
+    again, and so may one whose error line could come from the machine (a model library that
+    does not load). ngspice exits with 1 after a transient stops on a time step too small."""
     if returncode < 0 or stopped_on_points(outcome):
         return False
-    return returncode == 0 or any(TROUBLE.search(line) for line in output.splitlines())
+    if "timestep too small" in output.lower():
+        return True
+    return returncode == 0 and not outcome.error.startswith("ngspice said")
 
 
 def made(folder: Path) -> Path:

@@ -200,8 +200,6 @@ TIMESTEP = "doAnalyses: TRAN:  Timestep too small; time = 6.2408e-11, timestep =
 
 VERDICTS = {
     "timestep too small": (f"echo 'done = 1'\necho '{TIMESTEP}' >&2\n", "expected figures not printed: x"),
-    "error line": ("echo 'x = 1.5'\necho 'Error: singular matrix'\necho 'done = 1'\n",
-                   "ngspice said: Error: singular matrix"),
     "no last line": ("echo 'x = 1.5'\n", "ngspice exited without its last line (done)"),
     "unparsed value": ("echo 'x = one'\necho 'done = 1'\n", "unparsed value in 'x = one'"),
     "timestep too small, code 1": (f"echo 'x = 1.5'\necho '{TIMESTEP}' >&2\n"
@@ -257,6 +255,10 @@ NOT_KEPT = {
     "killed": ("echo 'x = 1.5'\necho 'done = 1'\nkill -9 $$\n", "ngspice ended by SIGKILL (code -9)"),
     "terminated": ("echo 'x = 1.5'\nkill -TERM $$\n", "ngspice ended by SIGTERM (code -15)"),
     "exit code, nothing said": ("echo 'x = 1.5'\necho 'done = 1'\nexit 1\n", "ngspice ended with code 1"),
+    # an error line may come from the machine as well as from the deck
+    "error line": ("echo 'x = 1.5'\necho 'Error: singular matrix'\necho 'done = 1'\n",
+                   "ngspice said: Error: singular matrix"),
+    "error line, code 1": ("echo 'Error: cannot load osdi file' >&2\nexit 1\n", "ngspice ended with code 1"),
     "point bound": (BOUND_LINES + "echo 'x = 1.5'\necho 'done = 1'\n",
                     "interrupted by the point bound: tran simulation interrupted"),
     "point bound, no figures": (BOUND_LINES, "interrupted by the point bound: tran simulation interrupted"),
