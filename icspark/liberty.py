@@ -15,7 +15,8 @@ from icspark.kit import (Kit, KitError, lef_area, liberty_text, load_index, read
 from icspark.nets import Ramp, crx_job, pin_capacitance
 from icspark.nldm import (TABLES, Arc, CellModel, CharacterisationError, GridPlan, Header, InputPin,
                           Leakage, Table, between_points, grown_index)
-from icspark.pool import Job, Outcome, Pool, RunError, parse_figures, stopped_on_timestep
+from icspark.pool import (Job, Outcome, Pool, RunError, parse_figures, plural, stopped_on_points,
+                          stopped_on_timestep)
 from icspark.runinfo import Selection, cpu_seconds, git_commit, replacement_notice
 
 TRANSITIONS_PS = (5.0, 10.0, 20.0, 40.0, 80.0, 160.0, 320.0)
@@ -253,10 +254,17 @@ class Measured:
 def read_points(outcome: Outcome, points: list[Point], pace: Pace, spec: ArcSpec,
                 vdd: float) -> list[Measured | str]:
     """Each point's figures, or why it must run again: 'unsettled' when an output had not settled
-    by the end of a half, 'stopped' when its transient stopped on a time step too small."""
+    by the end of a half, 'stopped' when its transient stopped on a time step too small, and
+    'interrupted' for every point of a deck that reached a point bound."""
+    interrupted = stopped_on_points(outcome)
     stopped = stopped_on_timestep(outcome)
-    if not outcome.ok and not stopped:
+    if not outcome.ok and not (stopped or interrupted):
         raise RunError(f"{outcome.job.label}: {outcome.error} (log {outcome.log})")
+
+    # the deck goes on after a transient that its bound cut short, and that point's measures
+    # print values from the partial waveform, so no point of it is taken
+    if interrupted:
+        return ["interrupted"] * len(points)
     values = dict(parse_figures(outcome.lines))
     first, second = spec.output_edges
     measured: list[Measured | str] = []
@@ -289,11 +297,33 @@ def read_points(outcome: Outcome, points: list[Point], pace: Pace, spec: ArcSpec
     return measured
 
 
+@dataclass
+class Reruns:
+    """The arc runs that failed, as the progress lines count them, and the points that ran again."""
+    failed_runs: int = 0
+    stopped: set = field(default_factory=set)
+    unsettled: set = field(default_factory=set)
+
+    def summary(self) -> str:
+        return (f"{plural(self.failed_runs, 'arc run')} failed, "
+                f"{plural(len(self.stopped | self.unsettled), 'point')} recovered by a rerun "
+                f"({len(self.stopped)} stopped on a time step or its point bound, "
+                f"{len(self.unsettled)} unsettled)")
+
+    def as_dict(self) -> dict:
+        return {"failed_runs": self.failed_runs, "points_stopped": len(self.stopped),
+                "points_unsettled": len(self.unsettled),
+                "points_recovered": len(self.stopped | self.unsettled)}
+
+
 def run_points(pool: Pool, tasks: list[ArcTask], points: list[list[Point]], paces: list[Pace],
-               progress: str | None = None) -> list[list[Measured]]:
+               progress: str | None = None, reruns: Reruns | None = None) -> list[list[Measured]]:
     """Each task's points, a deck each. A point whose output had not settled runs again with longer
-    halves. One whose transient stopped on a time step too small runs again in a deck of its own,
-    first as it was and then with the options and step of each of SOLVERS in turn."""
+    halves. One whose transient stopped on a time step too small or at its point bound runs again
+    in a deck of its own, first as it was and then with the options and step of each of SOLVERS in
+    turn. A point that fails after every rerun fails the stage."""
+    reruns = Reruns() if reruns is None else reruns
+
     def pace(key):
         return replace(paces[key[0]], scale=SETTLE_STEPS[key[1]], fine=SOLVERS[key[2]][1])
 
@@ -306,11 +336,13 @@ def run_points(pool: Pool, tasks: list[ArcTask], points: list[list[Point]], pace
         for key, outcome in zip(keys, pool.run(jobs, progress)):
             index, scale, solver, alone = key
             task = tasks[index]
+            reruns.failed_runs += not outcome.ok
             measured = read_points(outcome, waiting[key], pace(key), task.spec, task.bench.corner.vdd)
             for point, value in zip(waiting[key], measured):
                 if isinstance(value, Measured):
                     results[index][point] = value
                     continue
+                (reruns.unsettled if value == "unsettled" else reruns.stopped).add((task.label, point))
                 if value == "unsettled":
                     retry = (index, scale + 1, solver, alone)
                 else:
@@ -329,9 +361,10 @@ def probe_points(index_2: tuple[float, ...]) -> list[Point]:
     return [Point(TRANSITIONS_PS[0], index_2[0]), Point(TRANSITIONS_PS[0], index_2[-1])]
 
 
-def paces_from_probes(pool: Pool, tasks: list[ArcTask], index_2: list[tuple[float, ...]]) -> list[Pace]:
+def paces_from_probes(pool: Pool, tasks: list[ArcTask], index_2: list[tuple[float, ...]],
+                      reruns: Reruns | None = None) -> list[Pace]:
     probes = run_points(pool, tasks, [probe_points(index) for index in index_2],
-                        [PROBE_PACE] * len(tasks), "probes")
+                        [PROBE_PACE] * len(tasks), "probes", reruns)
     return [pace_of(index, small, large) for index, (small, large) in zip(index_2, probes)]
 
 
@@ -384,11 +417,12 @@ def judge(grid: ArcGrid) -> tuple[tuple[float, ...], tuple[float, ...]]:
     return tuple(sorted(index_1)), tuple(sorted(index_2))
 
 
-def characterise_arcs(pool: Pool, tasks: list[ArcTask], grids: list[ArcGrid], grow_rounds: int) -> None:
+def characterise_arcs(pool: Pool, tasks: list[ArcTask], grids: list[ArcGrid], grow_rounds: int,
+                      reruns: Reruns | None = None) -> None:
     """Simulates every grid point in place, and with growth rounds the between points too.
 
     An arc that still misses between points after the last round keeps its misses on its grid."""
-    paces = paces_from_probes(pool, tasks, [grid.index_2 for grid in grids])
+    paces = paces_from_probes(pool, tasks, [grid.index_2 for grid in grids], reruns)
     active = list(range(len(tasks)))
     for round_number in range(1, max(grow_rounds, 1) + 1):
         wanted = []
@@ -397,7 +431,8 @@ def characterise_arcs(pool: Pool, tasks: list[ArcTask], grids: list[ArcGrid], gr
             points = grid.grid_points() + (grid.between() if grow_rounds else [])
             wanted.append([point for point in dict.fromkeys(points) if point not in grid.values])
         label = f"arcs, round {round_number}" if grow_rounds else "arcs"
-        measured = run_points(pool, [tasks[i] for i in active], wanted, [paces[i] for i in active], label)
+        measured = run_points(pool, [tasks[i] for i in active], wanted, [paces[i] for i in active], label,
+                              reruns)
         for index, points, values in zip(active, wanted, measured):
             grids[index].values.update(zip(points, values))
             grids[index].rounds = round_number
@@ -536,7 +571,7 @@ def cached_liberty_text(path: str) -> str:
 
 
 def characterise(pool: Pool, kit: Kit, benches: list[Bench], cells: list[str],
-                 plan: GridPlan | None, grow_rounds: int) -> list[CellResult]:
+                 plan: GridPlan | None, grow_rounds: int, reruns: Reruns | None = None) -> list[CellResult]:
     """Every arc, pin and state of the cells at each bench's corner."""
     tasks, grids = [], []
     for bench in benches:
@@ -556,7 +591,7 @@ def characterise(pool: Pool, kit: Kit, benches: list[Bench], cells: list[str],
                     index_2 = default_index(kit, full_name, bench.flavour, bench.corner.process)
                 tasks.append(ArcTask(bench, name, spec))
                 grids.append(ArcGrid(index_1, index_2))
-    characterise_arcs(pool, tasks, grids, grow_rounds)
+    characterise_arcs(pool, tasks, grids, grow_rounds, reruns)
 
     # leakage, and the pins of every cell that keeps an arc
     cell_benches = [(bench, cell_named(name)) for bench in benches for name in cells]
@@ -686,7 +721,8 @@ def characterise_sample(sample: str, selection: Selection, cells: list[str], cor
     benches = [bench for bench in benches if bench.corner.name in corners]
     pool = Pool(build, kit.osdi(), jobs)
     growing = plan is None
-    results = characterise(pool, kit, benches, cells, plan, GROWTH_ROUNDS if growing else 0)
+    reruns = Reruns()
+    results = characterise(pool, kit, benches, cells, plan, GROWTH_ROUNDS if growing else 0, reruns)
 
     commit = git_commit()
     comment = (f"generated by {command} at commit {commit} ({chosen}), "
@@ -715,13 +751,14 @@ def characterise_sample(sample: str, selection: Selection, cells: list[str], cor
               "selection": chosen, "selected": selection.as_dict(),
               "wall_minutes": round((time.time() - started) / 60, 1),
               "cpu_minutes": round(cpu_seconds() / 60, 1),
-              "libraries": [str(path) for path in written], "c17": c17, "arcs": rows}
+              "libraries": [str(path) for path in written], "c17": c17, "reruns": reruns.as_dict(),
+              "arcs": rows}
     write_text(build / "lib" / "report.json", json.dumps(report, indent=1) + "\n")
 
     added = sum(row["added"] for row in rows)
     left_out = [row for row in rows if row["left_out"]]
     print(f"{len(written)} libraries of the {chosen}, {len(rows)} arcs, {added} index points added, "
-          f"{len(left_out)} arcs left out, {report['cpu_minutes']} CPU minutes")
+          f"{len(left_out)} arcs left out, {report['cpu_minutes']} CPU minutes; {reruns.summary()}")
     for row in left_out:
         print(f"  left out {row['cell']} {row['corner']} {row['arc']}: {row['left_out']}")
     for item in mapped:

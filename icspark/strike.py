@@ -6,7 +6,7 @@ from pathlib import Path
 
 from icspark.cells import RECEIVER, Cell, cell as cell_named, parse_vector, vector_text
 from icspark.decks import Bench, fill, number, point_bound, struck_copy
-from icspark.pool import Job, Outcome, Pool, RunError, stopped_on_timestep
+from icspark.pool import Job, Outcome, Pool, RunError, stopped_on_points, stopped_on_timestep
 from icspark.topology import Topology, candidate_nets, floating, topology
 from icspark.wire import Wire, is_section_count, ladder_subckt, pi_model, pi_subckt
 
@@ -548,16 +548,16 @@ def unfinished_width(outcome: Outcome) -> bool:
 
 def run_with_reruns(pool: Pool, jobs: list[Job], remake: Callable[[int, str, int], Job],
                     settings: Settings = SETTINGS, progress: str | None = None) -> list[Outcome]:
-    """Runs the jobs, then reruns a job that stopped with "timestep too small" once with
-    tighter truncation error control, and a width job whose input had not come back by the
-    stop with a later stop, up to the last of settings.width_stops."""
+    """Runs the jobs, then reruns a job that stopped with "timestep too small", or at its point
+    bound, once with tighter truncation error control, and a width job whose input had not come
+    back by the stop with a later stop, up to the last of settings.width_stops."""
     outcomes = pool.run(jobs, progress)
     chosen = {index: ("", settings.width_stops[0]) for index in range(len(jobs))}
     for _ in range(len(settings.width_stops)):
         again = {}
         for index, outcome in enumerate(outcomes):
             solver, stop = chosen[index]
-            if stopped_on_timestep(outcome) and not solver:
+            if (stopped_on_timestep(outcome) or stopped_on_points(outcome)) and not solver:
                 again[index] = (settings.rerun_options, stop)
             elif unfinished_width(outcome) and stop != settings.width_stops[-1]:
                 again[index] = (solver, settings.width_stops[settings.width_stops.index(stop) + 1])

@@ -6,6 +6,7 @@ import pytest
 from icspark.cells import Cell, cell
 from icspark.kit import KitError, lef_area, load_index
 from icspark.liberty import (SETTLE_STEPS, SOLVERS, ArcGrid, ArcSpec, ArcTask, CellResult, Measured, Pace, Point,
+                             Reruns,
                              arc_specs, enabling_states, judge, pace_of, point_times, read_leakage, read_points,
                              run_points, smallest_load, summary_rows, worst_miss)
 from icspark.nldm import CharacterisationError, GridPlan, Miss
@@ -189,6 +190,11 @@ def answer_with(kind, tmp_path, times=1):
             log = tmp_path / f"stop{seen['count']}.log"
             log.write_text("Timestep too small\n")
             return Outcome(job, "k", [], "expected figures not printed", log)
+        if seen["count"] <= times and kind == "interrupted":
+            # every figure printed, from waveforms that the bound cut short
+            lines = [line for index in range(points) for line in point_lines(index, 0.0, VDD, s1=1e-12)]
+            return Outcome(job, "k", lines + ["done = 1"],
+                           "interrupted by the point bound: tran simulation interrupted", None)
         level = 0.5 * VDD if seen["count"] <= times and kind == "unsettled" else None
         lines = []
         for index in range(points):
@@ -207,6 +213,31 @@ def test_a_stopped_point_reruns_alone_then_with_the_next_solver(task, tmp_path):
     assert steps[1] == steps[0] and steps[3] == pytest.approx(steps[0] / SOLVERS[1][1])
 
 
+def test_an_interrupted_deck_gives_no_point_and_each_runs_alone(task, tmp_path):
+    pool = FakePool(answer_with("interrupted", tmp_path, times=2))
+    reruns = Reruns()
+    [[first, second]] = run_points(pool, [task], [[Point(5.0, 0.72), Point(10.0, 0.72)]], [PACE],
+                                   reruns=reruns)
+    # the figures that the cut deck printed are not taken
+    assert first.fall_transition == pytest.approx(8.0) and second.fall_transition == pytest.approx(8.0)
+    assert [deck.count("alterparam t1=") for deck in pool.decks] == [2, 1, 1, 1]
+    steps = [float(deck.split("\ntran ")[1].split()[0]) for deck in pool.decks]
+    assert steps[1] == steps[0] and steps[3] == pytest.approx(steps[0] / SOLVERS[1][1])
+    assert reruns.as_dict() == {"failed_runs": 2, "points_stopped": 2, "points_unsettled": 0,
+                                "points_recovered": 2}
+    assert reruns.summary() == ("2 arc runs failed, 2 points recovered by a rerun (2 stopped on a time "
+                                "step or its point bound, 0 unsettled)")
+
+
+def test_reruns_count_runs_and_points_apart(task, tmp_path):
+    reruns = Reruns()
+    run_points(FakePool(answer_with("unsettled", tmp_path)), [task], [[Point(5.0, 0.72)]], [PACE], reruns=reruns)
+    run_points(FakePool(answer_with("stopped", tmp_path, times=1)), [task],
+               [[Point(10.0, 0.72), Point(20.0, 0.72)]], [PACE], reruns=reruns)
+    assert reruns.as_dict() == {"failed_runs": 1, "points_stopped": 2, "points_unsettled": 1,
+                                "points_recovered": 3}
+
+
 def test_an_unsettled_point_reruns_with_longer_halves(task, tmp_path):
     pool = FakePool(answer_with("unsettled", tmp_path))
     run_points(pool, [task], [[Point(5.0, 0.72)]], [PACE])
@@ -218,6 +249,8 @@ def test_an_unsettled_point_reruns_with_longer_halves(task, tmp_path):
 def test_reruns_are_limited_by_count(task, tmp_path):
     with pytest.raises(CharacterisationError, match="stopped after every rerun"):
         run_points(FakePool(answer_with("stopped", tmp_path, times=99)), [task], [[Point(5.0, 0.72)]], [PACE])
+    with pytest.raises(CharacterisationError, match="interrupted after every rerun"):
+        run_points(FakePool(answer_with("interrupted", tmp_path, times=99)), [task], [[Point(5.0, 0.72)]], [PACE])
     with pytest.raises(CharacterisationError, match="unsettled after every rerun"):
         run_points(FakePool(answer_with("unsettled", tmp_path, times=99)), [task], [[Point(5.0, 0.72)]], [PACE])
     assert len(SETTLE_STEPS) == 3 and len(SOLVERS) == 6

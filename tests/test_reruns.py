@@ -4,6 +4,7 @@ from icspark.pool import Job, Outcome, stopped_on_timestep
 from icspark.strike import SETTINGS, run_with_reruns, unfinished_width
 
 TIMESTEP = "doAnalyses: TRAN:  Timestep too small; time = 6.2408e-11, timestep = 6.25e-24"
+BOUND = "interrupted by the point bound: tran simulation interrupted"
 MISSING = "expected figures not printed: gated_amp, gated_start, gated_cross1, gated_cross2"
 UNFINISHED_LOG = "Error: measure  gated_cross2  when(WHEN) : out of interval"
 NO_CROSSING_LOG = ("Error: measure  gated_cross1  when(WHEN) : out of interval\n"
@@ -46,6 +47,18 @@ def test_timestep_stop_is_rerun_once_with_tighter_control(tmp_path):
     pool = ScriptedPool(answers, tmp_path)
     (outcome,) = run_with_reruns(pool, [remake(0, "", 1)], remake)
     assert not outcome.ok and len(pool.decks) == 2
+
+
+def test_a_run_at_its_point_bound_is_rerun_once_as_a_timestep_stop_is(tmp_path):
+    answers = {deck("", 1): (BOUND, "tran simulation interrupted")}
+    pool = ScriptedPool(answers, tmp_path)
+    (outcome,) = run_with_reruns(pool, [remake(0, "", 1)], remake)
+    assert outcome.ok and outcome.job.deck == deck(SETTINGS.rerun_options, 1)
+
+    answers[deck(SETTINGS.rerun_options, 1)] = (BOUND, "tran simulation interrupted")
+    pool = ScriptedPool(answers, tmp_path)
+    (outcome,) = run_with_reruns(pool, [remake(0, "", 1)], remake)
+    assert outcome.error == BOUND and len(pool.decks) == 2
 
 
 def test_unfinished_width_gets_later_stops_up_to_the_last(tmp_path):

@@ -1,6 +1,9 @@
 import dataclasses
+from pathlib import Path
 
 import pytest
+
+from icspark import decks
 
 from icspark.cells import cell
 from icspark.strike import (SETTINGS, Strike, decide, lumped, parse_runs, search, strike_job,
@@ -89,3 +92,14 @@ def test_struck_net_moves_toward_the_opposite_rail(pool, benches):
             assert r.net_extreme_v > r.net_voltage + 0.1 * bench.corner.vdd, r
         if r.net == "Y":
             assert (r.net_extreme_v < half) if r.polarity == "n-hit" else (r.net_extreme_v > half), r
+
+
+def test_a_search_at_its_point_bound_fails_after_its_rerun(pool, benches, monkeypatch):
+    # half the points of the largest step: every transient of the deck is cut short
+    monkeypatch.setattr(decks, "POINT_MARGIN", 0.5)
+    bench = benches["tt_nominal"]
+    records, failures = search(pool, bench, ["INVx1"], lumped([0.0], {("INVx1", "A=0", "Y")}))
+    assert records == []
+    (failure,) = failures
+    assert failure.error.startswith("interrupted by the point bound: tran simulation interrupted")
+    assert Path(failure.log).is_file() and not pool.entry(Path(failure.log).stem).exists()
