@@ -544,7 +544,8 @@ def write_outputs(records: list[SampleRecord], summaries: list[Summary], build: 
         axes.set_title(f"{summary.configuration}, TFIN sigma 5 %")
         axes.legend()
         figure.tight_layout()
-        figure.savefig(folder / f"montecarlo_{summary.configuration}.png", dpi=120)
+        with replaced(folder / f"montecarlo_{summary.configuration}.png", mode="wb") as handle:
+            figure.savefig(handle, format="png", dpi=120)
         plt.close(figure)
 
 

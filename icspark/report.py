@@ -119,7 +119,8 @@ def write_histograms(pi_points: list, coarse_points: list, folder: Path):
         axes.set_title(f"reduced models against the ladder, {title}", fontsize=9)
         axes.legend(fontsize=8)
         figure.tight_layout()
-        figure.savefig(folder / f"{name}.png", dpi=120)
+        with replaced(folder / f"{name}.png", mode="wb") as handle:
+            figure.savefig(handle, format="png", dpi=120)
         plt.close(figure)
         with replaced(folder / f"{name}.csv", newline="") as handle:
             writer = csv.writer(handle)

@@ -7,6 +7,7 @@ from dataclasses import dataclass, field
 from functools import lru_cache
 from pathlib import Path
 
+from icspark.buildfolder import write_text
 from icspark.cells import CELLS, FLAVOURS
 from icspark.decks import TEMPLATES
 from icspark.kit import LIBERTY_FLAVOUR, PROCESSES, Kit, KitError, require
@@ -254,7 +255,7 @@ def check_spefs(kit: Kit, flavour: str, process: str, nets: list[StaNet], folder
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     script = folder / "read_spef.tcl"
-    script.write_text(sta_script(check.liberty, nets))
+    write_text(script, sta_script(check.liberty, nets))
     check.log = folder / "read_spef.log"
     try:
         result = subprocess.run([command, "-no_init", "-no_splash", "-exit", str(script.resolve())],
@@ -266,7 +267,7 @@ def check_spefs(kit: Kit, flavour: str, process: str, nets: list[StaNet], folder
     except subprocess.TimeoutExpired:
         check.problems.append(f"sta: {command} did not finish in {timeout_s} s")
         return check
-    check.log.write_text(result.stdout)
+    write_text(check.log, result.stdout)
     if result.returncode != 0:
         check.problems.append(f"sta: {command} exited with code {result.returncode}, see {check.log}")
     read_output(result.stdout, nets, check)

@@ -9,6 +9,7 @@ from collections import Counter
 from dataclasses import dataclass
 from pathlib import Path
 
+from icspark.buildfolder import write_text
 from icspark.decks import TEMPLATES
 from icspark.sta import MESSAGE, TclTemplate, tcl_word
 
@@ -76,7 +77,7 @@ def run_tool(command: list[str], folder: Path, log: Path) -> str:
         raise SynthError(f"{command[0]}: command not found") from None
     except subprocess.TimeoutExpired:
         raise SynthError(f"{command[0]}: no result in {TIMEOUT_S} s running {command[-1]}") from None
-    log.write_text(result.stdout)
+    write_text(log, result.stdout)
     if result.returncode != 0:
         errors = [line for line in result.stdout.splitlines() if MESSAGE.search(line)]
         first = f" ({errors[-1].strip()})" if errors else ""
@@ -93,7 +94,7 @@ def check_log(text: str, log: Path) -> None:
 
 
 def run_yosys(script: str, folder: Path, name: str) -> str:
-    (folder / f"{name}.ys").write_text(script)
+    write_text(folder / f"{name}.ys", script)
     log = folder / f"{name}.log"
     text = run_tool(["yosys", "-s", f"{name}.ys"], folder, log)
     check_log(text, log)
@@ -269,7 +270,7 @@ def time_design(netlist: Path, top: str, liberty: Path, folder: Path) -> Timing:
 
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / f"{top}_sta.tcl").write_text(script)
+    write_text(folder / f"{top}_sta.tcl", script)
     log = folder / f"{top}_sta.log"
     text = run_tool(["sta", "-no_init", "-no_splash", "-exit", f"{top}_sta.tcl"], folder, log)
     return read_timing(text, log)

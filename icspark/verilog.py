@@ -2,6 +2,7 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
+from icspark.buildfolder import write_text
 from icspark.cells import CELLS, Cell
 
 TOKEN = re.compile(r"\s*(?:(?P<name>[A-Za-z_]\w*)|(?P<symbol>\S))")
@@ -156,6 +157,6 @@ def write_models(folder: Path, liberty: Path, flavour: str = "R") -> list[Path]:
     for cell in CELLS.values():
         name = cell.full_name(flavour)
         path = folder / f"{name}.v"
-        path.write_text(verilog_model(cell, flavour, path_delays(text, name, cell.output)))
+        write_text(path, verilog_model(cell, flavour, path_delays(text, name, cell.output)))
         written.append(path)
     return written
