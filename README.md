@@ -21,7 +21,9 @@ One run at a time writes to a build folder. A run holds `build/lock` while it wo
 
 `icspark deck HASH` writes out the deck of a record's `deck_hash` or `width_hash` from the cache, and needs neither kit variable.
 
-A deck that ngspice runs to its end and fails is cached as a failure, with its reason and its log, so the next run reports the same failure without running the deck again and writes its log back to `build/failed/`. This covers a time step too small, a singular matrix or another error line, also when ngspice then exits with code 1 as it does after a time step too small, and a missing or unparsed figure. A run that was ended by a signal, one that exited with another code than 0 and printed no error line, one that stopped on its deck's point bound (`stop after`, reported as "interrupted by the point bound"), and one that could not be started or written are never cached, and run again next time.
+Every transient is bounded by a count of time points, never by seconds. Each `tran` is preceded by ngspice's `stop after N`, where N is 20 times the points that the transient would take at its largest step. In `.ci/run` at commit b6f14d6 no transient took more than 1.24 times those points. A transient that reaches its bound is reported as "interrupted by the point bound", and it is run again as a deck that stopped with "timestep too small" is.
+
+A deck that ngspice runs to its end and fails is cached as a failure, with its reason and its log, so the next run reports the same failure without running the deck again and writes its log back to `build/failed/`. This covers a time step too small, on which ngspice exits with code 1, and a run that exits with code 0 but misses or garbles a figure. A run that was ended by a signal, one that stopped at its point bound, one that printed an error line or exited with another code (which the machine rather than the deck may cause), and one that could not be started or written are never cached, and run again next time.
 
 Each cache entry in `build/cache/` starts with the SHA-256 of its own text, and a failure's text starts with its reason line (`# failed: ...`), which no figure line can. An entry whose checksum does not match, that is not text, or that lacks a figure its run must print, is reported as damaged in one line naming it, moved to `build/failed/` with a `.reason` file beside it, and run again. Nothing more needs to be done. If the same entries are reported again and again, something other than icspark is writing into `build/cache/`. Entries written before the checksum was added are all reported once and run again.
 
@@ -74,7 +76,7 @@ A net is high when its operating-point voltage is above VDD/2, and it is struck 
 
 The labelled cases (`tests/cases/labelled.csv`) and the restoring-network orderings (`tests/cases/orderings.csv`) are checked on every run that holds their configurations. The labels and orderings of R also apply to L and SL wherever the flavour's netlist has the same devices and nets. A pair whose stronger restoring network does not need more charge is printed on the list of misses and does not fail the run.
 
-A deck that stops with "timestep too small" is run once more with `trtol=1`, and a width run whose input is still beyond VDD/2 at the stop is run again with 2 and then 4 times the span after t0. A run that still fails, or prints an unexpected line, makes no record. It is listed as a miss, and the run exits non-zero.
+A deck that stops with "timestep too small" or at its point bound is run once more with `trtol=1`, and a width run whose input is still beyond VDD/2 at the stop is run again with 2 and then 4 times the span after t0. A run that still fails, or prints an unexpected line, makes no record. It is listed as a miss, and the run exits non-zero.
 
 ## Monte Carlo
 
@@ -99,7 +101,7 @@ Each sample is one deck whose `.control` loop searches as the critical-charge se
 
 Units and thresholds are those of the kit's Liberty header (ps, fF, V, mA, kohm, pW, 50 % and 10 % to 90 %). The library header holds the corner's supply, temperature and the kit's `nom_process`. One timing group is written per input, and an input that the side inputs can enable in more than one way (AOI21xp5's B, XOR2xp5, MAJIxp5) gets one group per side state, with `when` and `sdf_cond`, each characterised at its own state.
 
-One transient gives both edges of a grid point: the input rises, the output settles, then the input falls. Every point of an arc runs in one ngspice deck. Two points of each arc (the smallest transition at the smallest and the largest load) are run first, and their output transitions set the settling time and the largest step of every point. A point whose output is more than 1 % of VDD from its rail at the end of either half runs again with 4 and then 16 times the settling time. A point that stops with "timestep too small" runs again in a deck of its own, first as it was and then, in turn, with half the largest step, with gear integration, with gear and a quarter of the step, with a 10 aF shunt capacitor on every node (`cshunt=1e-17`), and with gear, `reltol=1e-5` and a quarter of the step. The output's crossings are its last ones within each half, so that a dip before the edge (XOR2xp5's B at low supply) is not taken for the edge.
+One transient gives both edges of a grid point: the input rises, the output settles, then the input falls. Every point of an arc runs in one ngspice deck. Two points of each arc (the smallest transition at the smallest and the largest load) are run first, and their output transitions set the settling time and the largest step of every point. A point whose output is more than 1 % of VDD from its rail at the end of either half runs again with 4 and then 16 times the settling time. A point that stops with "timestep too small" or at its point bound runs again in a deck of its own, first as it was and then, in turn, with half the largest step, with gear integration, with gear and a quarter of the step, with a 10 aF shunt capacitor on every node (`cshunt=1e-17`), and with gear, `reltol=1e-5` and a quarter of the step. The output's crossings are its last ones within each half, so that a dip before the edge (XOR2xp5's B at low supply) is not taken for the edge. A deck that reaches a point bound has printed figures from a cut waveform, so none of its points is taken, and each runs again alone. The summary line gives the arc runs that failed, as the progress lines count them, and the points that a rerun recovered, and `report.json` holds the same counts under `reruns`. A point that still fails after every rerun stops the stage.
 
 The full run grows the grid. Besides the 7 by 7 grid it simulates the point midway between each pair of neighbouring grid values in both indices and at the centre of each grid cell. A point is added to the index where linear interpolation of the grid misses a delay or transition there by more than 5 % or 2 ps, whichever is larger, and the new points and their midpoints are simulated in the next round. An arc that still misses after the third round is left out of the written library and listed with its worst miss. The grid of each arc and corner is written to `build/lib/grids.json`, which is committed as `liberty/grids.json` for CI. The full run on the code of commit 9776315 added no point, so every committed grid is 7 by 7, and the full run at commit d333b37 wrote the same grid plan. Its figures and its sign-off are in `doc/liberty.rst`.
 
