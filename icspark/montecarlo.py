@@ -2,7 +2,7 @@ import csv
 import math
 import re
 import time
-from dataclasses import asdict, dataclass, field, fields
+from dataclasses import asdict, dataclass, field, fields, replace
 from pathlib import Path
 
 import numpy as np
@@ -37,7 +37,15 @@ PHASE_DONE, PHASE_WIDENED_OUT = 6, 7
 # with TFIN a parameter, a sample of BUFx8's net4 crawled at tiny time steps while the circuit
 # sat quiet before the strike, where the same values written as numbers ran in 3 s; a looser
 # absolute current tolerance lets it through and moved no CI charge
-OPTIONS = ".options abstol=1e-11"
+OPTIONS = ".options abstol=1e-11 trtol=0.2"
+
+# time steps of the Monte Carlo decks and their nominal searches. At the search's 5 ps largest
+# step the samples' charges lay 0.06 to 0.09 % above a 0.25 ps reference, more than RATIO, and
+# a 3 ps step would cost half as much CPU again. Truncation error control at trtol 0.2 (above)
+# with chgtol 1e-21 sets the step where the strike acts, and the largest step of 20 ps only the
+# quiet tail, which brings the charges within 0.03 % of the reference at about the CPU of 5 ps.
+# A deck that stops with "timestep too small" reruns with a tighter trtol, not the search's 1.
+INTEGRATION = replace(SETTINGS, max_step=20e-12, chgtol=1e-21, rerun_options=".options trtol=0.05")
 
 CORNER = "tt_nominal"
 FLAVOUR = "R"
@@ -208,7 +216,7 @@ class SampleDecision:
     upper_charge: float | None = None
 
 
-def decide_sample(runs: list[Run], vdd: float, nominal_amp: float, settings: Settings = SETTINGS) -> SampleDecision:
+def decide_sample(runs: list[Run], vdd: float, nominal_amp: float, settings: Settings = INTEGRATION) -> SampleDecision:
     """The sample's outcome, from the printed runs replayed through BracketSearch: every run
     must be the one that the search would have made after the runs before it."""
     if not runs:
@@ -251,7 +259,7 @@ def decide_sample(runs: list[Run], vdd: float, nominal_amp: float, settings: Set
                           upper_charge=result.charge)
 
 
-def sample_control(strike: Strike, topo, corner: Corner, nominal_amp: float, settings: Settings = SETTINGS) -> str:
+def sample_control(strike: Strike, topo, corner: Corner, nominal_amp: float, settings: Settings = INTEGRATION) -> str:
     low, high = bracket_of(nominal_amp)
     return fill("control/montecarlo.sp",
                 step=number(settings.step), max_step=number(settings.max_step),
@@ -298,8 +306,9 @@ class Prepared:
     nominal: object = None
 
 
-def prepare(pool: Pool, bench: Bench, wire: Wire, configurations) -> list[Prepared]:
-    """Each configuration's target from a states run, then its nominal search at 1 %."""
+def prepare(pool: Pool, bench: Bench, wire: Wire, configurations, settings: Settings = INTEGRATION) -> list[Prepared]:
+    """Each configuration's target from a states run, then its nominal search at 1 % with the
+    time steps and options of the samples' decks."""
     jobs, plans = [], []
     for configuration in configurations:
         cell = cell_named(configuration.cell)
@@ -317,14 +326,15 @@ def prepare(pool: Pool, bench: Bench, wire: Wire, configurations) -> list[Prepar
                                   f"(nets {sorted(targets)})")
         prepared.append(Prepared(configuration, target, topo, Strike(target, Load("ladder", wire=wire))))
     def remake(index: int, solver: str, stop: int) -> Job:
-        return strike_job(bench, prepared[index].strike, prepared[index].topo, solver=solver)
+        options = "\n".join(line for line in (OPTIONS, solver) if line)
+        return strike_job(bench, prepared[index].strike, prepared[index].topo, settings, solver=options)
 
-    outcomes = run_with_reruns(pool, [remake(index, "", 1) for index in range(len(prepared))], remake,
+    outcomes = run_with_reruns(pool, [remake(index, "", 1) for index in range(len(prepared))], remake, settings,
                                progress="nominal searches")
     for item, outcome in zip(prepared, outcomes):
         if not outcome.ok:
             raise MonteCarloError(f"{item.configuration.name}: nominal search failed: {outcome.error} (log {outcome.log})")
-        item.nominal = decide(parse_runs(outcome.figures()), bench.corner.vdd, item.target.polarity)
+        item.nominal = decide(parse_runs(outcome.figures()), bench.corner.vdd, item.target.polarity, settings)
         if item.nominal.status != "flip":
             raise MonteCarloError(f"{item.configuration.name}: the nominal search is {item.nominal.status}, not a "
                                   f"confirmed flip")
@@ -369,11 +379,11 @@ def sample_bench(bench: Bench, kit: Kit, card_path: Path, card: TfinCard, folder
     return Bench(bench.corner, header, bench.netlist, bench.flavour)
 
 
-def sample_job(bench: Bench, item: Prepared, label: str, solver: str = "") -> Job:
+def sample_job(bench: Bench, item: Prepared, label: str, solver: str = "", settings: Settings = INTEGRATION) -> Job:
     """One sample's search on the bench's card, in one deck; solver adds the options of a rerun."""
-    control = sample_control(item.strike, item.topo, bench.corner, item.nominal.amp)
+    control = sample_control(item.strike, item.topo, bench.corner, item.nominal.amp, settings)
     options = "\n".join(line for line in (OPTIONS, solver) if line)
-    deck = strike_deck(bench, item.strike, item.topo, control, solver=options)
+    deck = strike_deck(bench, item.strike, item.topo, control, settings, solver=options)
     return Job(deck, RUN_FIGURES + ("done",), f"montecarlo {label}")
 
 
@@ -383,7 +393,7 @@ POINTS = (("nominal", 1.0, 1.0), ("nmos_plus", 1 + SIGMA, 1.0), ("nmos_minus", 1
 
 
 def run_samples(pool: Pool, kit: Kit, bench: Bench, prepared: list[Prepared], factors, folder: Path,
-                progress: str = "montecarlo") -> list[SampleRecord]:
+                progress: str = "montecarlo", settings: Settings = INTEGRATION) -> list[SampleRecord]:
     """Every sample and point of every configuration, a deck each; a sample that fails fails the stage."""
     card_path, card = write_card(kit, bench.corner, folder)
     plans = []
@@ -399,16 +409,16 @@ def run_samples(pool: Pool, kit: Kit, bench: Bench, prepared: list[Prepared], fa
     # a deck that stops on "timestep too small" runs once more, as a search does
     def remake(index: int, solver: str, stop: int) -> Job:
         item, _, _, _, _, own, label = plans[index]
-        return sample_job(own, item, label, solver)
+        return sample_job(own, item, label, solver, settings)
 
-    outcomes = run_with_reruns(pool, [remake(index, "", 1) for index in range(len(plans))], remake,
+    outcomes = run_with_reruns(pool, [remake(index, "", 1) for index in range(len(plans))], remake, settings,
                                progress=progress)
     records, failed = [], []
     for (item, number_, kind, factor_n, factor_p, _, _), outcome in zip(plans, outcomes):
         try:
             if not outcome.ok:
                 raise SearchFailed(outcome.error)
-            decision = decide_sample(parse_runs(outcome.figures()), bench.corner.vdd, item.nominal.amp)
+            decision = decide_sample(parse_runs(outcome.figures()), bench.corner.vdd, item.nominal.amp, settings)
         except (SearchFailed, RunError) as error:
             failed.append(f"{outcome.job.label}: {error} (log {outcome.log})")
             continue

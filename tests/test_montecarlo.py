@@ -260,3 +260,47 @@ def m3(kit):
 def test_resolution_is_far_below_the_spread():
     # 5 % of TFIN moved the charge by 0.2 to 0.65 %, so 0.05 % resolves the spread
     assert RATIO == 1.0005 and math.log(BRACKET ** 2) / math.log(RATIO) < 2 ** 7
+
+
+# time steps of the decks
+
+def inverter_item(bench, m3):
+    """INVx1's configuration as prepare() leaves it, with a nominal amplitude set by hand."""
+    from icspark.cells import cell as cell_named
+    from icspark.montecarlo import CONFIGURATIONS, Prepared
+    from icspark.strike import Decision, Load, Strike, Target
+    from icspark.topology import topology
+    from icspark.wire import Wire
+
+    configuration = CONFIGURATIONS["ci"][0]
+    topo = topology(bench.text(), cell_named("INVx1").full_name("R"))
+    device, node = topo.terminal("Y", "n")
+    target = Target("INVx1", "R", "A=0", "Y", 0.7, "high", "n-hit", device.name, node)
+    strike = Strike(target, Load("ladder", wire=Wire(m3, 100.0)))
+    return Prepared(configuration, target, topo, strike, Decision("flip", 12, amp=NOMINAL))
+
+
+def options_lines(deck: str) -> list[str]:
+    return [line for line in deck.splitlines() if line.startswith(".options")]
+
+
+def test_the_sample_decks_run_at_their_own_time_steps_and_the_search_at_its_own(benches, m3):
+    from icspark.montecarlo import INTEGRATION, OPTIONS, sample_job
+    from icspark.strike import strike_job
+
+    bench = benches["tt_nominal"]
+    item = inverter_item(bench, m3)
+    deck = sample_job(bench, item, "steps").deck
+    assert INTEGRATION.max_step == 20e-12 and INTEGRATION.chgtol == 1e-21 and INTEGRATION.step == SETTINGS.step
+    assert "  tran 1e-12 2.018e-09 0 2e-11" in deck.splitlines()
+    assert options_lines(deck) == [".options chgtol=1e-21", ".options method=gear maxord=2", OPTIONS]
+    assert OPTIONS == ".options abstol=1e-11 trtol=0.2"
+
+    # a rerun tightens trtol on a later line, which ngspice takes over the earlier one
+    rerun = sample_job(bench, item, "steps", INTEGRATION.rerun_options).deck
+    assert options_lines(rerun)[-2:] == [OPTIONS, ".options trtol=0.05"]
+
+    # the critical-charge search keeps its 5 ps step and its own tolerances
+    search = strike_job(bench, item.strike, item.topo).deck
+    assert SETTINGS.max_step == 5e-12 and "  tran 1e-12 2.018e-09 0 5e-12" in search.splitlines()
+    assert options_lines(search) == [".options chgtol=1e-17", ".options method=gear maxord=2"]

@@ -1,10 +1,11 @@
 import re
+from dataclasses import replace
 
 import pytest
 
 from icspark.decks import Bench, header_text
-from icspark.montecarlo import (CONFIGURATIONS, RATIO, decide_sample, draw_factors, femto, prepare, sample_bench,
-                                sample_job, write_card)
+from icspark.montecarlo import (CONFIGURATIONS, INTEGRATION, RATIO, decide_sample, draw_factors, femto, prepare,
+                                sample_bench, sample_job, write_card)
 from icspark.strike import parse_runs
 from icspark.wire import Wire, layer_table
 
@@ -16,8 +17,8 @@ def inverter(pool, benches, kit):
     return item
 
 
-def charge_of(pool, bench, item, label) -> float:
-    [outcome] = pool.run([sample_job(bench, item, label)])
+def charge_of(pool, bench, item, label, settings=INTEGRATION) -> float:
+    [outcome] = pool.run([sample_job(bench, item, label, settings=settings)])
     assert outcome.ok, f"{label}: {outcome.error} (log {outcome.log})"
     decision = decide_sample(parse_runs(outcome.figures()), bench.corner.vdd, item.nominal.amp)
     assert decision.status == "flip", f"{label}: {decision.status}"
@@ -80,3 +81,16 @@ def test_a_drawn_sample_lands_on_the_charge_of_a_card_written_with_its_values(po
     assert abs(reference - nominal) > 2 * resolution, (
         f"montecarlo sample {index + 1} (TFIN times {factor_n:.4f} and {factor_p:.4f}) gives {reference:.5f} fC, "
         f"no farther than twice the resolution from the nominal card's {nominal:.5f} fC")
+
+
+def test_halving_the_time_steps_moves_sample_43_by_less_than_the_resolution(pool, benches, kit, inverter, tmp_path):
+    # at the search's 5 ps step this sample moved by 0.06 % when the step was halved
+    bench = benches["tt_nominal"]
+    factor_n, factor_p = draw_factors()[42]
+    card_path, card = write_card(kit, bench.corner, tmp_path)
+    own = sample_bench(bench, kit, card_path, card, tmp_path, "halving_test", factor_n, factor_p)
+    chosen = charge_of(pool, own, inverter, "halving_test")
+    half = replace(INTEGRATION, step=INTEGRATION.step / 2, max_step=INTEGRATION.max_step / 2)
+    halved = charge_of(pool, own, inverter, "halving_test", half)
+    assert abs(chosen - halved) < (RATIO - 1) * halved, (
+        f"sample 43: {chosen:.5f} fC at a {INTEGRATION.max_step * 1e12:g} ps largest step, {halved:.5f} fC at half")
