@@ -236,7 +236,6 @@ def decide_sample(runs: list[Run], vdd: float, nominal_amp: float, settings: Set
         raise SearchFailed(f"the bracket was widened {search.widenings} times, past the limit of {MAX_WIDENINGS}")
     if not search.done:
         raise SearchFailed(f"the search stopped in phase {search.phase}")
-    per_amp = runs[0].charge / runs[0].amp
     if len(runs) == 1:
         status = "masked" if not search.moved else "beyond"
         return SampleDecision(status, 1, 0, lower_charge=runs[0].charge if status == "beyond" else None)
@@ -247,15 +246,18 @@ def decide_sample(runs: list[Run], vdd: float, nominal_amp: float, settings: Set
     if not found:
         raise SearchFailed(f"no flipping run at the search's result {search.high:.6g} A")
     result = found[-1]
-    held = [run for run in searched if not flips(run, vdd)]
-    lower = max((run.amp for run in held if run.amp < result.amp), default=None)
-    if lower is None:
+    # the lower end's charge is its own run's, because under truncation error control the charge
+    # per ampere of the validation pulse differs from that near the result by about 0.015 %
+    held = [run for run in searched if not flips(run, vdd) and run.amp < result.amp]
+    if not held:
         raise SearchFailed("no run below the result held")
+    below = max(held, key=lambda run: run.amp)
+    lower = below.amp
     low_check, high_check = runs[-2], runs[-1]
     resolved = result.amp <= RATIO * lower * (1 + 1e-9)
     confirmed = not flips(low_check, vdd) and flips(high_check, vdd)
     return SampleDecision("flip" if resolved and confirmed else "unconfirmed", len(runs), search.widenings,
-                          amp=result.amp, charge=result.charge, lower_charge=lower * per_amp,
+                          amp=result.amp, charge=result.charge, lower_charge=below.charge,
                           upper_charge=result.charge)
 
 

@@ -150,6 +150,20 @@ def test_decide_sample_takes_the_result_and_its_bracket():
     assert decide_sample(fake_runs(nominal, nominal, masked=True), 0.7, nominal).status == "masked"
 
 
+def test_the_lower_charge_is_the_held_runs_own_and_not_scaled_from_the_validation_pulse():
+    nominal = 2.7e-4
+    runs = fake_runs(nominal * 1.007, nominal)
+    # the validation pulse with 0.015 % more charge per ampere than the runs near the result
+    first = runs[0]
+    runs[0] = Run(1, 0, first.amp, first.charge * 1.00015, *[getattr(first, name) for name in
+                                                           ("rx_start", "rx_min", "rx_max", "net_start", "net_min",
+                                                            "net_max")])
+    decision = decide_sample(runs, 0.7, nominal)
+    below = max((run for run in runs[1:-2] if run.rx_min > 0.35 and run.amp < decision.amp), key=lambda run: run.amp)
+    assert decision.status == "flip" and decision.lower_charge == below.charge
+    assert decision.lower_charge < decision.charge
+
+
 def test_decide_sample_refuses_runs_the_search_would_not_make():
     nominal = 2.7e-4
     runs = fake_runs(nominal * 1.007, nominal)
