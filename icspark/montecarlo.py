@@ -41,10 +41,11 @@ OPTIONS = ".options abstol=1e-11 trtol=0.2"
 
 # time steps of the Monte Carlo decks and their nominal searches. At the search's 5 ps largest
 # step the samples' charges lay 0.06 to 0.09 % above a 0.25 ps reference, more than RATIO, and
-# a 3 ps step would cost half as much CPU again. Truncation error control at trtol 0.2 (above)
-# with chgtol 1e-21 sets the step where the strike acts, and the largest step of 20 ps only the
-# quiet tail, which brings the charges within 0.03 % of the reference at about the CPU of 5 ps.
-# A deck that stops with "timestep too small" reruns with a tighter trtol, not the search's 1.
+# 3 ps, the largest step that held 0.05 %, took 1.4 times the CPU. Truncation error control at
+# trtol 0.2 (in OPTIONS) with chgtol 1e-21 sets the step where the strike acts, and the largest
+# step of 20 ps only the quiet tail, which put the charges within 0.03 % of the reference at
+# 1.12 times the CPU of 5 ps. A deck that stops with "timestep too small" reruns with a tighter
+# trtol, not with the search's 1.
 INTEGRATION = replace(SETTINGS, max_step=20e-12, chgtol=1e-21, rerun_options=".options trtol=0.05")
 
 CORNER = "tt_nominal"

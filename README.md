@@ -78,7 +78,7 @@ A deck that stops with "timestep too small" is run once more with `trtol=1`, and
 
 `icspark montecarlo --sample ci` finds the critical charge of the least-charge configuration of INVx1 (Y at A = 0) and of NAND2xp5 (net6 at A = 0 B = 1), both n-hit in R at tt_nominal on 100 um of M3 through the ladder, over 100 samples of fin thickness. `--sample full` adds the least-charge configuration of AOI21xp5, XOR2xp5, MAJIxp5 and BUFx8 from `doc/least_charges.rst`. The corner's card is copied into `build/montecarlo/cards/` with the `tfin` of every `nmos_*` model written as `{tfin_n}` and of every `pmos_*` model as `{tfin_p}`, and nothing else changed. Each sample scales the two by factors drawn from a normal distribution of 5 % standard deviation (`numpy.random.default_rng(1)`, NMOS then PMOS), and a draw beyond 3 sigma is drawn again.
 
-Each sample is one deck whose `.control` loop searches as the critical-charge search does, with its own bracket. After the validation pulse it tries the two ends of a bracket of 1/1.02 and 1.02 times the nominal configuration's critical amplitude from the 1 % search, widens an end by 1.02 while it does not hold (or flip), at most ten times in all, bisects to 0.05 % and confirms at 0.98 and 1.02 times the result. The deck's runs are replayed in Python, and a run that the search would not have made fails it. The decks run with `abstol` at 1e-11 A, because with TFIN as a parameter a sample of BUFx8's net4 crawled at tiny time steps before the strike, where the same values written into the card as numbers ran in 3 s. The looser tolerance changed no charge of the CI run. A deck that stops with "timestep too small" runs once more with `trtol=1`, as a search does. A deck that fails, or a bracket widened past its limit, fails the stage. Beside the samples, the nominal card and each factor alone at plus and minus one sigma run through the same search, for the sensitivities by difference and to check that the nominal card's charge lies in the 1 % search's bracket. The figures of a run are in `doc/montecarlo.rst`.
+Each sample is one deck whose `.control` loop searches as the critical-charge search does, with its own bracket. After the validation pulse it tries the two ends of a bracket of 1/1.02 and 1.02 times the nominal configuration's critical amplitude from the 1 % search, widens an end by 1.02 while it does not hold (or flip), at most ten times in all, bisects to 0.05 % and confirms at 0.98 and 1.02 times the result. The deck's runs are replayed in Python, and a run that the search would not have made fails it. The decks run with `abstol` at 1e-11 A, because with TFIN as a parameter a sample of BUFx8's net4 crawled at tiny time steps before the strike, where the same values written into the card as numbers ran in 3 s. The looser tolerance changed no charge of the CI run. The decks keep the search's gear integration and 1 ps time step but tighten the truncation error control to `trtol` 0.2 and `chgtol` 1e-21, with a largest step of 20 ps. At the search's own 5 ps largest step the charges of three samples lay 0.06 to 0.09 % above a 0.25 ps reference, more than the 0.05 % resolution. At the Monte Carlo's steps they lie 0.02 to 0.03 % above it, halving both steps moves them by less than 0.002 %, and a deck of the CI configurations takes 1.12 times the CPU that it takes at the search's steps. A deck that stops with "timestep too small" runs once more with `trtol=0.05`. A deck that fails, or a bracket widened past its limit, fails the stage. Beside the samples, the nominal card and each factor alone at plus and minus one sigma run through the same search, for the sensitivities by difference and to check that the nominal card's charge lies in the bracket of the 1 % search, which runs with the same steps. The figures of a run are in `doc/montecarlo.rst`.
 
 ## Liberty
 
