@@ -1,7 +1,7 @@
 Design review
 =============
 
-Findings R1 to R8 came from a review of the plan before design work, each with its failing case. R9 and R10 were found in ngspice runs of the strike decks while the search was built, R11 and R12 while the wire stage was built, R13 and R14 in the full run of the six cells, and R15 to R17 while the Liberty stage was built. S1 came from a second reading of the plan, and W1 to W3 from the review of the changed wire plan. P1 and T4 came from the third round of the review, after build step 4, and are covered by build step 5. P4 came from the same round and is covered by build step 8, the Monte Carlo.
+Findings R1 to R8 came from a review of the plan before design work, each with its failing case. R9 and R10 were found in ngspice runs of the strike decks while the search was built, R11 and R12 while the wire stage was built, R13 and R14 in the full run of the six cells, and R15 to R17 while the Liberty stage was built. S1 came from a second reading of the plan, and W1 to W3 from the review of the changed wire plan. P1 and T4 came from the third round of the review, after build step 4, and are covered by build step 5. P4 came from the same round and is covered by build step 8, the Monte Carlo. U8 came from the fourth round, an independent re-simulation of a random draw of records after build steps 5 and 8.
 
 .. list-table::
    :header-rows: 1
@@ -132,3 +132,8 @@ Findings R1 to R8 came from a review of the plan before design work, each with i
      - high
      - each sample's search starts from a bracket of 1/1.02 and 1.02 times the nominal critical amplitude, widened by 1.02 while an end does not hold or flip (ten times at most), bisects to 0.05 % and keeps the confirmation at 0.98 and 1.02 times the result. In the run of commit 73d33fd the standard deviation of the six configurations was 0.45 to 0.61 % of the mean, nine to twelve times the resolution, and the sensitivities by least squares agreed with the differences at one sigma within 0.004
      - ``test_bisection_ends_within_its_resolution_of_a_monotonic_threshold``; ``test_a_bracket_that_holds_no_flip_is_widened_up_to_its_limit``; ``test_both_factors_at_1_give_the_nominal_charge_within_the_search_bracket``; the fault ``tfin_not_substituted``; ``icspark montecarlo --sample ci`` in ``.ci/run``
+   * - U8
+     - the Monte Carlo's 0.05 % resolution was finer than its time step's accuracy: INVx1 R Y (A = 0, n-hit) sample 43 on 100 um of M3 gave 31.2610 fC in the project and 31.2385 fC from separately written decks converged at 0.5 to 5 ps, and the project's own deck at a 1 ps step flipped at the amplitude that its 5 ps gear run held, a common bias of +0.07 % that left the spread alone (sample 43 less sample 88: 0.442 fC against 0.444 fC)
+     - medium
+     - the Monte Carlo decks and their nominal searches keep gear and the 1 ps step, and set ``chgtol`` 1e-21, ``trtol`` 0.2 and a 20 ps largest step, so that the error control sets the step while the strike acts (``doc/montecarlo.rst``, Time step). On INVx1 samples 43 and 88 and NAND2xp5 sample 43, bisected to 0.005 %, the 5 ps step lay +0.060 to +0.088 % from a 0.25 ps reference and the new settings +0.023 to +0.027 %, and halving both steps moved them by 0.001 to 0.002 %. The resolution stays 0.05 %, and the decks took 1.12 times the CPU of 5 ps
+     - ``test_halving_the_time_steps_moves_sample_43_by_less_than_the_resolution``; ``test_the_sample_decks_run_at_their_own_time_steps_and_the_search_at_its_own``; ``icspark montecarlo --sample ci`` in ``.ci/run``

@@ -10,7 +10,7 @@ import numpy as np
 from icspark.buildfolder import build_lock, replaced, write_text
 from icspark.cells import CELLS, cell as cell_named, parse_vector
 from icspark.corners import Corner, build_corners, corner_by_name
-from icspark.decks import Bench, fill, header_text, number, point_bound, write_kit_stage
+from icspark.decks import Bench, fill, header_text, number, write_kit_stage
 from icspark.kit import Kit, KitError
 from icspark.pool import Job, Pool, RunError
 from icspark.runinfo import cpu_seconds
@@ -45,8 +45,11 @@ OPTIONS = ".options abstol=1e-11 trtol=0.2"
 # trtol 0.2 (in OPTIONS) with chgtol 1e-21 sets the step where the strike acts, and the largest
 # step of 20 ps only the quiet tail, which put the charges within 0.03 % of the reference at
 # 1.12 times the CPU of 5 ps. A deck that stops with "timestep too small" reruns with a tighter
-# trtol, not with the search's 1.
-INTEGRATION = replace(SETTINGS, max_step=20e-12, chgtol=1e-21, rerun_options=".options trtol=0.05")
+# trtol, not with the search's 1. The error control takes about ten points a largest step
+# there (1056 points over 2018 ps at most in the CI run), so the point bound counts at the 1 ps
+# print step.
+INTEGRATION = replace(SETTINGS, max_step=20e-12, chgtol=1e-21, rerun_options=".options trtol=0.05",
+                      bound_step=SETTINGS.step)
 
 CORNER = "tt_nominal"
 FLAVOUR = "R"
@@ -266,7 +269,7 @@ def sample_control(strike: Strike, topo, corner: Corner, nominal_amp: float, set
     low, high = bracket_of(nominal_amp)
     return fill("control/montecarlo.sp",
                 step=number(settings.step), max_step=number(settings.max_step),
-                tstop=number(settings.tstop), max_points=point_bound(settings.tstop, settings.max_step),
+                tstop=number(settings.tstop), max_points=settings.point_bound(settings.tstop),
                 vdd=number(corner.vdd), t0=number(settings.t0),
                 struck_node=struck_pins(strike.target, topo)[1],
                 move_fraction=number(settings.move_fraction),

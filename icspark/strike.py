@@ -42,10 +42,16 @@ class Settings:
     width_factor_reported: float = 1.2
     rerun_options: str = ".options trtol=1"
     width_stops: tuple[int, ...] = (1, 2, 4)
+    # the step whose points a transient's point bound counts: the largest step, unless the error
+    # control is set to step well below it for most of the run
+    bound_step: float | None = None
 
     @property
     def tstop(self) -> float:
         return self.t0 + 12 * self.tau_f
+
+    def point_bound(self, stop: float) -> int:
+        return point_bound(stop, self.bound_step or self.max_step)
 
     def amplitude(self, charge: float) -> float:
         return charge / (self.tau_f - self.tau_r)
@@ -279,7 +285,7 @@ def strike_job(bench: Bench, strike: Strike, topo: Topology, settings: Settings 
     corner = bench.corner
     control = fill("control/search.sp",
                    step=number(settings.step), max_step=number(settings.max_step),
-                   tstop=number(settings.tstop), max_points=point_bound(settings.tstop, settings.max_step),
+                   tstop=number(settings.tstop), max_points=settings.point_bound(settings.tstop),
                    vdd=number(corner.vdd), t0=number(settings.t0),
                    struck_node=struck_pins(strike.target, topo)[1],
                    move_fraction=number(settings.move_fraction),
@@ -303,7 +309,7 @@ def width_control(amps: list[tuple[str, float]], node: str, vdd: float,
     runs = [fill("control/width_run.sp", tag=tag, amp=number(amp), node=node,
                  half=number(vdd / 2), t0=number(settings.t0), step=number(settings.step),
                  max_step=number(settings.max_step), tstop=number(tstop),
-                 max_points=point_bound(tstop, settings.max_step)).rstrip()
+                 max_points=settings.point_bound(tstop)).rstrip()
             for tag, amp in amps]
     return fill("control/width.sp", runs="\n".join(runs))
 

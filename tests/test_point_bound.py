@@ -7,7 +7,7 @@ from icspark import decks
 from icspark.cells import cell
 from icspark.decks import DeckError, point_bound
 from icspark.liberty import ArcTask, Pace, Point, arc_job, arc_specs, pin_job
-from icspark.montecarlo import Prepared, sample_job
+from icspark.montecarlo import INTEGRATION, Prepared, sample_job
 from icspark.nets import crx_job
 from icspark.strike import SETTINGS, Decision, Load, Strike, Target, strike_job, width_job
 from icspark.topology import topology
@@ -41,11 +41,12 @@ def transients(deck: str) -> list[tuple[int, float, float]]:
     return found
 
 
-def assert_bounded(deck: str, count: int):
+def assert_bounded(deck: str, count: int, step: float | None = None):
+    """Every transient bounded at the points of the step given, by default its largest step."""
     runs = transients(deck)
     assert len(runs) == count
     for bound, stop, largest in runs:
-        assert bound is not None and abs(bound - point_bound(stop, largest)) <= 1
+        assert bound is not None and abs(bound - point_bound(stop, step or largest)) <= 1
 
 
 def test_bound_by_hand():
@@ -90,7 +91,13 @@ def test_every_monte_carlo_transient_is_bounded(inv_target, kit):
     wire = Wire(layer_table(kit)["M3"], 100.0)
     item = Prepared(None, target, topo, Strike(target, Load("ladder", wire=wire)),
                     Decision("flip", 12, amp=2.6e-7, charge=3.1e-14))
-    assert_bounded(sample_job(bench, item, "sample_001").deck, 1)
+    # its error control steps far below the largest step, so the bound counts at the print step
+    deck = sample_job(bench, item, "sample_001").deck
+    assert_bounded(deck, 1, INTEGRATION.step)
+    assert transients(deck)[0][2] == INTEGRATION.max_step > INTEGRATION.step
+    with pytest.raises(AssertionError):
+        assert_bounded(deck, 1)
+    assert_bounded(strike_job(bench, item.strike, topo, INTEGRATION).deck, 1, INTEGRATION.step)
 
 
 def test_every_arc_and_pin_transient_is_bounded(benches):

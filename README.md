@@ -21,7 +21,7 @@ One run at a time writes to a build folder. A run holds `build/lock` while it wo
 
 `icspark deck HASH` writes out the deck of a record's `deck_hash` or `width_hash` from the cache, and needs neither kit variable.
 
-Every transient is bounded by a count of time points, never by seconds. Each `tran` is preceded by ngspice's `stop after N`, where N is 20 times the points that the transient would take at its largest step. In `.ci/run` at commit b6f14d6 no transient took more than 1.24 times those points. A transient that reaches its bound is reported as "interrupted by the point bound", and it is run again as a deck that stopped with "timestep too small" is.
+Every transient is bounded by a count of time points, never by seconds. Each `tran` is preceded by ngspice's `stop after N`, where N is 20 times the points that the transient would take at its largest step. The Monte Carlo's decks, whose error control steps far below their 20 ps largest step, count at their 1 ps print step instead. In `.ci/run` at commit b6f14d6 no transient took more than 1.24 times those points. A transient that reaches its bound is reported as "interrupted by the point bound", and it is run again as a deck that stopped with "timestep too small" is.
 
 A deck that ngspice runs to its end and fails is cached as a failure, with its reason and its log, so the next run reports the same failure without running the deck again and writes its log back to `build/failed/`. This covers a time step too small, on which ngspice exits with code 1, and a run that exits with code 0 but misses or garbles a figure. A run that was ended by a signal, one that stopped at its point bound, one that printed an error line or exited with another code (which the machine rather than the deck may cause), and one that could not be started or written are never cached, and run again next time.
 
