@@ -289,6 +289,16 @@ def verdict(outcome: Outcome, returncode: int, output: str) -> bool:
     return returncode == 0 and not outcome.error.startswith("ngspice said")
 
 
+def unless_same(path: Path, text: str) -> None:
+    """Writes the file unless it already holds the text, so that a run leaves it untouched."""
+    try:
+        if path.read_bytes() == text.encode():
+            return
+    except OSError:
+        pass
+    write_text(path, text)
+
+
 def made(folder: Path) -> Path:
     try:
         folder.mkdir(parents=True, exist_ok=True)
@@ -329,13 +339,7 @@ class Pool:
         made(self.cache)
         settings = f"osdi {self.osdi}\nset num_threads=1\n"
         for index in range(self.jobs):
-            path = made(self.run_root / f"worker{index}") / ".spiceinit"
-            try:
-                same = path.read_bytes() == settings.encode()
-            except OSError:
-                same = False
-            if not same:
-                write_text(path, settings)
+            unless_same(made(self.run_root / f"worker{index}") / ".spiceinit", settings)
 
     def key(self, job: Job) -> str:
         return deck_hash(job.deck, Path.cwd(), self.osdi, self.command)
@@ -387,12 +391,7 @@ class Pool:
 
     def keep_log(self, key: str, text: str) -> Path:
         kept = self.failed / f"{key}.log"
-        try:
-            same = kept.read_bytes() == text.encode()
-        except OSError:
-            same = False
-        if not same:
-            write_text(kept, text)
+        unless_same(kept, text)
         return kept
 
     def store(self, outcome: Outcome, log: str = ""):
