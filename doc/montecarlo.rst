@@ -182,7 +182,7 @@ Results
 
 The figures come from runs in an empty build folder with three ngspice jobs, on the code committed as ``c42b774``. ``icspark --jobs 3 montecarlo --sample ci`` took 2.4 minutes wall and 7.0 CPU minutes for its 210 decks, and ``icspark --jobs 3 montecarlo --sample full``, with those decks in its cache, took 15.5 minutes and 43.0 CPU minutes for the other 420. Both ran again at commit ``26e5172``, which changed only the recorded lower end, from the cache and printed the same figures. All 600 samples flip and are confirmed, and no sample was masked, beyond or unconfirmed. Charges are in fC.
 
-CPU time on this machine, which other jobs share, varied by up to half between runs of the same decks. The CI Monte Carlo of the same code took 6.2 and 9.2 CPU minutes in two more runs, and at the search's settings (commit ``b6f14d6``) it took 5.9 and 7.2 CPU minutes in runs next to these. Run one after the other on the same decks, the Monte Carlo settings took 1.12 times the CPU of the search's (table above). In ``.ci/run`` on a clean clone of commit ``31c5704`` the CI Monte Carlo took 8.4 CPU minutes with eight jobs. Run alone later that hour it took 8.8 CPU minutes with eight jobs and 9.2 with two, where the decks of commit ``b6f14d6`` took 7.7 and 7.9 (1.14 and 1.16 times less). The 7 CPU minutes planned for this part are therefore not met on this machine, and the miss stands in ``signoff/pending``.
+CPU time on this machine, which other jobs share, varied by up to half between runs of the same decks. The CI Monte Carlo of the same code took 6.2 and 9.2 CPU minutes in two more runs, and at the search's settings (commit ``b6f14d6``) it took 5.9 and 7.2 CPU minutes in runs next to these. Run one after the other on the same decks, the Monte Carlo settings took 1.12 times the CPU of the search's (table above). In ``.ci/run`` on a clean clone of commit ``31c5704`` the CI Monte Carlo took 8.4 CPU minutes with eight jobs. Run alone later that hour it took 8.8 CPU minutes with eight jobs and 9.2 with two, where the decks of commit ``b6f14d6`` took 7.7 and 7.9, so the new decks took 1.14 and 1.16 times as much. The 7 CPU minutes planned for this part are therefore not met on this machine, and the miss stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
