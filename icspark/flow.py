@@ -7,7 +7,7 @@ from dataclasses import dataclass, replace
 from datetime import datetime, timezone
 from pathlib import Path
 
-from icspark import pi_accuracy
+from icspark import driver, pi_accuracy
 from icspark.buildfolder import build_lock, replaced, writable, write_text
 from icspark.cells import FLAVOURS, cell as cell_named
 from icspark.coarse import coarse_ladders
@@ -250,6 +250,7 @@ def run_sample(sample: Sample, sample_name: str, selection: Selection, jobs: int
     checks = Checks.read(kit, sample)
     labelled = checks.labelled()
     records, failures, mismatches, capacitances, coarse = [], [], {}, {}, {}
+    networks, receivers, driver_cpu = {}, {}, 0.0
     for flavour in sample.flavours:
         corners = [corner_by_name(every_corner, name)
                    for name in sample.corners(flavour, [c.name for c in every_corner])]
@@ -263,6 +264,13 @@ def run_sample(sample: Sample, sample_name: str, selection: Selection, jobs: int
                                                               progress=f"{bench.corner.name} {flavour}")
             records.extend(found + ladders)
             failures.extend(failed + failed_ladders)
+            spent = cpu_seconds()
+            found_networks, found_receivers, failed_networks = driver.measure_networks(
+                pool, bench, found, progress=f"{bench.corner.name} {flavour} driver")
+            driver_cpu += cpu_seconds() - spent
+            networks.update(found_networks)
+            receivers.update(found_receivers)
+            failures.extend(failed_networks)
             coarse.update(choices)
             held = checks.labels_held(sample, flavour, bench.corner.name)
             mismatches.setdefault(bench.corner.name, []).extend(
@@ -288,6 +296,13 @@ def run_sample(sample: Sample, sample_name: str, selection: Selection, jobs: int
                          build / "plots")
     orderings = checks.ordering_results(sample, records)
 
+    # the driver model is compared with the search and never gated
+    rows = driver.prediction_rows(records, networks, receivers, layers)
+    driver_summary = driver.summary(rows)
+    driver.write_rows(rows, build / "models" / "driver.csv")
+    driver.write_summary(driver_summary, build / "models" / "driver_summary.csv")
+    driver.write_plots(rows, driver.load_curves(rows, networks), build / "plots")
+
     lines = misses(records, failures, mismatches, left_out, spef_problems, coarse)
     lines += [f"ordering     {describe_ordering(result)}" for result in orderings if result.outcome != "held"]
     write_misses(lines, build / "misses.txt")
@@ -307,6 +322,13 @@ def run_sample(sample: Sample, sample_name: str, selection: Selection, jobs: int
         "failed": len(failures),
         "runs": sum(record.runs for record in records),
         "orderings": dict(sorted(Counter(result.outcome for result in orderings).items())),
+        "driver": {
+            "configurations": len(rows),
+            "predicted": sum(row.predicted_fc is not None for row in rows),
+            "networks": sum(isinstance(found, driver.Network) for found in networks.values()),
+            "not_modelled": sum(isinstance(found, driver.DriverError) for found in networks.values()),
+            "cpu_minutes": round(driver_cpu / 60, 2),
+        },
     }
     write_text(build / "qcrit" / "run.json", json.dumps(manifest, indent=1) + "\n")
 
@@ -324,6 +346,12 @@ def run_sample(sample: Sample, sample_name: str, selection: Selection, jobs: int
         kept = sum(choice.sections is not None for choice in coarse.values())
         print(f"{kept} of {len(coarse)} coarse ladders written; worst over them: charge ratio "
               f"{pi_accuracy.fmt(charge)}, width ratio {pi_accuracy.fmt(width)}")
+    entry = manifest["driver"]
+    print(f"driver model: {entry['predicted']} of {entry['configurations']} configurations predicted from "
+          f"{entry['networks']} networks ({entry['not_modelled']} nets not modelled), "
+          f"{entry['cpu_minutes']} CPU minutes; predicted over searched charge, compared and never gated:")
+    for line in driver.summary_lines(driver_summary):
+        print(f"  {line}")
     print("misses:" if lines else "misses: none")
     for line in lines:
         print(f"  {line}")
