@@ -202,8 +202,13 @@ def measure_networks(pool: Pool, bench: Bench, records: list[Record], settings: 
         if target.cell not in topologies:
             topologies[target.cell] = topology(text, cell_named(target.cell).full_name(bench.flavour))
     jobs = [network_job(bench, target, topologies[target.cell], settings) for target in planned.values()]
-    jobs += [receiver_job(bench, polarity, settings) for polarity in ("n-hit", "p-hit")]
-    outcomes = pool.run(jobs, progress)
+    # the receiver's share is needed only to split an output's capacitance across a wire
+    polarities = sorted({record.polarity for record in records
+                         if record.corner == corner.name and record.flavour == bench.flavour
+                         and record.model in ("ladder", "pi") and record.status != "unstruck"
+                         and record.net == cell_named(record.cell).output})
+    jobs += [receiver_job(bench, polarity, settings) for polarity in polarities]
+    outcomes = pool.run(jobs, progress) if jobs else []
     failures, receivers = [], {}
     for (key, target), outcome in zip(planned.items(), outcomes):
         try:
@@ -212,7 +217,7 @@ def measure_networks(pool: Pool, bench: Bench, records: list[Record], settings: 
             networks[key] = error
         except RunError as error:
             failures.append(Failure(outcome.job.label, str(error), str(outcome.log or "")))
-    for polarity, outcome in zip(("n-hit", "p-hit"), outcomes[len(planned):]):
+    for polarity, outcome in zip(polarities, outcomes[len(planned):]):
         try:
             capacitance = measured(outcome, polarity, corner.vdd, settings)[1]
             problem = sweep_problem(outcome, settings.receiver_leakage)

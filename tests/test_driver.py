@@ -173,7 +173,8 @@ def test_pulse_integral_is_the_search_conversion():
     assert driver.pulse_integral() == pytest.approx(SETTINGS.tau_f - SETTINGS.tau_r, rel=1e-4)
     times = np.linspace(0, SETTINGS.tstop - SETTINGS.t0, 200001)
     pulse = np.exp(-times / SETTINGS.tau_f) - np.exp(-times / SETTINGS.tau_r)
-    assert driver.pulse_integral() == pytest.approx(np.trapezoid(pulse, times), rel=1e-6)
+    area = float(((pulse[1:] + pulse[:-1]) / 2 * np.diff(times)).sum())
+    assert driver.pulse_integral() == pytest.approx(area, rel=1e-6)
 
 
 @pytest.mark.parametrize("elements", [(0.0, 1e-15), (1e-4, -1e-15), (1e-4, 1e-15, 100.0, None),
@@ -307,3 +308,23 @@ def test_summary_keeps_outputs_and_internal_nets_apart_and_names_the_worst():
     assert found["output"]["worst_ratio"] == pytest.approx(predicted / 40.0, rel=1e-5)
     assert found["output"]["worst_configuration"].startswith("A=1 Y")
     assert found["internal"]["median_ratio"] == pytest.approx(predicted / 100.0, rel=1e-3)
+
+
+def test_plots_and_summary_lines(tmp_path):
+    records = [record(load=load, charge=20.0 + load) for load in (0.0, 1.0, 3.0)]
+    records.append(record(net="net4", cell_name="BUFx8", charge=30.0, corner="ss_low"))
+    networks = {key(r): NETWORK for r in records}
+    rows = driver.prediction_rows(records, networks, RECEIVERS, {})
+    curves = driver.load_curves(rows, networks)
+    assert [curve["label"] for curve in curves] == ["INVx1 A=0 n-hit"]
+    assert [x for x, _ in curves[0]["points"]] == [0.0, 1.0, 3.0]
+    driver.write_plots(rows, curves, tmp_path)
+    assert {path.name for path in tmp_path.iterdir()} == {"driver_charge.png", "driver_load.png"}
+    lines = driver.summary_lines(driver.summary(rows))
+    assert lines[0].startswith("INVx1     R  tt_nominal  output median")
+    assert lines[1].startswith("BUFx8     R  ss_low      output none, internal median 0.69")
+
+
+def test_no_rows_write_no_plots(tmp_path):
+    driver.write_plots([], [], tmp_path)
+    assert list(tmp_path.iterdir()) == []

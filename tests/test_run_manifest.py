@@ -17,5 +17,6 @@ def test_run_manifest_gives_cpu_minutes(tmp_path, monkeypatch, capsys):
     manifest = json.loads((build / "qcrit" / "run.json").read_text())
     assert manifest["cpu_minutes"] == 1.5
     assert (manifest["records"], manifest["runs"], manifest["failed"]) == (0, 0, 0)
+    assert manifest["driver"]["configurations"] == 0
     assert manifest["selection"] == "sample ci, cells INVx1, flavours R, corners tt_nominal"
     assert "0 records of the sample ci" in capsys.readouterr().out
