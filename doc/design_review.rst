@@ -1,7 +1,7 @@
 Design review
 =============
 
-Findings R1 to R8 came from a review of the plan before design work, each with its failing case. R9 and R10 were found in ngspice runs of the strike decks while the search was built, R11 and R12 while the wire stage was built, R13 and R14 in the full run of the six cells, and R15 to R17 while the Liberty stage was built. S1 came from a second reading of the plan, and W1 to W3 from the review of the changed wire plan. P1 and T4 came from the third round of the review, after build step 4, and are covered by build step 5. P4 came from the same round and is covered by build step 8, the Monte Carlo. U8 came from the fourth round, an independent re-simulation of a random draw of records after build steps 5 and 8. P2, T1, T2 and T5 came from the third round and U1, U2 and U7 from the fourth, and all seven concern the Liberty for nets of build step 6, which is built as the method ``nets`` but is not CI's library yet, because its CI part exceeds its CPU gate.
+Findings R1 to R8 came from a review of the plan before design work, each with its failing case. R9 and R10 were found in ngspice runs of the strike decks while the search was built, R11 and R12 while the wire stage was built, R13 and R14 in the full run of the six cells, and R15 to R17 while the Liberty stage was built. S1 came from a second reading of the plan, and W1 to W3 from the review of the changed wire plan. P1 and T4 came from the third round of the review, after build step 4, and are covered by build step 5. P4 came from the same round and is covered by build step 8, the Monte Carlo. U8 came from the fourth round, an independent re-simulation of a random draw of records after build steps 5 and 8. P2, T1, T2 and T5 came from the third round and U1, U2 and U7 from the fourth, and all seven concern the Liberty for nets of build step 6, which is built as the method ``nets`` but is not CI's library yet, because its CI part exceeds its CPU gate. U3, U4 and U6 came from the fourth round and concern the linear driver model of build step 9.
 
 .. list-table::
    :header-rows: 1
@@ -167,6 +167,21 @@ Findings R1 to R8 came from a review of the plan before design work, each with i
      - high
      - R nets link through the committed ``samples/icspark_R_tt_nominal.lib`` and must read with no Liberty warning; L and SL nets keep the kit's Liberty until build step 10, and ``plan:sta:own_liberty`` is narrowed to them
      - ``test_spef.py`` on a clean build folder; ``icspark run`` in ``.ci/run``
+   * - U3
+     - a forced ramp's charge includes the restoring current, so the driver model's C would read about 2.5 times high: INVx1 R at tt_nominal, A = 0, Y carries about 75 uA at VDD/2 against about 0.6 fC stored, and with a time constant near 4 to 8 ps against a 164 ps pulse a factor of 2 in C barely moves the prediction, so a check of the prediction alone does not see it
+     - high
+     - C is the charge of a ramp and a 300 ps hold less the DC current at each voltage, from a DC sweep of the same deck (``doc/driver.rst``). C with 3 fF on Y less C with none is held to 3 fF within 2 % (2.955 fF), C against the Liberty pin plus the cell's own net by small-signal capacitance within 25 % (0.809 against 0.898 fF), and the slope against load to a hand calculation within 5 % (0.176 against 0.178 fC/fF)
+     - ``test_driver_sim.py``: ``test_added_load_reads_as_its_own_capacitance``, ``test_capacitance_against_the_liberty_pin_and_the_own_net``, ``test_slope_against_a_hand_calculation``
+   * - U4
+     - an internal net would be given the output's wire, load and receiver: on BUFx8's net4 with 300 um of M3 on Y, the pi (7.7 fF, 5.2 kohm, 38.5 fF) and the receiver hang on Y while net4 drives only the output stage's gates
+     - medium
+     - on an internal net the linear network is the struck net alone, its C taken by forcing it with the receiver on Y and no load; slopes against load are compared on outputs only, and the summary keeps outputs and internal nets apart
+     - ``test_internal_net_ignores_the_output_load_and_wire``; ``test_summary_keeps_outputs_and_internal_nets_apart_and_names_the_worst``
+   * - U6
+     - the driver model had no place in CI's budget: the planned parts summed to 87 CPU minutes, and the model added 3 more against a plan under 90
+     - medium
+     - G and C once per cell, flavour, corner, vector and net, not per load, in one deck each, and the receiver's share only where an output drives a wire; the model has a row of 2 CPU minutes in CI
+     - the driver model's CPU minutes printed by ``icspark run`` and kept in ``run.json``; the CPU minutes per part printed by ``.ci/run``
    * - U7
      - a CI net's load lies past its driver's ``max_capacitance``: INVx1 on 300 um of M3 with its receiver loads its driver with 46.80 fF against INVx1's last kit point of 46.08 fF, and NAND2xp5, AOI21xp5, XOR2xp5 and MAJIxp5, whose kit index ends at 23.04 fF, drive the same net in the full run
      - medium

@@ -1,0 +1,82 @@
+Linear driver model
+===================
+
+The linear driver model predicts the critical charge of a struck net from two figures of the net: the conductance G of its restoring network and its capacitance C. The restoring network is the conducting network that pulls the struck net back to its rail, the pull-up for an n-hit and the pull-down for a p-hit. The model is compared with the searched charge of every configuration and never gates anything. None of its figures enters the list of misses or ``signoff/pending``.
+
+G and C are measured once for each cell, flavour, corner, vector and struck net, whatever the load, because G is a DC figure that no load changes, a lumped load adds to C, and the elements of a wire's pi model are known. ``icspark run`` measures them for every struck configuration of its table through the pool and its cache, and writes ``build/models/driver.csv``, ``build/models/driver_summary.csv``, ``build/plots/driver_charge.png`` and ``build/plots/driver_load.png``.
+
+Measurement
+-----------
+
+One deck per net (``templates/driver.sp``) holds the search's testbench with the struck diffusion node held by a voltage source instead of struck. The inputs sit at the vector, and the receiver and its load hang on Y with no lumped load and no wire.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 82
+
+   * - step
+     - rule
+   * - DC sweep
+     - from VDD/2 to the net's rail in 25 steps. G is the source's current at VDD/2 divided by VDD/2, and the current integrated over the swing gives the DC current that a ramp draws
+   * - transient
+     - the source ramps from the rail to VDD/2 in 20 ps and holds VDD/2 for 300 ps, with a largest step of 2 ps. C is the charge that the source delivers over the run, less the DC current at each voltage of the ramp and the hold, divided by VDD/2
+
+The source that forces the net also carries the restoring current, about 75 uA at VDD/2 on INVx1 R at tt_nominal, which over the run is several times the stored charge. The DC current is therefore taken out of the charge before it is divided by the swing. A small-signal capacitance read only at VDD/2 is not used, because the receiver sits at its switching point there and its gain inflates the figure (INVx1 R at tt_nominal, A = 0, Y: 0.75 fF at the rail and 4.43 fF at 0.35 V).
+
+The hold is long because the receiver's output settles slowly at its switching point. On INVx1 R at tt_nominal, A = 0, Y, C read 0.770 fF after a 20 ps hold, 0.796 fF after 100 ps, 0.806 fF after 300 ps and 0.808 fF after 1 ns, and the small-signal capacitance integrated over the swing at 700 points gave 0.807 fF. In study runs while the deck was built, a largest step of 0.25 ps with a 0.02 ps first step and 100 sweep steps moved C by at most 0.5 % from the chosen settings on INVx1's Y, BUFx8's net4, XOR2xp5's net5 and MAJIxp5's Y at tt_nominal (INVx1 0.809 against 0.806 fF).
+
+The sweep starts at VDD/2 because a sweep that started at the rail printed a first current of -5e18 A with no warning (NAND2xp5 R at ff_low, A = B = 0, Y). A sweep whose current anywhere exceeds 1.5 times its value at VDD/2 fails the run, because the restoring current grows from nearly nothing at the rail.
+
+A net that the model cannot describe gets a row with its reason and no prediction: a net that rests more than 10 % of VDD from its rail, a floating net (every channel on it off at the vector), and a net whose current at VDD/2 does not pull it back to its rail. A failed run fails the stage, as a failed search does.
+
+The linear network
+------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - struck net
+     - network
+   * - output, lumped load
+     - G to the rail, with C plus the load on the struck node
+   * - output, wire
+     - G to the rail at the near node, which holds the cell's own net and the pi's near capacitor, the pi's resistor, and the far node, which holds the pi's far capacitor and the receiver's input
+   * - internal net
+     - the struck net alone, G and C, whatever hangs on Y
+
+On a wire the receiver's share of C is taken out and put on the far node. It is measured by the same deck with the receiver and its load alone, over the swing of each polarity, at each flavour and corner where an output drives a wire (INVx1 R at tt_nominal: 0.569 fF from VDD to VDD/2 and 0.620 fF from 0 to VDD/2). A ladder record is predicted from the pi of the same wire, and coarse-ladder records are not predicted. An internal net reaches the receiver only through the cell's own stages, so it is shown apart from the outputs.
+
+The prediction is the strike amplitude at which the node that the receiver sees, the far node on a wire and the struck net otherwise, first reaches VDD/2 under the search's double-exponential pulse. The network's response is solved in closed form from the eigenvalues of its matrix, its peak is found on 4001 points over the search's transient and refined by golden-section search, and the amplitude is VDD/2 over the peak per ampere. The amplitude is converted to charge by the integral of the pulse from t0 to the transient's stop, the span over which the search integrates the source's current.
+
+The slope of critical charge against load is the least-squares slope over the lumped loads of 0, 1 and 3 fF on Y, from the model's charges and from the searched charges. It is given where all three loads flip, on outputs only.
+
+Checks at one point
+-------------------
+
+These figures come from ``tests/test_driver_sim.py`` on INVx1 R at tt_nominal, A = 0, Y, n-hit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - check
+     - measured
+     - against
+   * - G against a DC sweep of the forced net from 0 to VDD
+     - 214.4 uS
+     - the sweep's current at VDD/2 over VDD/2, within 0.1 %
+   * - C with 3 fF on Y, less C with none
+     - 2.955 fF
+     - 3 fF within 2 %
+   * - C against the receiver's pin capacitance in ``samples/icspark_R_tt_nominal.lib`` plus the cell's own net by small-signal capacitance over the swing (36 steps, no receiver)
+     - 0.809 fF
+     - 0.614 + 0.284 = 0.898 fF within 25 %
+   * - the prediction against the linear network in ngspice, a resistor 1/G and a capacitor C searched by the project's bisection
+     - 20.74 fC
+     - 20.91 fC, which must lie 0.5 % below to 1.5 % above
+   * - the slope over 0, 1 and 3 fF against the first-order low-pass expanded about the pulse's peak to third order in C/G
+     - 0.176 fC/fF
+     - 0.178 fC/fF within 5 %
+
+The 3 fF on Y reads 1.5 % low because the restoring current drops a few millivolts across the cell's own Y net between the forced diffusion and the pin, and the same capacitor on the forced node read 3.015 fF. The time constant C/G is 3.8 ps against a pulse that peaks 85 ps after it starts, so the prediction hardly depends on C. A factor of 2 in C moves it by 0.3 %, and C is therefore checked on its own.

@@ -51,7 +51,7 @@ Every output is written into the build folder, `build/` unless `--build` names a
 
 | command | folders |
 |---|---|
-| `icspark run` | `qcrit/`, `nets/`, `plots/` (the pi and coarse-ladder histograms) and `misses.txt` |
+| `icspark run` | `qcrit/`, `nets/`, `models/` (the driver model), `plots/` (the pi and coarse-ladder histograms and the driver model's plots) and `misses.txt` |
 | `icspark montecarlo` | `models/`, `montecarlo/` and its histograms in `plots/` |
 | `icspark liberty` | `lib/` |
 
@@ -77,6 +77,9 @@ A run's deck and log are removed from its run folder once its result is in the c
 | `build/nets/pi_models.csv` | every net and its corner, whether its pi model is written or left out, its worst charge and width ratios and its errors; for a net whose pi missed, whether a coarse ladder is written (`rc_model`), its sections (or 8 when none passes), its ratios and errors (`rc_errors`, which also gives the counts that missed); and the run's selection |
 | `build/plots/pi_charge_error.png`, `pi_width_error.png` | histograms of the error over its bound of the pi models and, beside them, of the coarse ladders (the chosen count, or 8 sections where none passes), with their counts in a CSV beside each (`pi_count`, `rc_count`); every record past the bound is named under the axes, worst first |
 | `build/misses.txt` | the list of misses, also printed at the end of every run |
+| `build/models/driver.csv` | the linear driver model of every struck configuration on a lumped load, ladder or pi: the restoring conductance (`g_us`), the net's capacitance with the receiver and no load (`c_ff`), the network's near node (`c_node_ff`) and, on an output's wire, the pi's resistor and far node with the receiver (`r_kohm`, `c_far_ff`), the slowest time constant, the predicted and searched charge and their ratio, the predicted and searched slope against the 0, 1 and 3 fF loads (fC/fF), and where the net is not modelled, the reason; `kind` is `output` or `internal` |
+| `build/models/driver_summary.csv` | per cell, flavour, corner and kind: the configurations compared, the median and worst ratio of predicted to searched charge (the worst is the farthest from 1, a factor too high counting as much as the same factor too low) with its configuration, and the median predicted and searched slopes |
+| `build/plots/driver_charge.png`, `driver_load.png` | predicted against searched charge at each corner, outputs and internal nets apart, and the charge against the lumped load for the least-charge vector of each cell's output in R at tt_nominal, searched points and predicted line |
 | `build/models/montecarlo.csv` | one record per Monte Carlo deck: configuration, sample number (0 for the nominal card and the one-sigma points), both TFIN factors and values, status, charge, bracket, widenings, runs and deck hash |
 | `build/models/montecarlo_summary.csv` | per configuration: the 1 % search's charge, the nominal card's charge at 0.05 %, the samples that flip, mean, standard deviation, minimum, maximum and 5th percentile, the samples that were masked, beyond or unconfirmed, and each TFIN's sensitivity by least squares and by difference at one sigma |
 | `build/plots/montecarlo_CONFIGURATION.png` | histogram of the samples' critical charges, titled by cell, flavour, vector, net, polarity, corner and wire, with the mean, one standard deviation either side, the 5th percentile and the nominal card marked |
@@ -118,6 +121,8 @@ The strike's current starts 50 ps into the transient and has a rise time constan
 | `selection` | the selection of the run |
 
 The CI sample strikes every net only at tt_nominal in R. At the other corners of R its rows cover Y and the labelled cases, and in L and SL they cover Y alone, so their least charges need not be those of the whole cell. INVx1, whose only net is Y, covers every net wherever it runs.
+
+`icspark run` also measures the linear driver model of every struck net and vector of its table and prints the median and worst ratio of predicted to searched charge per cell, flavour and corner, outputs and internal nets apart, with the model's CPU minutes, which `run.json` keeps under `driver`. The model is only compared and never gated. `doc/driver.rst` gives the method and its checks.
 
 The labelled cases (`tests/cases/labelled.csv`) and the restoring-network orderings (`tests/cases/orderings.csv`) are checked on every run that holds their configurations. The labels and orderings of R also apply to L and SL wherever the flavour's netlist has the same devices and nets. A pair whose stronger restoring network does not need more charge is printed on the list of misses and does not fail the run.
 
