@@ -216,6 +216,7 @@ def measure_networks(pool: Pool, bench: Bench, records: list[Record], settings: 
         except DriverError as error:
             networks[key] = error
         except RunError as error:
+            networks[key] = DriverError(f"{where(target, corner.name)}: the driver run failed, {error}")
             failures.append(Failure(outcome.job.label, str(error), str(outcome.log or "")))
     for polarity, outcome in zip(polarities, outcomes[len(planned):]):
         try:

@@ -1,9 +1,11 @@
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
 
 from icspark import driver
+from icspark.decks import write_kit_stage
 from icspark.driver import DriverError, Linear, Network
 from icspark.pool import Job, Outcome, RunError
 from icspark.strike import SETTINGS, Record, Target
@@ -328,3 +330,57 @@ def test_plots_and_summary_lines(tmp_path):
 def test_no_rows_write_no_plots(tmp_path):
     driver.write_plots([], [], tmp_path)
     assert list(tmp_path.iterdir()) == []
+
+
+class CannedPool:
+    """Answers each job with the figures that its label asks for, or with a failure."""
+    def __init__(self, fail: str = ""):
+        self.fail = fail
+        self.labels = []
+
+    def run(self, jobs, progress=None):
+        found = []
+        for job in jobs:
+            self.labels.append(job.label)
+            if self.fail and self.fail in job.label:
+                found.append(Outcome(job, "key", error="stopped"))
+            elif "receiver" in job.label:
+                found.append(outcome(**figures(1e-12, 0.0, 0.57e-15 * 0.35, peak=2e-12)))
+            else:
+                direct = 40e-6 * driver.DRIVER.ramp + 75e-6 * driver.DRIVER.settle
+                found.append(outcome(**figures(75e-6, 40e-6 * 0.35, direct + 0.8e-15 * 0.35)))
+        return found
+
+
+@pytest.fixture
+def bench(kit, corners):
+    (found,) = write_kit_stage(kit, [c for c in corners if c.name == "tt_nominal"], ("INVx1", "BUFx8"), "R",
+                               Path(__file__).resolve().parent.parent / "build" / "kit")
+    return found
+
+
+def test_networks_once_per_net_and_the_receiver_only_for_a_wire(bench):
+    records = [record(load=load) for load in (0.0, 1.0, 3.0)]
+    pool = CannedPool()
+    networks, receivers, failures = driver.measure_networks(pool, bench, records)
+    assert (len(pool.labels), receivers, failures) == (1, {}, [])
+    assert networks[key(records[0])].c == pytest.approx(0.8e-15)
+
+    pool = CannedPool()
+    networks, receivers, failures = driver.measure_networks(pool, bench, records + [record(model="pi", length=100.0)])
+    assert len(pool.labels) == 2 and receivers[("R", "tt_nominal", "n-hit")] == pytest.approx(0.57e-15)
+
+
+def test_a_floating_net_runs_no_deck_and_a_failed_run_is_a_failure(bench):
+    floating = record()
+    floating.floating = True
+    pool = CannedPool()
+    networks, _, failures = driver.measure_networks(pool, bench, [floating])
+    assert pool.labels == [] and failures == []
+    assert "no conducting restoring network" in str(networks[key(floating)])
+
+    pool = CannedPool(fail="driver INVx1")
+    networks, _, failures = driver.measure_networks(pool, bench, [record()])
+    assert [failure.error for failure in failures] == ["stopped"]
+    rows = driver.prediction_rows([record()], networks, RECEIVERS, {})
+    assert rows[0].predicted_fc is None and "the driver run failed" in rows[0].reason
