@@ -81,6 +81,13 @@ def main(argv: list[str] | None = None) -> int:
     least.add_argument("--out", type=Path, default=None,
                        help="page to write (default: doc/least_charges.rst from the full run's table, "
                             "BUILD/least_charges.rst from any other)")
+    results = commands.add_parser("results", help="the results page from the build folder's tables and "
+                                  "the full sign-off's report")
+    results.add_argument("--out", type=Path, default=None,
+                         help="page to write (default: doc/results.rst from the full run's tables, "
+                              "BUILD/results.rst from any other)")
+    results.add_argument("--signoff", type=Path, default=None,
+                         help="sign-off report (default: BUILD/signoff/icspark_full/report.json)")
     deck = commands.add_parser("deck", help="write out the deck of a deck hash from the cache")
     deck.add_argument("hash", type=deck_hash_text)
     args = parser.parse_args(argv)
@@ -163,6 +170,18 @@ def main(argv: list[str] | None = None) -> int:
                 print(f"written {out} from the {manifest.get('selection')}; "
                       f"{COMMITTED_PAGE.relative_to(COMMITTED_PAGE.parent.parent)} is written only from "
                       f"the table of the whole sample full, and is left as it was")
+            return 0
+        if args.command == "results":
+            from icspark.least import full_run
+            from icspark.results import COMMITTED_PAGE as RESULTS_PAGE, write_results
+
+            out, manifest = write_results(args.build, args.out, args.signoff)
+            if full_run(manifest) or args.out is not None:
+                print(f"written {out}")
+            else:
+                print(f"written {out} from the {manifest.get('selection')}; "
+                      f"{RESULTS_PAGE.relative_to(RESULTS_PAGE.parent.parent)} is written only from "
+                      f"the tables of the whole sample full, and is left as it was")
             return 0
         if args.command == "deck":
             sys.stdout.write(cached_deck(args.build / "cache", args.hash))

@@ -206,16 +206,18 @@ def full_run(manifest: dict) -> bool:
     return manifest.get("sample") == FULL and manifest.get("selection") == f"{WHOLE} {FULL}"
 
 
-def page_path(manifest: dict, out: Path | None, build: Path) -> Path:
+def page_path(manifest: dict, out: Path | None, build: Path, committed: Path | None = None,
+              name: str = PAGE_NAME) -> Path:
     """Where the page goes: the committed page from the full run's table, build/ otherwise. The
     committed page asked for from any other table is refused."""
+    committed = COMMITTED_PAGE if committed is None else Path(committed)
     if out is None:
-        return COMMITTED_PAGE if full_run(manifest) else Path(build) / PAGE_NAME
-    if not full_run(manifest) and Path(out).resolve() == COMMITTED_PAGE.resolve():
+        return committed if full_run(manifest) else Path(build) / name
+    if not full_run(manifest) and Path(out).resolve() == committed.resolve():
         made = manifest.get("selection") or "a run that names no sample"
         raise ValueError(f"{out} is written only from the table of the whole sample full, and "
                          f"{Path(build) / 'qcrit'} holds the {made}; without --out this table's page goes to "
-                         f"{Path(build) / PAGE_NAME}")
+                         f"{Path(build) / name}")
     return Path(out)
 
 

@@ -121,6 +121,8 @@ The CI sample strikes every net only at tt_nominal in R. At the other corners of
 
 The labelled cases (`tests/cases/labelled.csv`) and the restoring-network orderings (`tests/cases/orderings.csv`) are checked on every run that holds their configurations. The labels and orderings of R also apply to L and SL wherever the flavour's netlist has the same devices and nets. A pair whose stronger restoring network does not need more charge is printed on the list of misses and does not fail the run.
 
+`icspark results` writes the results page of the reference manual, `doc/results.rst`, in the same way as `icspark least`. It reads `qcrit/run.json`, `qcrit/least.csv`, `qcrit/qcrit.csv` and `nets/pi_models.csv` of the build folder, the Monte Carlo and driver summaries in `models/`, and the full sign-off's `signoff/icspark_full/report.json` (`--signoff` names another report). The page holds summary tables only. Only the tables of the whole full sample give the committed page, and from any other tables it goes to `build/results.rst`. A missing, empty or garbled input stops the command with one line that names the file, and it exits with 2. The Monte Carlo and driver summaries are the exception: when either file is absent, its section says that it was not generated and why.
+
 A deck that stops with "timestep too small" or at its point bound is run once more with `trtol=1`, and a width run whose input is still beyond VDD/2 at the stop is run again with 2 and then 4 times the span after t0. A run that still fails, or prints an unexpected line, makes no record. It is listed as a miss, and the run exits non-zero.
 
 ## Monte Carlo
