@@ -477,8 +477,8 @@ def driver_section(rows: list[DriverRow] | None, path: Path, manifest: dict, run
     lines += ["The linear driver model predicts the critical charge of each configuration, and the ratio is the "
               "predicted over the searched charge. The figures are only compared and gate nothing. For each "
               "cell and kind of struck net the table gives the range of the median ratios over flavours and "
-              "corners and the ratio farthest from 1 with its configuration. The slopes are of critical charge "
-              "against lumped load.", ""]
+              "corners and the ratio farthest from 1 with its configuration. The slopes, likewise the range of "
+              "the median slopes, are of critical charge against the lumped load on an output.", ""]
     if run is None:
         lines += [f"The figures are those of ``{path}``, which carries neither a command line nor a commit, and "
                   f"the run manifest ``build/qcrit/run.json`` records no driver stage.", ""]
