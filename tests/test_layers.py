@@ -14,7 +14,7 @@ LAYERS = (
     ("nets", {"nets", "waveform"}),
     ("search", {"strike", "least", "orderings", "pi_accuracy", "coarse", "montecarlo"}),
     ("library", {"liberty"}),
-    ("report", {"report", "pending"}),
+    ("report", {"report", "pending", "results"}),
     ("command", {"flow", "cli", "receiver", "arcstep", "__main__"}),
 )
 
