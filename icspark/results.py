@@ -475,10 +475,11 @@ def driver_section(rows: list[DriverRow] | None, path: Path, manifest: dict, run
         return lines + [f"This section was not generated, because ``{path}`` does not exist. It is written by "
                         f"the driver stage.", ""]
     lines += ["The linear driver model predicts the critical charge of each configuration, and the ratio is the "
-              "predicted over the searched charge. The figures are only compared and gate nothing. For each "
-              "cell and kind of struck net the table gives the range of the median ratios over flavours and "
-              "corners and the ratio farthest from 1 with its configuration. The slopes, likewise the range of "
-              "the median slopes, are of critical charge against the lumped load on an output.", ""]
+              "predicted over the searched charge. The figures are only compared and gate nothing. An internal "
+              "net reaches the receiver through the cell's own stages, so outputs and internal nets are apart. "
+              "A worst ratio is the one farthest from 1, a factor too high counting as much as the same factor "
+              "too low. The slopes are the medians of critical charge against the lumped load on an output "
+              "over the 0, 1 and 3 fF loads, predicted and searched. ``doc/driver.rst`` gives the method.", ""]
     if run is None:
         lines += [f"The figures are those of ``{path}``, which carries neither a command line nor a commit, and "
                   f"the run manifest ``build/qcrit/run.json`` records no driver stage.", ""]
@@ -486,20 +487,46 @@ def driver_section(rows: list[DriverRow] | None, path: Path, manifest: dict, run
         lines += [f"The figures are those of ``{path}``. The run manifest ``build/qcrit/run.json`` of "
                   f"{source(manifest)} records the driver stage with {run['configurations']} configurations and "
                   f"{run['networks']} networks in {number(run['cpu_minutes'])} CPU minutes.", ""]
+
+    def pair(own: list[DriverRow], kind: str) -> list[str]:
+        found = [row for row in own if row.kind == kind]
+        if not found:
+            return ["", ""]
+        return [f"{found[0].median_ratio:.3f}", f"{found[0].worst_ratio:.3f}"]
+
+    def slope_text(value: float | None) -> str:
+        return "" if value is None else f"{value:.3g}"
+
+    # each cell and corner of the first flavour in full, the others as ranges over the corners
+    flavours = sorted({row.flavour for row in rows}, key=lambda name: order(name, FLAVOURS))
+    first = flavours[0]
     table = []
-    for cell in sorted({row.cell for row in rows}, key=lambda name: order(name, CELLS)):
-        for kind in DRIVER_KINDS:
-            own = [row for row in rows if row.cell == cell and row.kind == kind]
-            if not own:
-                continue
-            worst = farthest_from_one(own)
-            table.append([cell, kind, str(sum(row.configurations for row in own)),
-                          span([row.median_ratio for row in own]), f"{worst.worst_ratio:.3f}",
-                          f"{literal(worst.worst_configuration)} ({worst.flavour}, {worst.corner})",
-                          span([row.predicted_slope for row in own]), span([row.searched_slope for row in own])])
-    lines += list_table(["cell", "kind", "configurations", "median ratio", "worst ratio", "worst configuration",
+    for cell, corner in sorted({(row.cell, row.corner) for row in rows if row.flavour == first},
+                               key=lambda key: (order(key[0], CELLS), order(key[1], CORNER_NAMES))):
+        own = [row for row in rows if (row.cell, row.flavour, row.corner) == (cell, first, corner)]
+        outputs = [row for row in own if row.kind == "output"]
+        table.append([cell, corner, *pair(own, "output"), *pair(own, "internal"),
+                      slope_text(outputs[0].predicted_slope) if outputs else "",
+                      slope_text(outputs[0].searched_slope) if outputs else ""])
+    lines += [f"Each cell and corner in {first}:", ""]
+    lines += list_table(["cell", "corner", "output median", "output worst", "internal median", "internal worst",
                          "predicted slope (fC/fF)", "searched slope (fC/fF)"],
-                        table, [10, 8, 8, 12, 8, 24, 12, 12])
+                        table, [12, 12, 10, 10, 10, 10, 12, 12])
+    for flavour in flavours[1:]:
+        table = []
+        for cell in sorted({row.cell for row in rows if row.flavour == flavour}, key=lambda name: order(name, CELLS)):
+            for kind in DRIVER_KINDS:
+                own = [row for row in rows if (row.cell, row.flavour, row.kind) == (cell, flavour, kind)]
+                if not own:
+                    continue
+                worst = farthest_from_one(own)
+                table.append([cell, kind, str(len(own)), span([row.median_ratio for row in own]),
+                              f"{worst.worst_ratio:.3f}", f"{literal(worst.worst_configuration)} ({worst.corner})",
+                              span([row.predicted_slope for row in own]), span([row.searched_slope for row in own])])
+        lines += [f"Each cell in {flavour}, as ranges over its corners:", ""]
+        lines += list_table(["cell", "kind", "corners", "median ratio", "worst ratio", "worst configuration",
+                             "predicted slope (fC/fF)", "searched slope (fC/fF)"],
+                            table, [10, 8, 8, 12, 8, 24, 12, 12])
     return lines
 
 

@@ -86,10 +86,11 @@ def test_page_from_the_case_files(tmp_path, committed, capsys):
             "23.762", "+0.125", "+0.046"] in rows
     assert "carries neither the command line nor the commit of its run" in text
 
-    assert ["INVx1", "output", "24", "0.970 to 1.040", "0.800",
-            "``INVx1_R_ff_nominal_A1_Y_p-hit_3fF`` (R, ff_nominal)", "2.310 to 2.620", "2.250 to 2.700"] in rows
-    assert ["NAND2xp5", "internal", "4", "0.910", "0.880", "``NAND2xp5_R_tt_nominal_A0B1_net6_n-hit`` "
-            "(R, tt_nominal)", "none", "none"] in rows
+    assert ["INVx1", "tt_nominal", "1.040", "1.220", "", "", "2.31", "2.25"] in rows
+    assert ["INVx1", "ff_nominal", "0.970", "0.800", "", "", "2.62", "2.7"] in rows
+    assert ["NAND2xp5", "tt_nominal", "1.010", "1.110", "0.910", "0.880", "1.95", "1.9"] in rows
+    assert ["INVx1", "output", "2", "0.900 to 0.950", "0.700", "``A=1 Y p-hit 3 fF`` (ff_nominal)",
+            "0.120 to 0.150", "0.310 to 0.330"] in rows
     assert "only compared and gate nothing" in text
     assert "records no driver stage" in text
 
