@@ -384,3 +384,12 @@ def test_a_floating_net_runs_no_deck_and_a_failed_run_is_a_failure(bench):
     assert [failure.error for failure in failures] == ["stopped"]
     rows = driver.prediction_rows([record()], networks, RECEIVERS, {})
     assert rows[0].predicted_fc is None and "the driver run failed" in rows[0].reason
+
+
+def test_time_constants_by_hand():
+    assert Linear(200e-6, 1e-15).time_constant == pytest.approx(5e-12)
+    g, c1, r, c2 = 200e-6, 2e-15, 2000.0, 10e-15
+    trace = -(g + 1 / r) / c1 - 1 / (r * c2)
+    determinant = g / (r * c1 * c2)
+    slowest = (trace + math.sqrt(trace ** 2 - 4 * determinant)) / 2
+    assert Linear(g, c1, r, c2).time_constant == pytest.approx(-1 / slowest)
