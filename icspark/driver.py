@@ -33,7 +33,7 @@ class DriverSettings:
     max_step: float = 2e-12
     sweep_intervals: int = 25
     sweep_peak_share: float = 1.5
-    # the receiver's input draws gate leakage alone, picoamperes
+    # the receiver's input draws only gate leakage, picoamperes, so a microampere is not physical
     receiver_leakage: float = 1e-6
     rail_share: float = 0.10
     peak_points: int = 4001
