@@ -69,15 +69,15 @@ def check_target(target: Target, vdd: float, corner: str, settings: DriverSettin
     """A net that the model can describe: struck, resting at its rail, with a conducting path back."""
     if not target.struck:
         raise DriverError(f"{where(target, corner)}: no diffusion of the sensitive polarity on the net")
+    if target.floating:
+        raise DriverError(f"{where(target, corner)}: no conducting restoring network, every channel "
+                          f"on the net is off at the vector")
     rail = rail_of(target.polarity, vdd)
     offset = abs(target.voltage - rail)
     if offset > settings.rail_share * vdd:
         raise DriverError(f"{where(target, corner)}: the net rests at {target.voltage:.4g} V, "
                           f"{100 * offset / vdd:.1f} % of VDD from its rail at {rail:g} V, more than "
                           f"{100 * settings.rail_share:g} %, so a swing from the rail does not describe it")
-    if target.floating:
-        raise DriverError(f"{where(target, corner)}: no conducting restoring network, every channel "
-                          f"on the net is off at the vector")
 
 
 def control_values(vdd: float, polarity: str, settings: DriverSettings) -> dict:
@@ -348,9 +348,12 @@ class Row:
     tau_ps: float | None = None
     predicted_fc: float | None = None
     searched_fc: float | None = None
+    searched_lower_fc: float | None = None
     ratio: float | None = None
     predicted_slope: float | None = None
     searched_slope: float | None = None
+    searched_slope_low: float | None = None
+    searched_slope_high: float | None = None
     reason: str = ""
     driver_hash: str = ""
     selection: str = ""
@@ -402,7 +405,7 @@ def prediction_rows(records: list[Record], networks: dict, receivers: dict, laye
                   "output" if output else "internal", record.polarity, record.model, record.layer,
                   record.length_um, record.load_ff, record.status, selection=record.selection)
         if record.status == "flip":
-            row.searched_fc = record.charge_fc
+            row.searched_fc, row.searched_lower_fc = record.charge_fc, record.lower_fc
         network = networks.get(network_key(record))
         if network is None:
             raise DriverError(f"no network measured for {record.cell} {record.flavour} {record.corner} "
@@ -431,14 +434,34 @@ def prediction_rows(records: list[Record], networks: dict, receivers: dict, laye
     return rows
 
 
+def slope_weights(abscissae: list[float]) -> list[float]:
+    """Weights whose sum with the ordinates is the least-squares slope."""
+    if len(abscissae) < 2 or len(set(abscissae)) < 2:
+        raise ValueError(f"a slope needs two distinct abscissae, got {abscissae}")
+    mean = sum(abscissae) / len(abscissae)
+    spread = sum((x - mean) ** 2 for x in abscissae)
+    return [(x - mean) / spread for x in abscissae]
+
+
 def slope(points: list[tuple[float, float]]) -> float:
     """Least-squares slope of y against x."""
-    if len(points) < 2 or len({x for x, _ in points}) < 2:
-        raise ValueError(f"a slope needs two distinct abscissae, got {points}")
-    mean_x = sum(x for x, _ in points) / len(points)
-    mean_y = sum(y for _, y in points) / len(points)
-    return (sum((x - mean_x) * (y - mean_y) for x, y in points)
-            / sum((x - mean_x) ** 2 for x, _ in points))
+    weights = slope_weights([x for x, _ in points])
+    return sum(weight * y for weight, (_, y) in zip(weights, points))
+
+
+def slope_range(points: list[tuple[float, float, float]]) -> tuple[float, float]:
+    """Least and greatest least-squares slope over ordinates anywhere in their (low, high) brackets."""
+    weights = slope_weights([x for x, _, _ in points])
+    if any(low > high for _, low, high in points):
+        raise ValueError(f"a bracket runs backwards in {points}")
+    least = sum(w * (low if w > 0 else high) for w, (_, low, high) in zip(weights, points))
+    greatest = sum(w * (high if w > 0 else low) for w, (_, low, high) in zip(weights, points))
+    return least, greatest
+
+
+def resolved(row: "Row") -> bool:
+    """Whether the search's brackets fix the sign of the searched slope."""
+    return row.searched_slope_low is not None and (row.searched_slope_low > 0 or row.searched_slope_high < 0)
 
 
 def add_slopes(rows: list[Row]):
@@ -451,12 +474,17 @@ def add_slopes(rows: list[Row]):
     for members in groups.values():
         chosen = {row.load_ff: row for row in members if row.load_ff in SLOPE_LOADS_FF}
         if len(chosen) != len(SLOPE_LOADS_FF) or any(
-                row.searched_fc is None or row.predicted_fc is None for row in chosen.values()):
+                row.searched_fc is None or row.searched_lower_fc is None or row.predicted_fc is None
+                for row in chosen.values()):
             continue
         predicted = rounded(slope([(load, row.predicted_fc) for load, row in chosen.items()]))
         searched = rounded(slope([(load, row.searched_fc) for load, row in chosen.items()]))
+        # each searched charge lies between the highest amplitude that held and the least that flipped
+        low, high = (rounded(end) for end in slope_range(
+            [(load, row.searched_lower_fc, row.searched_fc) for load, row in chosen.items()]))
         for row in members:
             row.predicted_slope, row.searched_slope = predicted, searched
+            row.searched_slope_low, row.searched_slope_high = low, high
 
 
 def write_rows(rows: list[Row], path: Path):
@@ -473,7 +501,8 @@ def worst(ratios: list[float]) -> float:
     """The ratio farthest from 1, a factor of 2 too high counting as much as one too low."""
     if not ratios or any(not (math.isfinite(r) and r > 0) for r in ratios):
         raise ValueError(f"ratios must be positive and finite, got {ratios}")
-    return max(ratios, key=lambda r: abs(math.log(r)))
+    # on an exact tie the prediction that is too low, the unsafe side, is named
+    return max(ratios, key=lambda r: (abs(math.log(r)), r < 1))
 
 
 def median(values: list[float]) -> float:
@@ -483,7 +512,8 @@ def median(values: list[float]) -> float:
 
 
 SUMMARY_COLUMNS = ("cell", "flavour", "corner", "kind", "configurations", "median_ratio", "worst_ratio",
-                   "worst_configuration", "median_predicted_slope", "median_searched_slope")
+                   "worst_configuration", "median_predicted_slope", "median_searched_slope", "slopes",
+                   "resolved_slopes")
 
 
 def summary(rows: list[Row]) -> list[dict]:
@@ -497,15 +527,17 @@ def summary(rows: list[Row]) -> list[dict]:
         far = worst(ratios)
         worst_row = next(row for row in members if row.ratio == far)
         sloped = {row.configuration: row for row in members if row.searched_slope is not None}
+        settled = {key: row for key, row in sloped.items() if resolved(row)}
         found.append({
             "cell": cell, "flavour": flavour, "corner": corner, "kind": kind,
             "configurations": len(members),
             "median_ratio": rounded(median(ratios), 4), "worst_ratio": far,
             "worst_configuration": worst_row.describe(),
-            "median_predicted_slope": rounded(median([r.predicted_slope for r in sloped.values()]), 4)
-            if sloped else None,
-            "median_searched_slope": rounded(median([r.searched_slope for r in sloped.values()]), 4)
-            if sloped else None,
+            "median_predicted_slope": rounded(median([r.predicted_slope for r in settled.values()]), 4)
+            if settled else None,
+            "median_searched_slope": rounded(median([r.searched_slope for r in settled.values()]), 4)
+            if settled else None,
+            "slopes": len(sloped), "resolved_slopes": len(settled),
         })
     return found
 

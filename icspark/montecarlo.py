@@ -1,7 +1,9 @@
 import csv
+import json
 import math
 import re
 import time
+from datetime import datetime, timezone
 from dataclasses import asdict, dataclass, field, fields, replace
 from pathlib import Path
 
@@ -13,7 +15,7 @@ from icspark.corners import Corner, build_corners, corner_by_name
 from icspark.decks import Bench, fill, header_text, number, write_kit_stage
 from icspark.kit import Kit, KitError
 from icspark.pool import Job, Pool, RunError
-from icspark.runinfo import cpu_seconds
+from icspark.runinfo import cpu_seconds, git_commit
 from icspark.strike import (RUN_FIGURES, SETTINGS, Load, Run, SearchFailed, Settings, Strike, Target, decide,
                             femto, flips, output_move, parse_runs, run_with_reruns, same, state_job, strike_deck,
                             strike_job, struck_pins, targets_from_states)
@@ -621,6 +623,11 @@ def run_montecarlo(sample: str, jobs: int | None, build: Path, command: str) -> 
                      for item in prepared]
         titles = {item.configuration.name: plot_title(item.configuration, corner.name, wire) for item in prepared}
         write_outputs(records, summaries, build, titles)
+        manifest = {"command": command, "commit": git_commit(), "sample": sample,
+                    "date": datetime.now(timezone.utc).strftime("%Y-%m-%d %H:%M UTC"), "decks": len(records),
+                    "wall_minutes": round((time.time() - started) / 60, 1),
+                    "cpu_minutes": round(cpu_seconds() / 60, 1)}
+        write_text(build / "models" / "montecarlo_run.json", json.dumps(manifest, indent=1) + "\n")
     for line in summary_lines(summaries):
         print(line)
     print(f"{len(records)} Monte Carlo decks of the sample {sample} in {(time.time() - started) / 60:.1f} minutes, "

@@ -380,17 +380,35 @@ def read_montecarlo(path: Path) -> list[Spread]:
     return found
 
 
-def montecarlo_section(spreads: list[Spread] | None, path: Path) -> list[str]:
+def read_montecarlo_run(path: Path) -> dict | None:
+    """The Monte Carlo run's command and commit, or None where the run wrote no manifest."""
+    if not path.exists():
+        return None
+    try:
+        entry = json.loads(path.read_text())
+    except (OSError, ValueError) as error:
+        raise ValueError(f"{path}: unreadable, {error}") from None
+    if not isinstance(entry, dict) or not all(isinstance(entry.get(key), str) and entry[key]
+                                              for key in ("command", "commit", "sample")):
+        raise ValueError(f"{path}: no command, commit or sample")
+    return entry
+
+
+def montecarlo_section(spreads: list[Spread] | None, path: Path, run: dict | None = None) -> list[str]:
     lines = heading("Monte Carlo of fin thickness")
     if spreads is None:
         return lines + [f"This section was not generated, because ``{path}`` does not exist. It is written by "
                         f"``icspark montecarlo``.", ""]
+    if run is None:
+        made = (f"written by ``icspark montecarlo``. That run wrote no ``montecarlo_run.json``, so its command "
+                f"line and commit are not given here")
+    else:
+        made = f"written by ``{run['command']}`` at commit ``{run['commit']}`` (sample {run['sample']})"
     lines += [f"Each configuration is struck in {MONTECARLO_FLAVOUR} at {MONTECARLO_CORNER} through the ladder of "
               f"{number(MONTECARLO_LENGTH_UM)} um of {MONTECARLO_LAYER}, with the fin thickness of each device "
-              f"type drawn with a sigma of {number(100 * SIGMA)} %. The figures are those of ``{path}``, written "
-              f"by ``icspark montecarlo``. That file carries neither the command line nor the commit of its run, "
-              f"so neither is given here. A sensitivity is the relative change of the charge per relative change "
-              f"of the device type's fin thickness, fitted over the samples.", ""]
+              f"type drawn with a sigma of {number(100 * SIGMA)} %. The figures are those of ``{path}``, {made}. "
+              f"A sensitivity is the relative change of the charge per relative change of the device type's fin "
+              f"thickness, fitted over the samples.", ""]
     lines += list_table(
         ["configuration", "search (fC)", "nominal card (fC)", "flips", "mean (fC)", "sd (%)", "least (fC)",
          "5th percentile (fC)", "greatest (fC)", "nmos sensitivity", "pmos sensitivity"],
@@ -479,7 +497,9 @@ def driver_section(rows: list[DriverRow] | None, path: Path, manifest: dict, run
               "net reaches the receiver through the cell's own stages, so outputs and internal nets are apart. "
               "A worst ratio is the one farthest from 1, a factor too high counting as much as the same factor "
               "too low. The slopes are the medians of critical charge against the lumped load on an output "
-              "over the 0, 1 and 3 fF loads, predicted and searched. ``doc/driver.rst`` gives the method.", ""]
+              "over the 0, 1 and 3 fF loads, predicted and searched, taken over the configurations whose "
+              "searched slope keeps its sign anywhere in the search's brackets. ``doc/driver.rst`` gives the "
+              "method.", ""]
     if run is None:
         lines += [f"The figures are those of ``{path}``, which carries neither a command line nor a commit, and "
                   f"the run manifest ``build/qcrit/run.json`` records no driver stage.", ""]
@@ -709,7 +729,9 @@ def write_results(build: Path, out: Path | None, signoff: Path | None) -> tuple[
     montecarlo_path = build / "models" / "montecarlo_summary.csv"
     spreads = optional(montecarlo_path, read_montecarlo)
     driver_path = build / "models" / "driver_summary.csv"
-    drivers = optional(driver_path, read_driver)
+    # every run that records a driver stage writes its summary, so then the summary must be there
+    drivers = read_driver(driver_path) if run is not None else optional(driver_path, read_driver)
+    montecarlo_run = read_montecarlo_run(build / "models" / "montecarlo_run.json")
     report = read_report(report_path)
 
     title = "Results"
@@ -720,7 +742,7 @@ def write_results(build: Path, out: Path | None, signoff: Path | None) -> tuple[
     lines += least_section(least, manifest)
     lines += wire_section(records, manifest)
     lines += pi_section(nets, manifest)
-    lines += montecarlo_section(spreads, Path("build") / "models" / montecarlo_path.name)
+    lines += montecarlo_section(spreads, Path("build") / "models" / montecarlo_path.name, montecarlo_run)
     lines += driver_section(drivers, Path("build") / "models" / driver_path.name, manifest, run)
     lines += liberty_section(report, report_path)
     lines += dcalc_section(report, report_path)

@@ -1,5 +1,4 @@
 import math
-from pathlib import Path
 
 import numpy as np
 import pytest
@@ -51,9 +50,10 @@ def test_a_net_at_the_other_rail_fails():
         driver.check_target(target(0.0, "n-hit"), VDD, "tt_nominal")
 
 
-def test_a_floating_net_has_no_restoring_network():
+@pytest.mark.parametrize("voltage", [VDD, 0.5])
+def test_a_floating_net_has_no_restoring_network(voltage):
     with pytest.raises(DriverError, match="no conducting restoring network"):
-        driver.check_target(target(VDD, "n-hit", floating=True), VDD, "tt_nominal")
+        driver.check_target(target(voltage, "n-hit", floating=True), VDD, "tt_nominal")
 
 
 def test_an_unstruck_net_fails():
@@ -171,6 +171,25 @@ def test_pi_network_against_a_numerical_solution_and_its_halved_step():
     assert height < driver.peak_response(Linear(network.g, network.c_near + network.c_far))[1]
 
 
+def test_the_far_node_is_observed_on_a_wire():
+    """The two-node equations written out here, not taken from the network's own matrices."""
+    pi = pi_model(Wire(M3, 300.0))
+    g, near, r, far = 214e-6, 0.24e-15 + pi.c_near_f, pi.r_ohm, pi.c_far_f + 0.57e-15
+    step, t, v1, v2 = 0.05e-12, 0.0, 0.0, 0.0
+    peaks = {"near": (0.0, 0.0), "far": (0.0, 0.0)}
+    while t < 1.5e-9:
+        strike = math.exp(-t / SETTINGS.tau_f) - math.exp(-t / SETTINGS.tau_r)
+        through = (v1 - v2) / r
+        v1, v2, t = v1 + step * (strike - g * v1 - through) / near, v2 + step * through / far, t + step
+        for name, value in (("near", v1), ("far", v2)):
+            if value > peaks[name][1]:
+                peaks[name] = (t, value)
+    when, height = driver.peak_response(Linear(g, near, r, far))
+    assert height == pytest.approx(peaks["far"][1], rel=2e-3)
+    assert when == pytest.approx(peaks["far"][0], abs=1e-12)
+    assert peaks["far"][0] > peaks["near"][0] and peaks["far"][1] < peaks["near"][1]
+
+
 def test_pulse_integral_is_the_search_conversion():
     assert driver.pulse_integral() == pytest.approx(SETTINGS.tau_f - SETTINGS.tau_r, rel=1e-4)
     times = np.linspace(0, SETTINGS.tstop - SETTINGS.t0, 200001)
@@ -195,6 +214,11 @@ def test_worst_is_farthest_from_one_either_way(ratios, expected):
     assert driver.worst(ratios) == expected
 
 
+@pytest.mark.parametrize("ratios", [[0.5, 2.0], [2.0, 0.5]])
+def test_an_exact_tie_picks_the_prediction_that_is_too_low(ratios):
+    assert driver.worst(ratios) == 0.5
+
+
 @pytest.mark.parametrize("ratios", [[], [0.0], [-1.0], [float("nan")], [1.0, float("inf")]])
 def test_worst_of_no_or_bad_ratios_fails(ratios):
     with pytest.raises(ValueError):
@@ -217,6 +241,30 @@ def test_slope_is_least_squares_in_any_order(points):
     assert driver.slope(points) == pytest.approx(69 / 42)
 
 
+@pytest.mark.parametrize("points", [[(0.0, 19.8, 20.0), (1.0, 20.0, 20.2), (3.0, 20.0, 20.2)],
+                                    [(3.0, 20.0, 20.2), (1.0, 20.0, 20.2), (0.0, 19.8, 20.0)]])
+def test_slope_range_over_the_brackets_in_any_order(points):
+    # weights -4/14, -1/14 and 5/14 at 0, 1 and 3 fF
+    least, greatest = driver.slope_range(points)
+    assert least == pytest.approx((-4 * 20.0 - 1 * 20.2 + 5 * 20.0) / 14)
+    assert greatest == pytest.approx((-4 * 19.8 - 1 * 20.0 + 5 * 20.2) / 14)
+
+
+def test_a_bracket_that_runs_backwards_fails():
+    with pytest.raises(ValueError, match="backwards"):
+        driver.slope_range([(0.0, 20.0, 19.0), (3.0, 20.0, 21.0)])
+
+
+def test_a_slope_whose_range_holds_zero_is_not_resolved():
+    row = driver.Row("BUFx8", "R", "tt_nominal", VDD, "A=0", "Y", "output", "n-hit", "lumped", "", 0.0, 0.0,
+                     "flip", searched_slope_low=-0.3, searched_slope_high=0.3)
+    assert not driver.resolved(row)
+    row.searched_slope_low = 0.01
+    assert driver.resolved(row)
+    row.searched_slope_low, row.searched_slope_high = -0.5, -0.01
+    assert driver.resolved(row)
+
+
 def test_slope_of_one_abscissa_fails():
     with pytest.raises(ValueError):
         driver.slope([(1.0, 2.0), (1.0, 3.0)])
@@ -229,7 +277,7 @@ def record(net: str = "Y", load: float = 0.0, model: str = "lumped", length: flo
            cell_name: str = "INVx1") -> Record:
     return Record(cell_name, "R", corner, "tt", VDD, 25.0, False, vector, net, "high", VDD, "MM0", "N_M0_d",
                   "n-hit", "M3" if model != "lumped" else "", length, model, load, status, charge,
-                  None, None, None, None, 10, "hash")
+                  None, None if charge is None else charge / 1.01, charge, None, 10, "hash")
 
 
 NETWORK = Network(214e-6, 0.8e-15, "net")
@@ -275,6 +323,7 @@ def test_rows_carry_slopes_only_where_the_three_loads_flip():
     rows = driver.prediction_rows(records, networks, RECEIVERS, {"M3": M3})
     full = [row for row in rows if row.vector == "A=0" and row.net == "Y"]
     assert len(full) == 3 and all(row.searched_slope == pytest.approx(1.0) for row in full)
+    assert all(row.searched_slope_low < 1.0 < row.searched_slope_high for row in full)
     assert all(0 < row.predicted_slope < 1 for row in full)
     assert all(row.searched_slope is None for row in rows if row.vector == "A=1" or row.kind == "internal")
     assert {row.kind for row in rows} == {"output", "internal"}
@@ -353,9 +402,10 @@ class CannedPool:
 
 
 @pytest.fixture
-def bench(kit, corners):
+def bench(kit, corners, tmp_path):
+    # a kit stage of its own, because the shared one in build/kit holds every cell
     (found,) = write_kit_stage(kit, [c for c in corners if c.name == "tt_nominal"], ("INVx1", "BUFx8"), "R",
-                               Path(__file__).resolve().parent.parent / "build" / "kit")
+                               tmp_path / "kit")
     return found
 
 
@@ -393,3 +443,13 @@ def test_time_constants_by_hand():
     determinant = g / (r * c1 * c2)
     slowest = (trace + math.sqrt(trace ** 2 - 4 * determinant)) / 2
     assert Linear(g, c1, r, c2).time_constant == pytest.approx(-1 / slowest)
+
+
+def test_summary_medians_take_resolved_slopes_only():
+    records = [record(load=load, charge=20.0 + load) for load in (0.0, 1.0, 3.0)]
+    # a flat configuration whose brackets hold a slope of either sign
+    records += [record(vector="A=1", load=load, charge=30.0) for load in (0.0, 1.0, 3.0)]
+    rows = driver.prediction_rows(records, {key(r): NETWORK for r in records}, RECEIVERS, {})
+    (entry,) = driver.summary(rows)
+    assert (entry["slopes"], entry["resolved_slopes"]) == (2, 1)
+    assert entry["median_searched_slope"] == pytest.approx(1.0)

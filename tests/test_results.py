@@ -84,7 +84,7 @@ def test_page_from_the_case_files(tmp_path, committed, capsys):
 
     assert ["``NAND2xp5_R_net6_A0_B1``", "23.499", "23.470", "98 of 100", "23.451", "0.61", "22.946", "23.238",
             "23.762", "+0.125", "+0.046"] in rows
-    assert "carries neither the command line nor the commit of its run" in text
+    assert "That run wrote no ``montecarlo_run.json``, so its command line and commit are not given here" in text
 
     assert ["INVx1", "tt_nominal", "1.040", "1.220", "", "", "2.31", "2.25"] in rows
     assert ["INVx1", "ff_nominal", "0.970", "0.800", "", "", "2.62", "2.7"] in rows
@@ -111,6 +111,33 @@ def test_page_shows_the_driver_stage_of_the_run(tmp_path, committed, capsys):
     assert cli.main(["--build", str(build), "results"]) == 0
     assert "records the driver stage with 5418 configurations and 742 networks in 12.5 CPU minutes" \
         in committed.read_text()
+
+
+def test_a_run_with_a_driver_stage_needs_its_summary(tmp_path, committed, capsys):
+    build = make_build(tmp_path, full=True,
+                       manifest={"driver": {"configurations": 5418, "networks": 742, "cpu_minutes": 12.5}})
+    (build / "models" / "driver_summary.csv").unlink()
+    assert cli.main(["--build", str(build), "results"]) == 2
+    err = capsys.readouterr().err
+    assert err.count("\n") == 1 and str(build / "models" / "driver_summary.csv") in err
+    assert committed.read_text() == "the full run's page\n"
+
+
+def test_page_names_the_monte_carlo_run(tmp_path, committed, capsys):
+    build = make_build(tmp_path, full=True)
+    (build / "models" / "montecarlo_run.json").write_text(json.dumps(
+        {"command": "icspark montecarlo --sample full", "commit": "abc123", "sample": "full"}))
+    assert cli.main(["--build", str(build), "results"]) == 0
+    assert "written by ``icspark montecarlo --sample full`` at commit ``abc123`` (sample full)" \
+        in committed.read_text()
+
+
+@pytest.mark.parametrize("text", ["{", "[]", '{"command": "icspark montecarlo", "sample": "full"}'])
+def test_garbled_monte_carlo_run_fails(tmp_path, committed, capsys, text):
+    build = make_build(tmp_path, full=True)
+    (build / "models" / "montecarlo_run.json").write_text(text)
+    assert cli.main(["--build", str(build), "results"]) == 2
+    assert str(build / "models" / "montecarlo_run.json") in capsys.readouterr().err
 
 
 @pytest.mark.parametrize("entry", [{"configurations": 5418, "networks": 742},

@@ -83,6 +83,7 @@ A run's deck and log are removed from its run folder once its result is in the c
 | `build/models/montecarlo.csv` | one record per Monte Carlo deck: configuration, sample number (0 for the nominal card and the one-sigma points), both TFIN factors and values, status, charge, bracket, widenings, runs and deck hash |
 | `build/models/montecarlo_summary.csv` | per configuration: the 1 % search's charge, the nominal card's charge at 0.05 %, the samples that flip, mean, standard deviation, minimum, maximum and 5th percentile, the samples that were masked, beyond or unconfirmed, and each TFIN's sensitivity by least squares and by difference at one sigma |
 | `build/plots/montecarlo_CONFIGURATION.png` | histogram of the samples' critical charges, titled by cell, flavour, vector, net, polarity, corner and wire, with the mean, one standard deviation either side, the 5th percentile and the nominal card marked |
+| `build/models/montecarlo_run.json` | the Monte Carlo run's command, commit, sample, date, deck count and wall and CPU minutes |
 | `build/montecarlo/` | the model card with TFIN as a parameter, and each sample's header |
 | `build/lib/icspark_R_CORNER.lib` | the Liberty of the characterised cells at one corner |
 | `build/lib/report.json` | the Liberty run's command, commit, selection, minutes, each arc's grid, points and rounds, and C17's mapping and worst path per library |
@@ -126,7 +127,7 @@ The CI sample strikes every net only at tt_nominal in R. At the other corners of
 
 The labelled cases (`tests/cases/labelled.csv`) and the restoring-network orderings (`tests/cases/orderings.csv`) are checked on every run that holds their configurations. The labels and orderings of R also apply to L and SL wherever the flavour's netlist has the same devices and nets. A pair whose stronger restoring network does not need more charge is printed on the list of misses and does not fail the run.
 
-`icspark results` writes the results page of the reference manual, `doc/results.rst`, in the same way as `icspark least`. It reads `qcrit/run.json`, `qcrit/least.csv`, `qcrit/qcrit.csv` and `nets/pi_models.csv` of the build folder, the Monte Carlo and driver summaries in `models/`, and the full sign-off's `signoff/icspark_full/report.json` (`--signoff` names another report). The page holds summary tables only. Only the tables of the whole full sample give the committed page, and from any other tables it goes to `build/results.rst`. A missing, empty or garbled input stops the command with one line that names the file, and it exits with 2. The Monte Carlo and driver summaries are the exception: when either file is absent, its section says that it was not generated and why.
+`icspark results` writes the results page of the reference manual, `doc/results.rst`, in the same way as `icspark least`. It reads `qcrit/run.json`, `qcrit/least.csv`, `qcrit/qcrit.csv` and `nets/pi_models.csv` of the build folder, the Monte Carlo and driver summaries in `models/`, and the full sign-off's `signoff/icspark_full/report.json` (`--signoff` names another report). The page holds summary tables only. Only the tables of the whole full sample give the committed page, and from any other tables it goes to `build/results.rst`. A missing, empty or garbled input stops the command with one line that names the file, and it exits with 2. The Monte Carlo summary is the exception: when it is absent, its section says that it was not generated and why, and so does the driver summary of a run whose `run.json` records no driver stage. The Monte Carlo section names its run from `models/montecarlo_run.json`. The full run's pages are made in one build folder by `icspark run --sample full`, `icspark liberty --sample full`, `icspark montecarlo --sample full` and `signoff run signoff/icspark_full.toml`, in that order, and then `icspark results`.
 
 A deck that stops with "timestep too small" or at its point bound is run once more with `trtol=1`, and a width run whose input is still beyond VDD/2 at the stop is run again with 2 and then 4 times the span after t0. A run that still fails, or prints an unexpected line, makes no record. It is listed as a miss, and the run exits non-zero.
 
