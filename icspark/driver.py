@@ -122,6 +122,40 @@ def receiver_job(bench: Bench, polarity: str, settings: DriverSettings = DRIVER)
     return Job(deck, EXPECTS, f"driver receiver {receiver} {bench.corner.name} {polarity}")
 
 
+def small_signal_job(bench: Bench, target: Target, topo: Topology, points: int, receiver: bool = True) -> Job:
+    """The same net held at points + 1 voltages from its rail to VDD/2, its small-signal capacitance
+    read at each from an AC run at 100 MHz; without the receiver, the cell's own net alone."""
+    vdd, rail = bench.corner.vdd, rail_of(target.polarity, bench.corner.vdd)
+    deck = network_job(bench, target, topo).deck
+    if not receiver:
+        deck = "\n".join(line for line in deck.splitlines() if not line.startswith(("xrx ", "xload ")))
+    head = deck[:deck.index(".control")].replace(
+        f"PWL(0 {number(rail)} {number(DRIVER.ramp)} {number(vdd / 2)})", "AC 1")
+    if "AC 1" not in head:
+        raise DriverError("the driver deck's source was not found")
+    lines = [".control", "set num_threads=1", "set numdgt=9"]
+    for index in range(points + 1):
+        bias = rail + (vdd / 2 - rail) * index / points
+        # the source's current flows in at its positive node, so the stored charge reads negative
+        lines += [f"alter vforce dc = {number(bias)}", "ac lin 1 1e8 1e8",
+                  f"let cap{index} = -imag(i(vforce))/(2*pi*1e8)", f"print cap{index}", "destroy all"]
+    lines += ["let done = 1", "print done", ".endc", ".end", ""]
+    expects = tuple(f"cap{index}" for index in range(points + 1)) + ("done",)
+    return Job(head + "\n".join(lines), expects, f"driver small signal {target.cell} {target.net}")
+
+
+def small_signal_capacitance(outcome: Outcome, points: int) -> float:
+    """The small-signal capacitances averaged over the swing by the trapezoidal rule."""
+    if not outcome.ok:
+        raise RunError(outcome.error)
+    values = dict(outcome.figures())
+    try:
+        found = [values[f"cap{index}"] for index in range(points + 1)]
+    except KeyError as error:
+        raise RunError(f"the small-signal run printed no {error.args[0]}") from None
+    return (sum(found) - (found[0] + found[-1]) / 2) / points
+
+
 def measured(outcome: Outcome, polarity: str, vdd: float,
              settings: DriverSettings = DRIVER) -> tuple[float, float]:
     """Conductance at VDD/2 and capacitance over the swing from the rail to VDD/2.

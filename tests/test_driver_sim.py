@@ -106,25 +106,6 @@ def test_added_load_reads_as_its_own_capacitance(pool, inverter):
     assert (loaded.c - network.c) == pytest.approx(3e-15, rel=0.02)
 
 
-def own_net_by_small_signal(pool, bench, target, topo, points: int = 36) -> float:
-    """The cell's own output net with no receiver: its small-signal capacitance integrated over the
-    swing from VDD to VDD/2, the second method."""
-    vdd = bench.corner.vdd
-    deck = driver.network_job(bench, target, topo).deck
-    deck = "\n".join(line for line in deck.splitlines() if not line.startswith(("xrx ", "xload ")))
-    deck = re.sub(r"^vforce (\S+) 0 DC (\S+) PWL\(.*\)$", r"vforce \1 0 DC \2 AC 1", deck, flags=re.M)
-    lines = [".control", "set num_threads=1", "set numdgt=9"]
-    for index in range(points + 1):
-        bias = vdd - vdd / 2 * index / points
-        lines += [f"alter vforce dc = {number(bias)}", "ac lin 1 1e8 1e8",
-                  f"let cap{index} = -imag(i(vforce))/(2*pi*1e8)", f"print cap{index}", "destroy all"]
-    lines += ["let done = 1", "print done", ".endc"]
-    figures = run_figures(pool, with_control(deck, "\n".join(lines)),
-                          tuple(f"cap{index}" for index in range(points + 1)) + ("done",))
-    values = [figures[f"cap{index}"] for index in range(points + 1)]
-    return (sum(values) - (values[0] + values[-1]) / 2) / points
-
-
 def liberty_pin_capacitance(path: Path, cell_name: str, pin: str) -> float:
     text = path.read_text()
     start = text.index(f"cell ({cell_name})")
@@ -137,7 +118,8 @@ def test_capacitance_against_the_liberty_pin_and_the_own_net(pool, inverter):
     prediction, and C is checked on its own: the receiver's pin capacitance in the project's Liberty
     plus the cell's own net by small-signal capacitance, against the forced ramp with the receiver."""
     bench, target, topo, network = inverter
-    own = own_net_by_small_signal(pool, bench, target, topo)
+    (outcome,) = pool.run([driver.small_signal_job(bench, target, topo, 36, receiver=False)])
+    own = driver.small_signal_capacitance(outcome, 36)
     pin = liberty_pin_capacitance(SAMPLE_LIBERTY, "INVx1_ASAP7_75t_R", "A")
     assert 0.1e-15 < own < 0.6e-15
     assert network.c == pytest.approx(own + pin, rel=0.25), (network.c, own, pin)
@@ -167,6 +149,18 @@ def test_slope_against_a_hand_calculation(inverter):
     assert predicted[0] == pytest.approx(charges[0], rel=0.005)
 
 
+def test_the_hold_reaches_the_small_signal_charge(pool, inverter):
+    """The receiver settles slowly at its switching point: a short hold misses part of the charge
+    that the small-signal capacitance integrated over the swing holds."""
+    bench, target, topo, network = inverter
+    (outcome,) = pool.run([driver.small_signal_job(bench, target, topo, 140)])
+    small_signal = driver.small_signal_capacitance(outcome, 140)
+    assert network.c == pytest.approx(small_signal, rel=0.01)
+    short = dataclasses.replace(driver.DRIVER, settle=20e-12)
+    (outcome,) = pool.run([driver.network_job(bench, target, topo, short)])
+    assert driver.network_from(outcome, target, bench.corner.vdd, bench.corner.name, short).c < 0.97 * small_signal
+
+
 def test_halved_step_moves_the_capacitance_little(pool, inverter):
     bench, target, topo, network = inverter
     halved = dataclasses.replace(driver.DRIVER, max_step=driver.DRIVER.max_step / 2,
@@ -175,3 +169,24 @@ def test_halved_step_moves_the_capacitance_little(pool, inverter):
     finer = driver.network_from(outcome, target, bench.corner.vdd, bench.corner.name, halved)
     assert finer.g == pytest.approx(network.g, rel=1e-6)
     assert finer.c == pytest.approx(network.c, rel=0.005)
+
+
+def test_study_prints_each_variant_of_a_net(tmp_path, capsys):
+    from icspark import driverstudy
+
+    assert driverstudy.main(["--build", str(tmp_path), "--jobs", "1", "--points", "10", "--net", "INVx1:Y"]) == 0
+    lines = [line for line in capsys.readouterr().out.splitlines() if line.startswith("INVx1")]
+    (line,) = lines
+    values = [float(word) for word in line.split()[3:]]
+    assert len(values) == len(driverstudy.VARIANTS) + 1
+    # the 20 ps hold reads low, the other holds and steps lie within a few percent of each other, and
+    # ten small-signal points overshoot the receiver's sharp peak at VDD/2
+    held = [values[0], *values[2:5]]
+    assert values[1] < min(held) and max(held) / min(held) < 1.03 and values[5] > max(held)
+
+
+def test_study_refuses_an_unknown_net(capsys):
+    from icspark import driverstudy
+
+    with pytest.raises(SystemExit):
+        driverstudy.main(["--net", "nokit:Y"])

@@ -12,10 +12,10 @@ LAYERS = (
     ("pool", {"pool"}),
     ("tools", {"sta", "nldm", "verilog", "synth"}),
     ("nets", {"nets", "waveform"}),
-    ("search", {"strike", "least", "orderings", "pi_accuracy", "coarse", "montecarlo"}),
+    ("search", {"strike", "least", "orderings", "pi_accuracy", "coarse", "montecarlo", "driver"}),
     ("library", {"liberty"}),
     ("report", {"report", "pending", "results"}),
-    ("command", {"flow", "cli", "receiver", "arcstep", "__main__"}),
+    ("command", {"flow", "cli", "receiver", "arcstep", "driverstudy", "__main__"}),
 )
 
 
