@@ -21,9 +21,51 @@ One deck per net (``templates/driver.sp``) holds the search's testbench with the
    * - transient
      - the source ramps from the rail to VDD/2 in 20 ps and holds VDD/2 for 300 ps, with a largest step of 2 ps. C is the charge that the source delivers over the run, less the DC current at each voltage of the ramp and the hold, divided by VDD/2
 
-The source that forces the net also carries the restoring current, about 75 uA at VDD/2 on INVx1 R at tt_nominal, which over the run is several times the stored charge. The DC current is therefore taken out of the charge before it is divided by the swing. A small-signal capacitance read only at VDD/2 is not used, because the receiver sits at its switching point there and its gain inflates the figure (INVx1 R at tt_nominal, A = 0, Y: 0.75 fF at the rail and 4.43 fF at 0.35 V).
+The source that forces the net also carries the restoring current, about 75 uA at VDD/2 on INVx1 R at tt_nominal, which over the run is several times the stored charge. The DC current is therefore taken out of the charge before it is divided by the swing. A small-signal capacitance read only at VDD/2 is not used, because the receiver sits at its switching point there and its gain inflates the figure (INVx1 R at tt_nominal, A = 0, Y: 0.75 fF at the rail and 4.43 fF at 0.35 V, in a study run of 33 AC points while the deck was built).
 
-The hold is long because the receiver's output settles slowly at its switching point. On INVx1 R at tt_nominal, A = 0, Y, C read 0.770 fF after a 20 ps hold, 0.796 fF after 100 ps, 0.806 fF after 300 ps and 0.808 fF after 1 ns, and the small-signal capacitance integrated over the swing at 700 points gave 0.807 fF. In study runs while the deck was built, a largest step of 0.25 ps with a 0.02 ps first step and 100 sweep steps moved C by at most 0.5 % from the chosen settings on INVx1's Y, BUFx8's net4, XOR2xp5's net5 and MAJIxp5's Y at tt_nominal (INVx1 0.809 against 0.806 fF).
+The hold is long because the receiver's output settles slowly at its switching point. ``python -m icspark.driverstudy --jobs 2 --points 700`` on the code of commit ``0e09ecb`` gave these figures (fF). The fine settings use a largest step of 0.25 ps, a first step of 0.02 ps and 100 sweep steps, and the small-signal column integrates the capacitance read by an AC run at 100 MHz at 701 voltages over the swing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 12 12 12 12 12 12
+
+   * - net at tt_nominal
+     - chosen
+     - hold 20 ps
+     - hold 100 ps
+     - hold 1000 ps
+     - fine
+     - small signal
+   * - INVx1 A = 0, Y
+     - 0.8094
+     - 0.7750
+     - 0.7990
+     - 0.8105
+     - 0.8060
+     - 0.8069
+   * - BUFx8 A = 0, net4
+     - 3.9925
+     - 3.9113
+     - 3.9909
+     - 3.9925
+     - 3.9881
+     - 3.9869
+   * - XOR2xp5 A = B = 0, net5
+     - 0.8612
+     - 0.8313
+     - 0.8531
+     - 0.8620
+     - 0.8584
+     - 0.8588
+   * - MAJIxp5 A = B = 0, C = 1, Y
+     - 1.1849
+     - 1.1393
+     - 1.1687
+     - 1.1877
+     - 1.1817
+     - 1.1839
+
+The chosen settings lie within 0.5 % of the fine ones and of the small-signal integral, and a 20 ps hold reads 2 % to 4 % low. ``tests/test_driver_sim.py`` holds the chosen C of INVx1 within 1 % of the small-signal integral at 141 voltages, and a 20 ps hold at least 3 % below it.
 
 The sweep starts at VDD/2 because a sweep that started at the rail printed a first current of -5e18 A with no warning (NAND2xp5 R at ff_low, A = B = 0, Y). A sweep whose current anywhere exceeds 1.5 times its value at VDD/2 fails the run, because the restoring current grows from nearly nothing at the rail.
 
@@ -49,7 +91,7 @@ On a wire the receiver's share of C is taken out and put on the far node. It is 
 
 The prediction is the strike amplitude at which the node that the receiver sees, the far node on a wire and the struck net otherwise, first reaches VDD/2 under the search's double-exponential pulse. The network's response is solved in closed form from the eigenvalues of its matrix, its peak is found on 4001 points over the search's transient and refined by golden-section search, and the amplitude is VDD/2 over the peak per ampere. The amplitude is converted to charge by the integral of the pulse from t0 to the transient's stop, the span over which the search integrates the source's current.
 
-The slope of critical charge against load is the least-squares slope over the lumped loads of 0, 1 and 3 fF on Y, from the model's charges and from the searched charges. It is given where all three loads flip, on outputs only.
+The slope of critical charge against load is the least-squares slope over the lumped loads of 0, 1 and 3 fF on Y, from the model's charges and from the searched charges. It is given where all three loads flip, on outputs only. Each searched charge is known only within its bracket, between the charge of the highest amplitude that held and the least that flipped, so the searched slope is also given as the least and greatest slope that the brackets allow. Where that range holds zero, the search does not resolve the slope (BUFx8's Y, whose charge moves by about 0.05 % over 3 fF), and the summary's median slopes leave such configurations out.
 
 Checks at one point
 -------------------
