@@ -180,7 +180,7 @@ Findings R1 to R8 came from a review of the plan before design work, each with i
    * - U6
      - the driver model had no place in CI's budget: the planned parts summed to 87 CPU minutes, and the model added 3 more against a plan under 90
      - medium
-     - G and C once per cell, flavour, corner, vector and net, not per load, in one deck each, and the receiver's share only where an output drives a wire; the model has a row of 2 CPU minutes in CI
+     - G and C once per cell, flavour, corner, vector and net, not per load, in one deck each, and the receiver's share only where an output drives a wire. The model is planned at 2 CPU minutes of CI's sample part, and ``.ci/run`` prints its CPU minutes beside the sample's
      - the driver model's CPU minutes printed by ``icspark run`` and kept in ``run.json``; the CPU minutes per part printed by ``.ci/run``
    * - U7
      - a CI net's load lies past its driver's ``max_capacitance``: INVx1 on 300 um of M3 with its receiver loads its driver with 46.80 fF against INVx1's last kit point of 46.08 fF, and NAND2xp5, AOI21xp5, XOR2xp5 and MAJIxp5, whose kit index ends at 23.04 fF, drive the same net in the full run
