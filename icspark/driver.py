@@ -1,7 +1,7 @@
 import csv
 import math
 import statistics
-from dataclasses import asdict, dataclass, fields
+from dataclasses import asdict, dataclass, fields, replace
 from pathlib import Path
 
 import numpy as np
@@ -14,7 +14,7 @@ from icspark.strike import (SETTINGS, Failure, Record, Settings, Target, input_s
 from icspark.topology import Topology, topology
 from icspark.wire import Layer, Wire, pi_model
 
-EXPECTS = ("half_current", "rail_current", "sweep_peak", "sweep_integral", "ramp_charge", "done")
+EXPECTS = ("sweep_current", "ramp_charge", "done")
 MODELLED = ("lumped", "ladder", "pi")
 SLOPE_LOADS_FF = (0.0, 1.0, 3.0)
 
@@ -32,7 +32,11 @@ class DriverSettings:
     step: float = 0.1e-12
     max_step: float = 2e-12
     sweep_intervals: int = 25
+    # ngspice's DC sweep has printed a single wild point with no warning (-0.385 A among -47 uA on
+    # AOI21xp5 SL Y at tt_low), so a sweep that fails its checks runs once more on other voltages
+    rerun_intervals: int = 24
     sweep_peak_share: float = 1.5
+    sweep_bend_share: float = 0.1
     # the receiver's input draws only gate leakage, picoamperes, so a microampere is not physical
     receiver_leakage: float = 1e-6
     rail_share: float = 0.10
@@ -156,41 +160,63 @@ def small_signal_capacitance(outcome: Outcome, points: int) -> float:
     return (sum(found) - (found[0] + found[-1]) / 2) / points
 
 
+class SweepError(RunError):
+    """A DC sweep that no restoring network or receiver input can give."""
+
+
+def sweep_currents(outcome: Outcome, settings: DriverSettings = DRIVER) -> list[float]:
+    """The sweep's currents from VDD/2 to the rail."""
+    if not outcome.ok:
+        raise RunError(outcome.error)
+    figures = outcome.figures()
+    missing = [name for name in EXPECTS if name not in {found for found, _ in figures}]
+    if missing:
+        raise RunError(f"the driver run printed no {', '.join(missing)}")
+    currents = [value for name, value in figures if name == "sweep_current"]
+    if len(currents) != settings.sweep_intervals + 1:
+        raise RunError(f"the driver run printed {len(currents)} sweep currents, expected "
+                       f"{settings.sweep_intervals + 1}")
+    return currents
+
+
+def check_sweep(currents: list[float], largest: float, bend: float | None = None):
+    """A sweep with no current past the largest that the circuit can carry and, where bend is given,
+    no point farther than bend from the middle of its neighbours."""
+    peak = max(abs(value) for value in currents)
+    if peak > largest:
+        raise SweepError(f"the DC sweep reaches {peak:.4g} A, more than {largest:.4g} A "
+                         f"({currents[0]:.4g} A at VDD/2, {currents[-1]:.4g} A at the rail)")
+    if bend is None:
+        return
+    for index in range(1, len(currents) - 1):
+        off = currents[index] - (currents[index - 1] + currents[index + 1]) / 2
+        if abs(off) > bend:
+            raise SweepError(f"the DC sweep's point {index} of {len(currents) - 1} lies {off:.4g} A off the "
+                             f"middle of its neighbours, more than {bend:.4g} A")
+
+
 def measured(outcome: Outcome, polarity: str, vdd: float,
              settings: DriverSettings = DRIVER) -> tuple[float, float]:
     """Conductance at VDD/2 and capacitance over the swing from the rail to VDD/2.
 
     The source carries the restoring current as well as the stored charge, so the DC current at
     each voltage of the ramp and of the hold is taken out of the charge that the ramp drew."""
-    if not outcome.ok:
-        raise RunError(outcome.error)
-    values = dict(outcome.figures())
-    missing = [name for name in EXPECTS if name not in values]
-    if missing:
-        raise RunError(f"the driver run printed no {', '.join(missing)}")
+    currents = sweep_currents(outcome, settings)
+    charge = dict(outcome.figures())["ramp_charge"]
     swing = vdd / 2
     sign = 1.0 if rail_of(polarity, vdd) > swing else -1.0
-    direct = values["sweep_integral"] / swing * settings.ramp + values["half_current"] * settings.settle
-    return sign * values["half_current"] / swing, sign * (values["ramp_charge"] - direct) / swing
-
-
-def sweep_problem(outcome: Outcome, largest: float) -> str | None:
-    """What makes the DC sweep unphysical: a current past the largest that the circuit can carry.
-    ngspice printed -5e18 A with no warning for the first point of a sweep that began at the rail."""
-    values = dict(outcome.figures())
-    if values["sweep_peak"] > largest:
-        return (f"the DC sweep reaches {values['sweep_peak']:.4g} A, more than {largest:.4g} A "
-                f"({values['half_current']:.4g} A at VDD/2, {values['rail_current']:.4g} A at the rail)")
-    return None
+    average = (sum(currents) - (currents[0] + currents[-1]) / 2) / settings.sweep_intervals
+    direct = average * settings.ramp + currents[0] * settings.settle
+    return sign * currents[0] / swing, sign * (charge - direct) / swing
 
 
 def network_from(outcome: Outcome, target: Target, vdd: float, corner: str,
                  settings: DriverSettings = DRIVER) -> Network:
     g, c = measured(outcome, target.polarity, vdd, settings)
     # the restoring current grows from nearly nothing at the rail to its value at VDD/2
-    problem = sweep_problem(outcome, settings.sweep_peak_share * abs(g) * vdd / 2)
-    if problem:
-        raise RunError(problem)
+    half = abs(g) * vdd / 2
+    check_sweep(sweep_currents(outcome, settings), settings.sweep_peak_share * half,
+                settings.sweep_bend_share * half)
     if g <= 0:
         raise DriverError(f"{where(target, corner)}: no conducting restoring network, the current at "
                           f"VDD/2 is {g * vdd / 2:.3g} A toward the rail")
@@ -242,28 +268,54 @@ def measure_networks(pool: Pool, bench: Bench, records: list[Record], settings: 
                          and record.model in ("ladder", "pi") and record.status != "unstruck"
                          and record.net == cell_named(record.cell).output})
     jobs += [receiver_job(bench, polarity, settings) for polarity in polarities]
+    rerun = replace(settings, sweep_intervals=settings.rerun_intervals)
     outcomes = pool.run(jobs, progress) if jobs else []
-    failures, receivers = [], {}
+    failures, receivers, again = [], {}, []
     for (key, target), outcome in zip(planned.items(), outcomes):
         try:
             networks[key] = network_from(outcome, target, corner.vdd, corner.name, settings)
         except DriverError as error:
             networks[key] = error
+        except SweepError:
+            again.append((key, target))
         except RunError as error:
             networks[key] = DriverError(f"{where(target, corner.name)}: the driver run failed, {error}")
             failures.append(Failure(outcome.job.label, str(error), str(outcome.log or "")))
     for polarity, outcome in zip(polarities, outcomes[len(planned):]):
+        found = receiver_capacitance(outcome, polarity, corner.vdd, settings)
+        if isinstance(found, SweepError):
+            found = receiver_capacitance(pool.run([receiver_job(bench, polarity, rerun)])[0], polarity,
+                                         corner.vdd, rerun)
+        if isinstance(found, RunError):
+            failures.append(Failure(outcome.job.label, str(found), str(outcome.log or "")))
+        else:
+            receivers[(bench.flavour, corner.name, polarity)] = found
+
+    # a sweep with a bad point runs once more on other voltages, and a second bad one fails
+    outcomes = pool.run([network_job(bench, target, topologies[target.cell], rerun) for _, target in again],
+                        progress) if again else []
+    for (key, target), outcome in zip(again, outcomes):
         try:
-            capacitance = measured(outcome, polarity, corner.vdd, settings)[1]
-            problem = sweep_problem(outcome, settings.receiver_leakage)
-            if problem:
-                raise RunError(problem)
-            if capacitance <= 0:
-                raise RunError(f"the receiver's input capacitance over the swing is {capacitance:.3g} F")
-            receivers[(bench.flavour, corner.name, polarity)] = capacitance
+            networks[key] = network_from(outcome, target, corner.vdd, corner.name, rerun)
+        except DriverError as error:
+            networks[key] = error
         except RunError as error:
+            networks[key] = DriverError(f"{where(target, corner.name)}: the driver run failed, {error}")
             failures.append(Failure(outcome.job.label, str(error), str(outcome.log or "")))
     return networks, receivers, failures
+
+
+def receiver_capacitance(outcome: Outcome, polarity: str, vdd: float,
+                         settings: DriverSettings = DRIVER) -> float | RunError:
+    """The receiver's input capacitance over the swing, or what is wrong with its run."""
+    try:
+        capacitance = measured(outcome, polarity, vdd, settings)[1]
+        check_sweep(sweep_currents(outcome, settings), settings.receiver_leakage)
+        if capacitance <= 0:
+            raise RunError(f"the receiver's input capacitance over the swing is {capacitance:.3g} F")
+    except RunError as error:
+        return error
+    return capacitance
 
 
 # the linear network and its response to the strike

@@ -16,17 +16,16 @@ vforce ${forced_node} 0 DC ${rail} PWL(0 ${rail} ${ramp} ${half})
 set num_threads=1
 set numdgt=9
 
-* restoring current at VDD/2 and at the rail, and integrated over the swing. the sweep starts at
-* VDD/2, because a sweep that starts at the rail printed a first current of -5e18 A with no
-* warning (NAND2xp5 Y, A = B = 0, ff_low)
+* restoring current from VDD/2 to the rail, every point printed so that a bad one is seen
 dc vforce ${half} ${rail} ${sweep_step}
 let sweep = i(vforce)
 let points = length(sweep)
-let half_current = sweep[0]
-let rail_current = sweep[points - 1]
-let sweep_peak = vecmax(abs(sweep))
-let sweep_integral = (mean(sweep)*points - (sweep[0] + sweep[points - 1])/2)*${sweep_width}
-print half_current rail_current sweep_peak sweep_integral
+let index = 0
+while index lt points
+  let sweep_current = sweep[index]
+  print sweep_current
+  let index = index + 1
+end
 
 * charge drawn by the ramp and the settling after it
 stop after ${max_points}

@@ -1,4 +1,5 @@
 import math
+import re
 
 import numpy as np
 import pytest
@@ -20,14 +21,15 @@ def target(voltage: float, polarity: str, floating: bool = False, device: str = 
                   floating)
 
 
-def outcome(**figures) -> Outcome:
-    lines = [f"{name} = {value:.9e}" for name, value in figures.items()] + ["done = 1"]
+def outcome(currents: list[float], charge: float) -> Outcome:
+    lines = [f"sweep_current = {value:.9e}" for value in currents]
+    lines += [f"ramp_charge = {charge:.9e}", "done = 1"]
     return Outcome(Job("", driver.EXPECTS), "key", lines)
 
 
-def figures(half: float, integral: float, charge: float, rail: float = 1e-11, peak: float | None = None) -> dict:
-    return dict(half_current=half, rail_current=rail, sweep_peak=abs(half) if peak is None else peak,
-                sweep_integral=integral, ramp_charge=charge)
+def linear(half: float, rail: float = 0.0, intervals: int = 25) -> list[float]:
+    """Currents from VDD/2 to the rail, evenly spaced."""
+    return [half + (rail - half) * index / intervals for index in range(intervals + 1)]
 
 
 # the rails
@@ -70,42 +72,62 @@ def test_an_unknown_polarity_fails():
 
 def test_conductance_and_capacitance_of_an_n_hit():
     settings = driver.DRIVER
-    # 2 fF over the swing, on top of the DC current of the ramp and the hold
-    direct = 40e-6 * settings.ramp + 75e-6 * settings.settle
-    found = driver.measured(outcome(**figures(75e-6, 40e-6 * 0.35, direct + 2e-15 * 0.35)), "n-hit", VDD)
+    # 2 fF over the swing, on top of the DC current of the ramp (37.5 uA on average) and the hold
+    direct = 37.5e-6 * settings.ramp + 75e-6 * settings.settle
+    found = driver.measured(outcome(linear(75e-6), direct + 2e-15 * 0.35), "n-hit", VDD)
     assert found == pytest.approx((75e-6 / 0.35, 2e-15))
 
 
 def test_a_p_hit_gives_the_same_with_currents_reversed():
     settings = driver.DRIVER
-    direct = -40e-6 * settings.ramp - 75e-6 * settings.settle
-    found = driver.measured(outcome(**figures(-75e-6, -40e-6 * 0.35, direct - 2e-15 * 0.35)), "p-hit", VDD)
+    direct = -37.5e-6 * settings.ramp - 75e-6 * settings.settle
+    found = driver.measured(outcome(linear(-75e-6), direct - 2e-15 * 0.35), "p-hit", VDD)
     assert found == pytest.approx((75e-6 / 0.35, 2e-15))
 
 
 def test_a_current_that_pushes_away_from_the_rail_is_no_restoring_network():
     with pytest.raises(DriverError, match="no conducting restoring network"):
-        driver.network_from(outcome(**figures(-1e-9, 0.0, 1e-15)), target(VDD, "n-hit"), VDD, "tt_nominal")
+        driver.network_from(outcome(linear(-1e-9), 1e-15), target(VDD, "n-hit"), VDD, "tt_nominal")
 
 
-def test_a_sweep_past_its_current_at_half_fails():
+@pytest.mark.parametrize("share, fails", [(1.51, True), (1.49, False)])
+def test_a_sweep_just_past_its_current_at_half_fails(share, fails):
     half = 75e-6
-    found = outcome(**figures(half, 40e-6 * 0.35, 4e-14, peak=1.51 * half))
-    with pytest.raises(RunError, match="DC sweep reaches"):
+    currents = linear(half)
+    currents[-1] = share * half
+    if fails:
+        with pytest.raises(driver.SweepError, match="DC sweep reaches"):
+            driver.check_sweep(currents, 1.5 * half)
+    else:
+        driver.check_sweep(currents, 1.5 * half)
+
+
+@pytest.mark.parametrize("off, fails", [(0.101, True), (0.099, False), (-0.101, True)])
+def test_a_point_just_past_the_bend_limit_fails(off, fails):
+    half = 75e-6
+    currents = linear(half)
+    currents[12] += off * half
+    found = outcome(currents, 2.4e-14)
+    if fails:
+        with pytest.raises(driver.SweepError, match="point 12 of 25"):
+            driver.network_from(found, target(VDD, "n-hit"), VDD, "tt_nominal")
+    else:
         driver.network_from(found, target(VDD, "n-hit"), VDD, "tt_nominal")
-    found = outcome(**figures(half, 40e-6 * 0.35, 4e-14, peak=1.49 * half))
-    driver.network_from(found, target(VDD, "n-hit"), VDD, "tt_nominal")
 
 
 def test_a_missing_figure_fails():
-    found = figures(75e-6, 1e-5, 1e-14)
-    del found["ramp_charge"]
+    lines = [f"sweep_current = {value:.9e}" for value in linear(75e-6)] + ["done = 1"]
     with pytest.raises(RunError, match="ramp_charge"):
-        driver.measured(outcome(**found), "n-hit", VDD)
+        driver.measured(Outcome(Job("", driver.EXPECTS), "key", lines), "n-hit", VDD)
+
+
+def test_a_sweep_of_the_wrong_length_fails():
+    with pytest.raises(RunError, match="24 sweep currents, expected 26"):
+        driver.measured(outcome(linear(75e-6, intervals=23), 1e-14), "n-hit", VDD)
 
 
 def test_a_garbled_line_fails():
-    found = Outcome(Job("", driver.EXPECTS), "key", ["half_current = lots"])
+    found = Outcome(Job("", driver.EXPECTS), "key", ["sweep_current = lots"])
     with pytest.raises(RunError):
         driver.measured(found, "n-hit", VDD)
 
@@ -382,22 +404,30 @@ def test_no_rows_write_no_plots(tmp_path):
 
 
 class CannedPool:
-    """Answers each job with the figures that its label asks for, or with a failure."""
-    def __init__(self, fail: str = ""):
-        self.fail = fail
+    """Answers each job with a sweep of as many steps as its deck asks for, one bad point on the first
+    sweep of a label named in glitch, or a failure for a label that holds fail."""
+    def __init__(self, fail: str = "", glitch: str = "", again: bool = False):
+        self.fail, self.glitch, self.again = fail, glitch, again
         self.labels = []
 
     def run(self, jobs, progress=None):
         found = []
         for job in jobs:
+            first = job.label not in self.labels
             self.labels.append(job.label)
+            start, stop, step = (float(word) for word in re.search(r"^dc vforce (\S+) (\S+) (\S+)$", job.deck,
+                                                                      re.M).groups())
+            intervals = round((stop - start) / step)
             if self.fail and self.fail in job.label:
                 found.append(Outcome(job, "key", error="stopped"))
             elif "receiver" in job.label:
-                found.append(outcome(**figures(1e-12, 0.0, 0.57e-15 * 0.35, peak=2e-12)))
+                found.append(outcome(linear(1e-12, intervals=intervals), 0.57e-15 * 0.35))
             else:
-                direct = 40e-6 * driver.DRIVER.ramp + 75e-6 * driver.DRIVER.settle
-                found.append(outcome(**figures(75e-6, 40e-6 * 0.35, direct + 0.8e-15 * 0.35)))
+                currents = linear(75e-6, intervals=intervals)
+                if self.glitch and self.glitch in job.label and (first or self.again):
+                    currents[1] = -0.385
+                direct = 37.5e-6 * driver.DRIVER.ramp + 75e-6 * driver.DRIVER.settle
+                found.append(outcome(currents, direct + 0.8e-15 * 0.35))
         return found
 
 
@@ -419,6 +449,18 @@ def test_networks_once_per_net_and_the_receiver_only_for_a_wire(bench):
     pool = CannedPool()
     networks, receivers, failures = driver.measure_networks(pool, bench, records + [record(model="pi", length=100.0)])
     assert len(pool.labels) == 2 and receivers[("R", "tt_nominal", "n-hit")] == pytest.approx(0.57e-15)
+
+
+def test_a_bad_sweep_runs_once_more_on_other_voltages(bench):
+    pool = CannedPool(glitch="driver INVx1")
+    networks, _, failures = driver.measure_networks(pool, bench, [record()])
+    assert failures == [] and len(pool.labels) == 2
+    assert networks[key(record())].c == pytest.approx(0.8e-15, rel=1e-3)
+
+    pool = CannedPool(glitch="driver INVx1", again=True)
+    networks, _, failures = driver.measure_networks(pool, bench, [record()])
+    assert len(pool.labels) == 2 and "DC sweep reaches" in failures[0].error
+    assert "the driver run failed" in str(networks[key(record())])
 
 
 def test_a_floating_net_runs_no_deck_and_a_failed_run_is_a_failure(bench):
