@@ -67,7 +67,7 @@ The hold is long because the receiver's output settles slowly at its switching p
 
 The chosen settings lie within 0.5 % of the fine ones and of the small-signal integral, and a 20 ps hold reads 2 % to 4 % low. ``tests/test_driver_sim.py`` holds the chosen C of INVx1 within 1 % of the small-signal integral at 141 voltages, and a 20 ps hold at least 3 % below it.
 
-The sweep starts at VDD/2 because a sweep that started at the rail printed a first current of -5e18 A with no warning (NAND2xp5 R at ff_low, A = B = 0, Y). A sweep whose current anywhere exceeds 1.5 times its value at VDD/2 fails the run, because the restoring current grows from nearly nothing at the rail.
+The sweep starts at VDD/2 because a sweep that started at the rail printed a first current of -5e18 A with no warning (NAND2xp5 R at ff_low, A = B = 0, Y). Every point of the sweep is printed and checked, because a sweep from VDD/2 also printed one wild point, -0.385 A among currents of about -47 uA, on AOI21xp5 SL at tt_low, A1 = 0, A2 = 1, B = 1, Y. A sweep with a current past 1.5 times its value at VDD/2, or with a point farther than half that value from the middle of its two neighbours, runs once more on 24 steps, and the stage fails if that sweep fails too. A smooth current that falls toward the rail, even by a decade every two steps, stays well inside the second limit.
 
 A net that the model cannot describe gets a row with its reason and no prediction: a net that rests more than 10 % of VDD from its rail, a floating net (every channel on it off at the vector), and a net whose current at VDD/2 does not pull it back to its rail. A failed run fails the stage, as a failed search does.
 

@@ -36,7 +36,8 @@ class DriverSettings:
     # AOI21xp5 SL Y at tt_low), so a sweep that fails its checks runs once more on other voltages
     rerun_intervals: int = 24
     sweep_peak_share: float = 1.5
-    sweep_bend_share: float = 0.1
+    # a smooth current falling from VDD/2 to the rail bends by at most half its largest value
+    sweep_bend_share: float = 0.5
     # the receiver's input draws only gate leakage, picoamperes, so a microampere is not physical
     receiver_leakage: float = 1e-6
     rail_share: float = 0.10

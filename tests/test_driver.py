@@ -102,7 +102,7 @@ def test_a_sweep_just_past_its_current_at_half_fails(share, fails):
         driver.check_sweep(currents, 1.5 * half)
 
 
-@pytest.mark.parametrize("off, fails", [(0.101, True), (0.099, False), (-0.101, True)])
+@pytest.mark.parametrize("off, fails", [(0.501, True), (0.499, False), (-0.501, True)])
 def test_a_point_just_past_the_bend_limit_fails(off, fails):
     half = 75e-6
     currents = linear(half)
@@ -113,6 +113,14 @@ def test_a_point_just_past_the_bend_limit_fails(off, fails):
             driver.network_from(found, target(VDD, "n-hit"), VDD, "tt_nominal")
     else:
         driver.network_from(found, target(VDD, "n-hit"), VDD, "tt_nominal")
+
+
+def test_a_steep_leakage_curve_is_no_bad_point():
+    # a decade every two steps, steeper than any subthreshold slope at these steps
+    half = 2.4e-7
+    currents = [half * 10 ** (-index / 2) for index in range(26)]
+    driver.network_from(outcome(currents, 1e-16 + half * driver.DRIVER.settle), target(VDD, "n-hit"), VDD,
+                        "tt_nominal")
 
 
 def test_a_missing_figure_fails():
