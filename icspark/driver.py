@@ -88,8 +88,10 @@ def check_target(target: Target, vdd: float, corner: str, settings: DriverSettin
 def control_values(vdd: float, polarity: str, settings: DriverSettings) -> dict:
     rail, half = rail_of(polarity, vdd), vdd / 2
     width = abs(half - rail) / settings.sweep_intervals
+    step = width if rail > half else -width
+    # the sweep's stop lies half a step past the rail, so that rounding never drops the rail's point
     return dict(rail=number(rail), half=number(half), ramp=number(settings.ramp),
-                sweep_step=number(width if rail > half else -width), sweep_width=number(width),
+                sweep_stop=number(rail + step / 2), sweep_step=number(step),
                 step=number(settings.step), max_step=number(settings.max_step),
                 tstop=number(settings.tstop), max_points=point_bound(settings.tstop, settings.max_step))
 

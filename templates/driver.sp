@@ -17,7 +17,7 @@ set num_threads=1
 set numdgt=9
 
 * restoring current from VDD/2 to the rail, every point printed so that a bad one is seen
-dc vforce ${half} ${rail} ${sweep_step}
+dc vforce ${half} ${sweep_stop} ${sweep_step}
 let sweep = i(vforce)
 let points = length(sweep)
 let index = 0

@@ -115,6 +115,20 @@ def test_a_point_just_past_the_bend_limit_fails(off, fails):
         driver.network_from(found, target(VDD, "n-hit"), VDD, "tt_nominal")
 
 
+@pytest.mark.parametrize("vdd", [0.7, 0.63, 0.5])
+@pytest.mark.parametrize("polarity", ["n-hit", "p-hit"])
+@pytest.mark.parametrize("intervals", [25, 24])
+def test_the_sweep_stops_half_a_step_past_the_rail(vdd, polarity, intervals):
+    settings = driver.DriverSettings(sweep_intervals=intervals)
+    values = driver.control_values(vdd, polarity, settings)
+    half, stop, step = (float(values[name]) for name in ("half", "sweep_stop", "sweep_step"))
+    rail = driver.rail_of(polarity, vdd)
+    points = [half + index * step for index in range(intervals + 2)]
+    kept = [point for point in points if (point - stop) * step <= 0]
+    # the step is written to ten digits, so the last point may miss the rail by a few tens of picovolts
+    assert len(kept) == intervals + 1 and kept[-1] == pytest.approx(rail, abs=1e-9)
+
+
 def test_a_steep_leakage_curve_is_no_bad_point():
     # a decade every two steps, steeper than any subthreshold slope at these steps
     half = 2.4e-7
@@ -425,7 +439,7 @@ class CannedPool:
             self.labels.append(job.label)
             start, stop, step = (float(word) for word in re.search(r"^dc vforce (\S+) (\S+) (\S+)$", job.deck,
                                                                       re.M).groups())
-            intervals = round((stop - start) / step)
+            intervals = round((stop - start) / step - 0.5)
             if self.fail and self.fail in job.label:
                 found.append(Outcome(job, "key", error="stopped"))
             elif "receiver" in job.label:
