@@ -1,4 +1,5 @@
 import csv
+import hashlib
 import json
 import math
 from dataclasses import dataclass
@@ -161,15 +162,23 @@ def least_of_polarities(rows: list[Least]) -> list[Least]:
 
 def least_section(rows: list[Least], manifest: dict) -> list[str]:
     lines = heading("Least critical charge")
-    lines += [f"The table gives the least confirmed critical charge of each cell, flavour and corner on the "
-              f"receiver alone, with the {RECEIVER} receiver as the only load and no wire. It is the lesser of "
-              f"the n-hit and p-hit values of ``build/qcrit/least.csv``, written by {source(manifest)}, and the "
-              f"polarity that gives it is named. The page Least critical charges gives both polarities.", ""]
-    lines += list_table(
-        ["cell", "flavour", "corner", "VDD (V)", "charge (fC)", "polarity", "vector", "net"],
-        [[row.cell, row.flavour, row.corner, number(row.vdd), f"{row.charge_fc:.3f}", row.polarity, row.vector,
-          row.net] for row in least_of_polarities(rows)],
-        [12, 8, 14, 8, 10, 8, 16, 10])
+    lines += [f"The tables give the least confirmed critical charge (fC) of each cell, flavour and corner on the "
+              f"receiver alone, with the {RECEIVER} receiver as the only load and no wire, and the struck net and "
+              f"polarity that give it. It is the lesser of the n-hit and p-hit values of ``build/qcrit/least.csv``, "
+              f"written by {source(manifest)}. The page Least critical charges gives both polarities with their "
+              f"vectors.", ""]
+    least = least_of_polarities(rows)
+    for flavour in [f for f in FLAVOURS if any(row.flavour == f for row in least)]:
+        own = [row for row in least if row.flavour == flavour]
+        corners = [corner for corner in CORNER_NAMES if any(row.corner == corner for row in own)]
+        found = {(row.cell, row.corner): row for row in own}
+        table = []
+        for cell in [c for c in CELLS if any(row.cell == c for row in own)]:
+            table.append([cell, *(f"{found[(cell, corner)].charge_fc:.3f} ({found[(cell, corner)].net}, "
+                                  f"{found[(cell, corner)].polarity})" if (cell, corner) in found else "none"
+                                  for corner in corners)])
+        lines += [f"{flavour}:", ""]
+        lines += list_table(["cell", *corners], table, [12, *[10] * len(corners)])
     return lines
 
 
@@ -632,7 +641,36 @@ def kit_medians(report: dict, path: Path) -> dict[tuple[str, str], float]:
     return medians
 
 
-def liberty_section(report: dict, path: Path) -> list[str]:
+def library_run(build: Path, report: dict, report_path: Path) -> dict | None:
+    """The Liberty run that wrote build/lib, where its report is there, with every library that
+    sign-off read checked against the digest that sign-off recorded."""
+    path = build / "lib" / "report.json"
+    if not path.exists():
+        return None
+    try:
+        entry = json.loads(path.read_text())
+    except (OSError, ValueError) as error:
+        raise ValueError(f"{path}: unreadable, {error}") from None
+    if not isinstance(entry, dict) or not all(isinstance(entry.get(key), str) and entry[key]
+                                              for key in ("command", "commit")):
+        raise ValueError(f"{path}: no command or commit")
+    inputs = report.get("inputs") if isinstance(report.get("inputs"), dict) else {}
+    libraries = {name: digest for name, digest in inputs.items() if name.endswith(".lib")}
+    for name, digest in libraries.items():
+        library = build / "lib" / Path(name).name
+        if not library.is_file() or hashlib.sha256(library.read_bytes()).hexdigest() != digest:
+            raise ValueError(f"{library}: not the library that sign-off read for {report_path}")
+    return {**entry, "checked": len(libraries)}
+
+
+def made_by(libraries: dict | None) -> str:
+    if libraries is None:
+        return "``build/lib/report.json`` is absent, so the run that wrote the libraries is not named."
+    return (f"The libraries were written by ``{libraries['command']}`` at commit ``{libraries['commit']}``, and "
+            f"{libraries['checked']} of them match the digests that sign-off recorded.")
+
+
+def liberty_section(report: dict, path: Path, libraries: dict | None = None) -> list[str]:
     errors = arc_errors(report, path)
     medians = kit_medians(report, path)
     variants = sorted({variant for _, variant in medians})
@@ -642,7 +680,7 @@ def liberty_section(report: dict, path: Path) -> list[str]:
     lines += [f"The figures are those of sign-off's report ``{path}`` of the configuration "
               f"``{report.get('name') or 'unnamed'}`` (sign-off {report.get('version') or 'of no stated version'}), "
               f"whose verdict is {report.get('verdict') or 'not stated'}. The report carries neither the command "
-              f"line nor a commit. The statuses and item counts of its checks are these.", ""]
+              f"line nor a commit. {made_by(libraries)} The statuses and item counts of its checks are these.", ""]
     lines += list_table(["check", "status", "items"],
                         [[name, check["status"], str(len(check["items"]))] for name, check in checks.items()],
                         [16, 8, 8])
@@ -744,7 +782,7 @@ def write_results(build: Path, out: Path | None, signoff: Path | None) -> tuple[
     lines += pi_section(nets, manifest)
     lines += montecarlo_section(spreads, Path("build") / "models" / montecarlo_path.name, montecarlo_run)
     lines += driver_section(drivers, Path("build") / "models" / driver_path.name, manifest, run)
-    lines += liberty_section(report, report_path)
+    lines += liberty_section(report, report_path, library_run(build, report, report_path))
     lines += dcalc_section(report, report_path)
     write_text(path, "\n".join(lines))
     return path, manifest
