@@ -122,3 +122,42 @@ These figures come from ``tests/test_driver_sim.py`` on INVx1 R at tt_nominal, A
      - 0.178 fC/fF within 5 %
 
 The 3 fF on Y reads 1.5 % low because the restoring current drops a few millivolts across the cell's own Y net between the forced diffusion and the pin, and the same capacitor on the forced node read 3.015 fF. The time constant C/G is 3.8 ps against a pulse that peaks 85 ps after it starts, so the prediction hardly depends on C. A factor of 2 in C moves it by 0.3 %, and C is therefore checked on its own.
+
+Full run
+--------
+
+``icspark --jobs 3 run --sample full`` on the code of commit ``87df1a3`` measured 1,188 networks for the 5,732 struck configurations of the full sample on a lumped load, a ladder or a pi, and predicted every one of them. The searches came from the cache of the full run of commit ``5d1c6ef``, so the run's ngspice work was the driver model's alone, 4.7 CPU minutes with three workers beside a Liberty run of four and a Monte Carlo run of one. ``doc/results.rst`` gives the median and worst ratio of each cell and corner. Over the whole run the ratios of predicted to searched charge were these.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 14 14 14
+
+   * - struck net and load
+     - configurations
+     - median
+     - least
+     - greatest
+   * - output, lumped load
+     - 2,268
+     - 0.922
+     - 0.744
+     - 1.000
+   * - output, ladder or pi
+     - 1,624
+     - 0.933
+     - 0.792
+     - 1.256
+   * - internal net, lumped load on Y
+     - 1,215
+     - 0.292
+     - 0.009
+     - 1.024
+   * - internal net, wire on Y
+     - 510
+     - 0.069
+     - 0.004
+     - 0.918
+
+The model asks only that the node the receiver sees reaches VDD/2, while the search asks that the receiver's output crosses VDD/2, so on an output the prediction mostly lies below the searched charge. The ratios above 1 are on 300 um wires. An internal net reaches the receiver only through the cell's own stages, and a node inside a series stack (NAND2xp5's net6, the noxref nodes of AOI21xp5 and MAJIxp5) has a restoring conductance of a few to a few tens of microsiemens, so the model predicts a small fraction of its charge. BUFx8's net4, which drives the output stage's gates directly, is predicted at 0.61 to 0.97.
+
+Of the 756 output configurations with all three loads, the brackets resolve the searched slope in 695. BUFx8's Y is resolved nowhere, since its charge moves by about 0.05 % over 3 fF. Over the 695 the predicted slope is a median 0.61 times the searched one, for example 0.134 against 0.326 fC/fF in the medians of INVx1 and 0.248 against 0.368 fC/fF in those of MAJIxp5.
