@@ -158,6 +158,6 @@ Full run
      - 0.004
      - 0.918
 
-The model asks only that the node the receiver sees reaches VDD/2, while the search asks that the receiver's output crosses VDD/2, so on an output the prediction mostly lies below the searched charge. The ratios above 1 are on 300 um wires. An internal net reaches the receiver only through the cell's own stages, and a node inside a series stack (NAND2xp5's net6, the noxref nodes of AOI21xp5 and MAJIxp5) has a restoring conductance of a few to a few tens of microsiemens, so the model predicts a small fraction of its charge. BUFx8's net4, which drives the output stage's gates directly, is predicted at 0.61 to 0.97.
+The model asks only that the node the receiver sees reaches VDD/2, while the search asks that the receiver's output crosses VDD/2, so on an output the prediction mostly lies below the searched charge. Every ratio above 1 on an output is on 300 um of M3, and on internal nets only XOR2xp5's net5 at A = 1, B = 0 and at A = 0, B = 1, in SL at ff_nominal and ff_minus10, exceeds 1, by at most 2.4 %. An internal net reaches the receiver only through the cell's own stages, and a node inside a series stack (NAND2xp5's net6, the noxref nodes of AOI21xp5 and MAJIxp5) has a restoring conductance of a few to a few tens of microsiemens, so the model predicts a small fraction of its charge. BUFx8's net4, which drives the output stage's gates directly, is predicted at 0.61 to 0.97.
 
 Of the 756 output configurations with all three loads, the brackets resolve the searched slope in 695. BUFx8's Y is resolved nowhere, since its charge moves by about 0.05 % over 3 fF. Over the 695 the predicted slope is a median 0.61 times the searched one, for example 0.134 against 0.326 fC/fF in the medians of INVx1 and 0.248 against 0.368 fC/fF in those of MAJIxp5.
