@@ -675,11 +675,8 @@ def write_plots(rows: list[Row], curves: list[dict], folder: Path):
 
     corners = list(dict.fromkeys(row.corner for row in rows if row.ratio is not None))
     if corners:
-        columns = min(3, len(corners))
-        lines = math.ceil(len(corners) / columns)
-        figure, axes = plt.subplots(lines, columns, figsize=(3.6 * columns, 3.4 * lines), squeeze=False)
-        for index, corner in enumerate(corners):
-            panel = axes[index // columns][index % columns]
+        figure, panels = grid(len(corners), 3.6, 3.4)
+        for corner, panel in zip(corners, panels):
             for kind, marker, colour in (("output", "o", "tab:blue"), ("internal", "x", "tab:orange")):
                 found = [row for row in rows if row.corner == corner and row.kind == kind and row.ratio is not None]
                 panel.scatter([row.searched_fc for row in found], [row.predicted_fc for row in found], s=10,
@@ -694,18 +691,13 @@ def write_plots(rows: list[Row], curves: list[dict], folder: Path):
             panel.set_xlabel("searched (fC)", fontsize=8)
             panel.set_ylabel("predicted (fC)", fontsize=8)
             panel.legend(fontsize=7)
-        for index in range(len(corners), lines * columns):
-            axes[index // columns][index % columns].axis("off")
         figure.suptitle("linear driver model against the search, every flavour", fontsize=10)
         figure.tight_layout()
         save(figure, folder / "driver_charge.png")
 
     if curves:
-        columns = min(3, len(curves))
-        lines = math.ceil(len(curves) / columns)
-        figure, axes = plt.subplots(lines, columns, figsize=(3.4 * columns, 2.9 * lines), squeeze=False)
-        for index, curve in enumerate(curves):
-            panel = axes[index // columns][index % columns]
+        figure, panels = grid(len(curves), 3.4, 2.9)
+        for curve, panel in zip(curves, panels):
             panel.plot(curve["loads"], curve["line"], color="tab:blue", label="predicted")
             panel.scatter([x for x, _ in curve["points"]], [y for _, y in curve["points"]], color="tab:red",
                           s=14, label="searched")
@@ -713,11 +705,22 @@ def write_plots(rows: list[Row], curves: list[dict], folder: Path):
             panel.set_xlabel("lumped load on Y (fF)", fontsize=8)
             panel.set_ylabel("critical charge (fC)", fontsize=8)
             panel.legend(fontsize=7)
-        for index in range(len(curves), lines * columns):
-            axes[index // columns][index % columns].axis("off")
         figure.suptitle("critical charge against load, R at tt_nominal", fontsize=10)
         figure.tight_layout()
         save(figure, folder / "driver_load.png")
+
+
+def grid(count: int, width: float, height: float):
+    """A figure of count panels, three to a row, with the spare places blank."""
+    import matplotlib.pyplot as plt
+
+    columns = min(3, count)
+    lines = math.ceil(count / columns)
+    figure, axes = plt.subplots(lines, columns, figsize=(width * columns, height * lines), squeeze=False)
+    panels = [axes[index // columns][index % columns] for index in range(lines * columns)]
+    for spare in panels[count:]:
+        spare.axis("off")
+    return figure, panels[:count]
 
 
 def save(figure, path: Path):

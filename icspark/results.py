@@ -389,18 +389,22 @@ def read_montecarlo(path: Path) -> list[Spread]:
     return found
 
 
-def read_montecarlo_run(path: Path) -> dict | None:
-    """The Monte Carlo run's command and commit, or None where the run wrote no manifest."""
+def read_run(path: Path, keys: tuple[str, ...]) -> dict | None:
+    """A run's manifest with a non-empty text under each key, or None where the run wrote none."""
     if not path.exists():
         return None
     try:
         entry = json.loads(path.read_text())
     except (OSError, ValueError) as error:
         raise ValueError(f"{path}: unreadable, {error}") from None
-    if not isinstance(entry, dict) or not all(isinstance(entry.get(key), str) and entry[key]
-                                              for key in ("command", "commit", "sample")):
-        raise ValueError(f"{path}: no command, commit or sample")
+    if not isinstance(entry, dict) or not all(isinstance(entry.get(key), str) and entry[key] for key in keys):
+        raise ValueError(f"{path}: no {', '.join(keys)}")
     return entry
+
+
+def read_montecarlo_run(path: Path) -> dict | None:
+    """The Monte Carlo run's command and commit, or None where the run wrote no manifest."""
+    return read_run(path, ("command", "commit", "sample"))
 
 
 def montecarlo_section(spreads: list[Spread] | None, path: Path, run: dict | None = None) -> list[str]:
@@ -644,16 +648,9 @@ def kit_medians(report: dict, path: Path) -> dict[tuple[str, str], float]:
 def library_run(build: Path, report: dict, report_path: Path) -> dict | None:
     """The Liberty run that wrote build/lib, where its report is there, with every library that
     sign-off read checked against the digest that sign-off recorded."""
-    path = build / "lib" / "report.json"
-    if not path.exists():
+    entry = read_run(build / "lib" / "report.json", ("command", "commit"))
+    if entry is None:
         return None
-    try:
-        entry = json.loads(path.read_text())
-    except (OSError, ValueError) as error:
-        raise ValueError(f"{path}: unreadable, {error}") from None
-    if not isinstance(entry, dict) or not all(isinstance(entry.get(key), str) and entry[key]
-                                              for key in ("command", "commit")):
-        raise ValueError(f"{path}: no command or commit")
     inputs = report.get("inputs") if isinstance(report.get("inputs"), dict) else {}
     libraries = {name: digest for name, digest in inputs.items() if name.endswith(".lib")}
     for name, digest in libraries.items():
