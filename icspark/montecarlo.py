@@ -3,8 +3,8 @@ import json
 import math
 import re
 import time
-from datetime import datetime, timezone
 from dataclasses import asdict, dataclass, field, fields, replace
+from datetime import datetime, timezone
 from pathlib import Path
 
 import numpy as np
