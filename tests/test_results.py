@@ -12,6 +12,8 @@ from icspark.results import (ArcError, DriverRow, Least, PiNet, farthest_from_on
 from icspark.strike import Record
 
 CASES = Path(__file__).parent / "cases" / "results"
+# an excerpt of a sign-off report of the CI configuration, with items trimmed and some edited
+FIXTURES = Path(__file__).parent / "fixtures" / "results"
 PLACES = {"qcrit": ("run.json", "least.csv", "qcrit.csv"), "nets": ("pi_models.csv",),
           "models": ("montecarlo_summary.csv", "driver_summary.csv"), "signoff/icspark_full": ("report.json",)}
 FULL = {"command": "icspark run --sample full", "sample": "full", "selection": "whole sample full"}
@@ -22,7 +24,7 @@ def make_build(tmp_path, full=False, manifest=None):
     for folder, names in PLACES.items():
         (build / folder).mkdir(parents=True)
         for name in names:
-            shutil.copy(CASES / name, build / folder / name)
+            shutil.copy((FIXTURES if name == "report.json" else CASES) / name, build / folder / name)
     if full:
         for name in ("least.csv", "qcrit.csv"):
             table = build / "qcrit" / name
