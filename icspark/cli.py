@@ -43,6 +43,17 @@ def selection_of(args: argparse.Namespace) -> Selection:
                      tuple(dict.fromkeys(args.corner)))
 
 
+def page_written(out: Path, manifest: dict, named: bool, committed: Path, source: str) -> str:
+    """The line that says where a page went, and why the committed page was left alone."""
+    from icspark.least import full_run
+
+    if full_run(manifest) or named:
+        return f"written {out}"
+    return (f"written {out} from the {manifest.get('selection')}; "
+            f"{committed.relative_to(committed.parent.parent)} is written only from {source} of the whole "
+            f"sample full, and is left as it was")
+
+
 def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(prog="icspark")
     parser.add_argument("--build", type=Path, default=Path("build"), help="build folder")
@@ -155,8 +166,8 @@ def main(argv: list[str] | None = None) -> int:
             return 1 if problems else 0
         if args.command == "least":
             from icspark.kit import Kit
-            from icspark.least import (COMMITTED_PAGE, cell_nets, full_run, page_path, read_manifest,
-                                       read_records, write_least_rst)
+            from icspark.least import (COMMITTED_PAGE, cell_nets, page_path, read_manifest, read_records,
+                                       write_least_rst)
 
             folder = args.build / "qcrit"
             manifest = read_manifest(folder / "run.json")
@@ -164,24 +175,13 @@ def main(argv: list[str] | None = None) -> int:
             out = page_path(manifest, args.out, args.build)
             nets = cell_nets(Kit.from_environment(), {(r.cell, r.flavour) for r in records})
             write_least_rst(records, manifest, nets, out)
-            if full_run(manifest) or args.out is not None:
-                print(f"written {out}")
-            else:
-                print(f"written {out} from the {manifest.get('selection')}; "
-                      f"{COMMITTED_PAGE.relative_to(COMMITTED_PAGE.parent.parent)} is written only from "
-                      f"the table of the whole sample full, and is left as it was")
+            print(page_written(out, manifest, args.out is not None, COMMITTED_PAGE, "the table"))
             return 0
         if args.command == "results":
-            from icspark.least import full_run
             from icspark.results import COMMITTED_PAGE as RESULTS_PAGE, write_results
 
             out, manifest = write_results(args.build, args.out, args.signoff)
-            if full_run(manifest) or args.out is not None:
-                print(f"written {out}")
-            else:
-                print(f"written {out} from the {manifest.get('selection')}; "
-                      f"{RESULTS_PAGE.relative_to(RESULTS_PAGE.parent.parent)} is written only from "
-                      f"the tables of the whole sample full, and is left as it was")
+            print(page_written(out, manifest, args.out is not None, RESULTS_PAGE, "the tables"))
             return 0
         if args.command == "deck":
             sys.stdout.write(cached_deck(args.build / "cache", args.hash))

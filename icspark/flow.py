@@ -332,7 +332,7 @@ def run_sample(sample: Sample, sample_name: str, selection: Selection, jobs: int
     }
     write_text(build / "qcrit" / "run.json", json.dumps(manifest, indent=1) + "\n")
 
-    print(f"{len(records)} records of the {chosen}, {len(failures)} failed searches, "
+    print(f"{len(records)} records of the {chosen}, {len(failures)} failed runs, "
           f"written to {build / 'qcrit'}")
     print("statuses: " + ", ".join(f"{count} {status}" for status, count in sorted(counts.items())))
     print("orderings: " + (", ".join(f"{count} {outcome}" for outcome, count in
