@@ -187,3 +187,8 @@ Findings R1 to R8 came from a review of the plan before design work, each with i
      - medium
      - in the library for nets the kit's index is doubled at its end until it holds the largest timed load, once for INVx1 and twice for the xp5 cells (92.16 fF each); BUFx8's ends at 368.64 fF. The five nets stay a listed miss of the ramp library
      - ``test_net_loads.py`` against ``plan:liberty:net_loads``
+   * - V1
+     - whole timed paths through the written SPEF and ramp library miss 10 % against ngspice: XOR2xp5 R, 100 um of M3, tt_nominal, A falling, within the library's limits
+     - high
+     - the dcalc bench, build step 7, not built
+     - pending ``path_delay``

@@ -89,7 +89,7 @@ Sign-off
      - 0.85 % (0.16)
      - 0.83 % (0.17)
 
-The worst is MAJIxp5's B with A = 0 and C = 1 at ff_low, whose rise delay lies 2.06 ps (4.11 %) from ngspice. The median error against the kit's own tables was 2.47 % at tt_nominal, 1.90 % at ff_nominal and 3.67 % at ss_nominal, against a bound of 25 %. The kit ships no tables at the other six corners, so signoff compares none there.
+The worst is MAJIxp5's B with A = 0 and C = 1 at ff_low, whose rise delay lies 2.06 ps (4.11 %) from ngspice. The median error against the kit's own tables was 2.47 % at tt_nominal, 1.90 % at ff_nominal and 3.67 % at ss_nominal. The kit's cell netlists are Calibre xACT 3D extractions with their parasitic subcircuits, so the specification's bound for them is 10 %. signoff's reference check names them plain and judges them against its 25 % bound, so no check in CI holds the medians to 10 %. The kit ships no tables at the other six corners, so signoff compares none there.
 
 In CI, ``icspark liberty --sample ci`` characterises INVx1, NAND2xp5 and AOI21xp5 at the nine corners on the committed grid. In ``.ci/run`` on a clean clone of commit ``2a98809`` it took 0.9 minutes wall and 6.2 CPU minutes on eight cores, and ``signoff run signoff/icspark.toml`` passed 120 liberty items, 54 logic items, 749 arcs items and the 3 reference items. The worst errors of those three cells equal the table above, and the median errors against the kit's tables were 2.55 % at tt_nominal, 2.06 % at ff_nominal and 3.59 % at ss_nominal.
 
@@ -135,7 +135,7 @@ C17
 Library for nets
 ----------------
 
-The library above times a cell driving a pin well, but on a wire it extrapolates. The far end of 300 um of M3 rises in up to 1307 ps at the 0.5 V corners, past the 320 ps end of its slew index, and the receiving INVx1 (0.55 to 0.68 fF) loads its driver below the smallest load of 0.72 fF. ``icspark liberty --method nets`` characterises a library for nets. It is not CI's library yet, because its CI part takes more CPU than its gate allows (see CPU below).
+The library above times a cell driving a pin well, but on a wire it extrapolates. The far end of 300 um of M3 rises in up to 1307 ps at the 0.5 V corners, past the 320 ps end of its slew index, and the receiving INVx1 (0.55 to 0.68 fF) loads its driver below the smallest load of 0.72 fF. Timed in OpenSTA as a user times them, through a net's written SPEF with the side inputs held by ``set_case_analysis``, whole paths from the driver's input to the load's output already miss the specification's 10 % against ngspice on some nets, with OpenSTA the slower: XOR2xp5 R on 100 um of M3 at tt_nominal with A falling, inside the library's limits, and INVx1 R and NAND2xp5 R at ss_low, where the receiver's input slew passes max_transition. ``icspark liberty --method nets`` characterises a library for nets. It is not CI's library yet, because its CI part takes more CPU than its gate allows (see CPU below).
 
 .. list-table::
    :header-rows: 1

@@ -35,6 +35,11 @@ LAYERS = ("M2", "M3", "M4", "M5", "M6", "M7")
 ARC_KINDS = ("delay", "slew")
 KIT_MEDIAN = "kit_median_error_"
 DCALC_ROWS = {"path_delay": "dcalc.path_error_pct", "wire_delay": "dcalc.wire_delay_ratio"}
+PATHS_MISS = ("Whole paths timed in OpenSTA as a user times them, through a net's written SPEF and the ramp "
+              "library with the side inputs held by ``set_case_analysis``, already miss the specification's 10 % "
+              "against ngspice on some nets, with OpenSTA the slower: XOR2xp5 R on 100 um of M3 at tt_nominal with "
+              "A falling, inside the library's limits, and INVx1 R and NAND2xp5 R at ss_low, where the receiver's "
+              "input slew passes max_transition.")
 
 
 def order(value: str, names) -> tuple[int, str]:
@@ -686,7 +691,8 @@ def liberty_section(report: dict, path: Path, libraries: dict | None = None) -> 
               "delay or transition less the ngspice value, as a share of that value, and where sign-off gives a "
               "range of ngspice values the value nearest the table is taken. The kit median is sign-off's own "
               "figure, the median error of the library against the kit's Liberty, and a corner with none was "
-              "not compared.", ""]
+              "not compared. The kit's cell netlists are extracted, so the specification bounds the median at "
+              "10 %, while sign-off names them plain and judges them against 25 %.", ""]
     rows = []
     for corner in CORNER_NAMES:
         here = [error for error in errors if error.corner == corner]
@@ -727,7 +733,7 @@ def dcalc_section(report: dict, path: Path) -> list[str]:
         figures = " and ".join(f"``{figure}``" for figure in DCALC_ROWS.values())
         return lines + [f"The dcalc bench, OpenSTA against ngspice on the wire nets, does not exist yet, so "
                         f"``{path}`` holds none of its figures, which will be {figures} of the spec rows "
-                        f"{' and '.join(DCALC_ROWS)}.", ""]
+                        f"{' and '.join(DCALC_ROWS)}. {PATHS_MISS}", ""]
     rows = []
     for row, value in shown:
         if not is_number(value):

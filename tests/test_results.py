@@ -108,6 +108,8 @@ def test_page_from_the_case_files(tmp_path, committed, capsys):
     assert ["NAND2xp5", "+2.00", "+6.00"] in rows
     assert "The dcalc bench, OpenSTA against ngspice on the wire nets, does not exist yet" in text
     assert "``dcalc.path_error_pct``" in text
+    assert "already miss the specification's 10 % against ngspice on some nets" in text
+    assert "the specification bounds the median at 10 %, while sign-off names them plain" in text
 
 
 def test_page_shows_the_driver_stage_of_the_run(tmp_path, committed, capsys):
